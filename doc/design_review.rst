@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan of filterless_hitpixel was reviewed before design, against the specification alone. The
+reviews worked by hand from the kit's process specification, layout rules and model files, and
+simulated nothing. A second review of the plan and the specification followed, also by reading. The
+table keeps each failing case, its severity, the fix that the design carries, and the bench and
+printed figure that cover it. Every bench named here is a deck in ``benches/`` that ``signoff run``
+runs at the corners of ``signoff/hitpixel.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With arm high and no charge, stage 2 rests high. An NMOS driver gated by stage 2 would sink
+       5 uA at idle and release the column on a hit, so the converter would report a hit for the
+       whole hold.
+     - Blocks every row at the column
+     - The driver gate is a vddd NOR of stage 2's output and the inverse of arm.
+     - channel bench, ``channel.errors`` (no false hit at idle over several holds, every hit above
+       threshold seen)
+   * - R2
+     - In the hold, stage 1's output rests near 0 V. A single NMOS switch from the node to it sees
+       Vgs near 0 V and 0.4 V across it, and leaks 20 to 200 pA at 85 C, up to 700 e of drift in 10 us.
+     - Blocks drift at fast_hot
+     - T-switch of two NMOS in series, the middle node held at vaz near stage 1's trip point while az
+       is low, sized for on-resistance at slow_cold.
+     - drift bench at typical, slow_hot and fast_hot moved to 85 C, ``drift.drift_e``, with the
+       node-side device's ``drift.switch_vds_mv`` and ``drift.switch_vgs_mv``
+   * - R3
+     - The converter's common-gate device was fed by a fixed 22.5 uA load and could not carry
+       I_sink + I_hit. The column then fell 0.3 V on a hit and needed 0.5 us to recover, so two hits
+       in that window merged.
+     - Degrades margin
+     - The common-gate drain feeds a diode-connected PMOS, and its mirrored copy is compared with
+       I_sink + I_hit / 2, so the common-gate device stays saturated.
+     - channel bench, ``channel.swing_mv`` and two hits 1 us apart counted in ``channel.errors``
+   * - R4
+     - A 1.14 um square unit is below the kit's 1.3 um2 MIM minimum, and the kit's Magic generator
+       draws nothing under 2.0 um, so a drawn unit would differ from the schematic by a factor of 3.
+     - Blocks DRC and LVS of the core
+     - Cu is 2.0 um by 2.0 um (6.3 fF) in schematic and layout, CAC is 45 Cu, CTH 2 Cu, vtrim near
+       37 mV.
+     - the schematic cells use exactly this unit. DRC and LVS of the drawn core are not built yet and
+       stand in ``signoff/pending``.
+   * - R5
+     - If az rose while arm was still high, stage 1 would be forced to its trip point, which can lie
+       above stage 2's, and stage 2 would fire for 10 ns with the driver enabled at every auto-zero.
+     - Blocks function
+     - arm falls first and disables the driver, az rises 10 ns later, and arm rises 10 ns after az
+       falls (``rtl/trim_search.sv``).
+     - channel bench, ``channel.errors`` (no hit during any auto-zero)
+   * - R6
+     - The trim range was budgeted at code 16. A pixel 4 sigma low at a corner could have Q(0) under
+       2000 e, and then no code trims it.
+     - Degrades margin
+     - The budget is set on Q(0): the mean Q(0) less 4 sigma is at least 2000 e, and the mean plus
+       4 sigma at most 3860 e, at every corner.
+     - trim bench, ``trim.q0_e`` and ``trim.q31_e`` at every corner, and ``trim.untrimmed_e`` over
+       mismatch samples
+   * - R7
+     - An auto-zero taken while the charge amplifier recovers from a 25 ke hit stores the residual,
+       which raises the threshold for the next hold, and a 2500 e hit there is lost.
+     - Degrades margin
+     - The trim logic defers each auto-zero until the hit line has been idle for 1 us.
+     - channel bench, ``channel.errors`` (a 25 ke hit just before a scheduled auto-zero, then a
+       2500 e hit in the next hold)
+   * - S1
+     - The deferral of R7 had no bound. A hit line stuck high (a long hold at 85 C that lets the node
+       leak past the trip point, or a paused sequencer clock) would defer forever the auto-zero that
+       clears it, and the pixel would stay dead.
+     - Degrades function
+     - After a deferral time-out the logic drops arm, waits 3 us for the charge amplifier to
+       recover, and auto-zeroes whatever the hit line shows.
+     - trim_cases bench (``tb/trim_search_tb.sv`` in Icarus), ``trim_cases.stuck_hit_failures`` in
+       the project's row stuck_hit_recovery. The logic's self-checking bench against the model is not
+       built yet and stands in ``signoff/pending``.

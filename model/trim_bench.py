@@ -1,0 +1,109 @@
+"""Trim bench: injection calibration, the trim search on transistors, and thresholds by bisection"""
+
+import os
+import sys
+
+from model import rig, spice_io
+
+REFERENCE_CHARGE = 2000.0
+NOMINAL_VCAL = 0.051
+DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
+SEARCH_TIME = 16e-6
+HIT_AT = 1.5e-6
+WINDOW = 0.6e-6
+
+
+def bisect(fires, low, high, resolution):
+    """The smallest charge that fires, to within resolution, given that low does not fire and high does.
+    Returns (threshold, runs)."""
+    if not low < high or resolution <= 0:
+        raise ValueError("bisection needs low < high and a positive resolution")
+    if fires(low):
+        raise ValueError(f"{low:g} e already fires")
+    if not fires(high):
+        raise ValueError(f"{high:g} e does not fire")
+    runs = 2
+    while high - low > resolution:
+        middle = (low + high) / 2
+        runs += 1
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2, runs
+
+
+def scaled_vcal(detector_step, inject_step, nominal):
+    """The vcal at which the injection gives the same step as the detector's reference charge."""
+    if detector_step <= 0 or inject_step <= 0:
+        raise ValueError("both calibration steps must be positive (the amplifier output falls on a hit)")
+    return nominal * detector_step / inject_step
+
+
+def calibrate(channel):
+    """Scale vcal so that an injection equals the detector's reference charge, as a tester does with a source."""
+    control = ["save v(amp)", "tran 1n 3.3u 0 5n",
+               f"meas tran before_detector find v(amp) at={DETECTOR_AT - 50e-9}",
+               f"meas tran peak_detector min v(amp) from={DETECTOR_AT} to={DETECTOR_AT + 300e-9}",
+               f"meas tran before_inject find v(amp) at={INJECT_AT - 50e-9}",
+               f"meas tran peak_inject min v(amp) from={INJECT_AT} to={INJECT_AT + 300e-9}"]
+    elements = [f"xreference in 0 charge q={REFERENCE_CHARGE} t0={DETECTOR_AT}"]
+    found, _ = channel.run("calibration", {"vcal": NOMINAL_VCAL, "inject_at": INJECT_AT}, elements, control)
+    detector_step = spice_io.figure(found, "before_detector") - spice_io.figure(found, "peak_detector")
+    inject_step = spice_io.figure(found, "before_inject") - spice_io.figure(found, "peak_inject")
+    vcal = scaled_vcal(detector_step, inject_step, NOMINAL_VCAL)
+    print(f"detector_step_mv = {detector_step * 1e3:.4g}")
+    print(f"inject_step_mv = {inject_step * 1e3:.4g}")
+    print(f"vcal_mv = {vcal * 1e3:.4g}")
+    return vcal
+
+
+def search(channel, vcal):
+    """Run the trim logic's search. Returns the code and the time at which done rose."""
+    measures = ["done", "low", "high", *(f"trim{bit}" for bit in range(5))]
+    control = ["save " + " ".join(f"v({name})" for name in measures), f"tran 1n {SEARCH_TIME} 0 5n",
+               f"meas tran done_at when v(done)={channel.vddd / 2} rise=1"]
+    control += [f"meas tran {name}_v find v({name}) at={SEARCH_TIME - 10e-9}" for name in measures]
+    found, _ = channel.run("search", {"search": 1, "vcal": vcal}, [], control)
+    if not rig.digital(spice_io.figure(found, "done_v"), channel.vddd):
+        raise rig.SimulationError(f"the trim search did not finish in {SEARCH_TIME * 1e6:g} us")
+    code = rig.trim_code(found, channel.vddd)
+    flags = [rig.digital(spice_io.figure(found, f"{flag}_v"), channel.vddd) for flag in ("low", "high")]
+    print(f"code = {code}")
+    print(f"low_flag = {flags[0]}")
+    print(f"high_flag = {flags[1]}")
+    return code, spice_io.figure(found, "done_at")
+
+
+def fires(channel, code, electrons):
+    """Whether a charge fires the channel at this code, after an auto-zero in load mode."""
+    control = ["save v(hit)", f"tran 1n {HIT_AT + WINDOW} 0 5n",
+               f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}",
+               f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}"]
+    elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
+    found, _ = channel.run(f"code{code}_{electrons:.0f}e", {"code": code}, elements, control)
+    if spice_io.figure(found, "hit_idle") > channel.vddd / 2:
+        raise rig.SimulationError(f"the hit line is high before the charge arrives (code {code})")
+    return spice_io.figure(found, "hit_peak") > channel.vddd / 2
+
+
+def threshold(channel, code, resolution):
+    value, runs = bisect(lambda electrons: fires(channel, code, electrons), 300.0, 6000.0, resolution)
+    print(f"trim: bisection at code {code} took {runs} runs", file=sys.stderr)
+    return value
+
+
+def main():
+    channel = rig.Rig(os.environ.get("SIGNOFF_DIR", "."), "benches/rig.spice")
+    vcal = calibrate(channel)
+    code, _ = search(channel, vcal)
+    print(f"threshold_e = {threshold(channel, code, 10.0):.1f}")
+    print(f"untrimmed_e = {threshold(channel, 16, 10.0):.1f}")
+    q0, q31 = threshold(channel, 0, 25.0), threshold(channel, 31, 25.0)
+    print(f"q0_e = {q0:.1f}")
+    print(f"q31_e = {q31:.1f}")
+    print(f"step_e = {(q0 - q31) / 31:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+# filterless_hitpixel
+
+filterless_hitpixel is one hybrid-pixel readout channel on IHP SG13G2 sg13_lv devices, for a silicon
+PIN detector that collects holes. The charge amplifier integrates the detector charge on a 10 fF
+feedback capacitor, and there is no shaper. A source follower feeds an AC-coupled comparator that is
+auto-zeroed at the start of every hold, so the comparator offset and the baseline shift caused by
+detector leakage are both stored on the coupling capacitor and cancelled. The threshold is a charge
+step on a small capacitor, trimmed per pixel by a 5-bit binary capacitor array to 2000 e. A hit
+leaves the pixel as a 5 uA current on a 4 pF column line, and a common-gate converter at the column
+end turns it into a logic hit. The trim logic (SystemVerilog) sequences the auto-zero, injects test
+charge and binary-searches the trim code.
+
+```
+            vcal  inj                          vth arm  vtrim trim[4:0]
+              |    |                             |   |     |     |
+           [inject]                           [threshold + trim array]
+              | Cinj                             | CTH      | 31 Cu
+  detector ---+--- in --[charge_amp]-- amp --[follower]-- sf -- CAC --+-- node --[stage 1]--[stage 2]--[NOR, arm]--[driver]== col ==> [column_converter] --> hit
+  100 fF, ileak        |  CF 10 fF   |                                |  T-switch az (node to stage 1, middle held at vaz)       4 pF
+                       +-[feedback]--+
+  pixel_core: charge_amp, follower, comparator, trim_array, driver          column end: column_converter
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/hitpixel.toml` on the schematic (estimated wire
+loads, junction areas from the kit), at the corners typical, slow_cold, slow_hot, fast_cold and
+fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it. No layout has been
+extracted yet. The worst corner is named.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 194 e | slow_hot |
+| Threshold after trim | 1850 to 2150 e | 1945 to 2023 e | all corners |
+| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1956 to 2006 e | typical |
+| Untrimmed threshold sigma, 10 samples | reported | 70 e | typical |
+| Time walk from 4 ke to 25 ke | at most 100 ns | 10.2 ns | slow_hot |
+| Delay from a 25 ke hit to the column hit | at most 100 ns | 28.0 ns | slow_hot |
+| Threshold drift over a 10 us hold at 85 C | at most 100 e | 3.4 e | fast_hot |
+| Pixel power | at most 32 uW | 22.4 uW | typical |
+| Column converter power | reported | 42 to 53 uW | all corners |
+| Hits counted wrong, whole channel | 0 | 0 | all corners |
+| Charge amplifier phase margin | at least 60 deg | 89 deg | fast_cold |
+| Start-up to a settled baseline | at most 20 us | see below | slow_cold |
+
+The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's own bench and
+flow, the drawn core and the planted faults are not built yet, and their rows stand in
+`signoff/pending`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the build machine and is not
+part of this repository. It runs every bench of `signoff/hitpixel.toml` at the corners of the
+specification, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is
+signed off. While items stand in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+
+## Use
+
+You need ngspice 45 with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, the IHP
+SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. The Python packages (numpy, scipy,
+pytest, matplotlib) are installed into `build/venv` by the Makefile.
+
+Run the whole channel at the typical corner (trim search, hits, timing and column swing):
+
+    make channel
+
+Run the tests (Python measurement code and the trim logic's Icarus bench):
+
+    make test
+
+`make signoff` runs the whole sign-off, which takes about 10 minutes on 8 cores. CI runs
+`.ci/run`, which installs its packages, builds, runs `make test` and `signoff run`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
+| benches/ | ngspice decks and fixtures: detector, bias replicas, the channel rig and the sequencer |
+| rtl/, tb/ | trim logic and its Icarus bench |
+| model/ | measurement code of the benches (noise integration, hit counting, trim bench) |
+| tests/ | pytest tests of model/ |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | design review, design notes |

@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from model import spice_io
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,11 +56,21 @@ class Rig:
         for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
             if not path.is_file():
                 raise SimulationError(f"{name} names no file")
-        self.circuit = expand(ROOT / circuit)
+        self.circuit = self._linked(expand(ROOT / circuit))
         self.vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
         if not self.vddd > 0:
             raise SimulationError("SIGNOFF_VDDD is not set")
         self.runs = 0
+
+    def _linked(self, text):
+        """Co-simulation files linked into the run folder, because ngspice lowers the case of sim_args."""
+        def link(match):
+            place = self.folder / f"cosim{match.start()}"
+            place.unlink(missing_ok=True)
+            place.symlink_to(match[2])
+            return f"{match[1]}./{place.name}"
+
+        return re.sub(r'(?m)^(\.model.*sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
 
     def run(self, name, parameters, elements, control, saved=()):
         """Simulate with these parameters, added elements and control lines. Returns the figures
@@ -95,7 +103,3 @@ def digital(level, vddd):
 
 def trim_code(found, vddd):
     return sum(digital(spice_io.figure(found, f"trim{bit}_v"), vddd) << bit for bit in range(5))
-
-
-def as_array(values):
-    return np.asarray(values, float)

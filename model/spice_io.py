@@ -38,6 +38,8 @@ def table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ReadError(f"{path} is missing")
+    if not path.read_text(errors="replace").strip():
+        raise ReadError(f"{path} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:

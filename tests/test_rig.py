@@ -49,3 +49,23 @@ def test_trim_code_reads_bits_in_order():
 def test_trim_code_needs_every_bit():
     with pytest.raises(Exception):
         rig.trim_code({"trim0_v": 1.2}, 1.2)
+
+
+def test_cosimulation_files_are_linked(tmp_path, monkeypatch):
+    target = tmp_path / "Logic.vvp"
+    target.write_text("")
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("")
+    (tmp_path / "deck.spice").write_text(f'.model logic d_cosim simulation="ivlng" sim_args=["{target}"]\n')
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    channel = rig.Rig(tmp_path, tmp_path / "deck.spice")
+    assert 'sim_args=["./cosim0"]' in channel.circuit
+    assert (tmp_path / "cosim0").resolve() == target
+
+
+def test_rig_needs_the_signoff_files(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(rig.SimulationError):
+        rig.Rig(tmp_path, tmp_path / "deck.spice")

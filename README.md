@@ -23,29 +23,46 @@ charge and binary-searches the trim code.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hitpixel.toml` on the schematic (estimated wire
-loads, junction areas from the kit), at the corners typical, slow_cold, slow_hot, fast_cold and
-fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it. No layout has been
-extracted yet. The worst corner is named.
+Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it, on the
+schematic (estimated wire loads, junction areas from the kit) at the corners typical, slow_cold,
+slow_hot, fast_cold and fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it. No
+layout has been extracted yet. The worst figure and its corner are given.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 194 e | slow_hot |
-| Threshold after trim | 1850 to 2150 e | 1945 to 2023 e | all corners |
-| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1956 to 2006 e | typical |
-| Untrimmed threshold sigma, 10 samples | reported | 70 e | typical |
-| Time walk from 4 ke to 25 ke | at most 100 ns | 10.2 ns | slow_hot |
-| Delay from a 25 ke hit to the column hit | at most 100 ns | 28.0 ns | slow_hot |
-| Threshold drift over a 10 us hold at 85 C | at most 100 e | 3.4 e | fast_hot |
+| Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 193 e | slow_hot |
+| Threshold after trim | 1850 to 2150 e | 1945 e (range 1945 to 2006 e) | fast_cold, 0 nA |
+| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1950 e (range 1950 to 2006 e) | typical |
+| Untrimmed threshold sigma, 10 samples | reported | 67 e | typical |
+| Time walk from 4 ke to 25 ke | at most 100 ns | 10.1 ns | slow_hot |
+| Delay from a 25 ke hit to the column hit | at most 100 ns | 28.1 ns | slow_hot |
+| Threshold drift over a 10 us hold at 85 C | at most 100 e | 3.3 e | fast_hot |
 | Pixel power | at most 32 uW | 22.4 uW | typical |
 | Column converter power | reported | 42 to 53 uW | all corners |
 | Hits counted wrong, whole channel | 0 | 0 | all corners |
-| Charge amplifier phase margin | at least 60 deg | 89 deg | fast_cold |
-| Start-up to a settled baseline | at most 20 us | see below | slow_cold |
+| Charge amplifier phase margin | at least 60 deg | 87.5 deg | fast_cold |
+| Start-up to a baseline settled within 1 mV | at most 20 us | 14.1 us | slow_cold |
 
-The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's own bench and
-flow, the drawn core and the planted faults are not built yet, and their rows stand in
-`signoff/pending`.
+The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim step. Q(0) lies
+between 2315 e (fast_cold) and 3384 e (slow_hot), and the step between 52 and 68 e (59 e at typical),
+so every corner trims with the untrimmed sigma above. The column moves by 6.5 to 9.0 mV on a hit.
+The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's bench against
+the model and its flow, the drawn core and the planted faults are not built yet, and their rows stand
+in `signoff/pending`.
+
+## Operation
+
+Every hold starts with an auto-zero. arm falls first and disables the driver, az is high for 100 ns
+10 ns later, and arm rises 10 ns after az falls. The pixel is then live for one hold (10 us
+nominal). The trim logic defers an auto-zero until the hit line has been idle for 1 us, because an
+auto-zero taken while the charge amplifier still recovers from a large hit (about 3 us for 25 ke at
+1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
+later, the logic drops arm for 3 us and auto-zeroes regardless, so a hit line stuck high clears.
+
+The benches run with vth = 0.75 V and vtrim = 31 mV through 2 kOhm sources, and each bias line from
+a diode-connected replica of the device that it biases (`benches/bias_*.spice`). Before a search,
+vcal is scaled so that one injection equals a 2000 e detector charge, as a tester does with a known
+source line.
 
 ## Sign-off
 

@@ -60,7 +60,6 @@ class Rig:
         self.vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
         if not self.vddd > 0:
             raise SimulationError("SIGNOFF_VDDD is not set")
-        self.runs = 0
 
     def _linked(self, text):
         """Co-simulation files linked into the run folder, because ngspice lowers the case of sim_args."""
@@ -75,7 +74,6 @@ class Rig:
     def run(self, name, parameters, elements, control, saved=()):
         """Simulate with these parameters, added elements and control lines. Returns the figures
         printed, and the wrdata tables named in saved as (file name, columns)."""
-        self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         body = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"', self.circuit, *corner_parameters()]

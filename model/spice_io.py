@@ -38,10 +38,11 @@ def table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ReadError(f"{path} is missing")
-    if not path.read_text(errors="replace").strip():
+    lines = path.read_text(errors="replace").splitlines()
+    if not any(line.strip() for line in lines):
         raise ReadError(f"{path} is empty")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(lines, ndmin=2)
     except ValueError as error:
         raise ReadError(f"{path} is garbled: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:

@@ -1,14 +1,14 @@
 * Column converter biases
 
 * Diode replicas fed by bench reference currents
-* The common-gate replica stands on a long diode that sets the column level (0.23 to 0.33 V over corners).
+* The common-gate replica stands on a long diode that sets the column level (0.31 to 0.40 V over corners).
 .subckt bias_column vcg vbn_col vbp_col vddc vss
 ireference_cg vddc vcg 5u
 xcg_replica vcg vcg level vss sg13_lv_nmos w=10u l=0.18u ng=2 $ quarter of the common-gate device at a quarter of its current
-xlevel level level vss vss sg13_lv_nmos w=8u l=2u $ sets the column level
+xlevel level level vss vss sg13_lv_nmos w=3u l=2u $ sets the column level, high enough for the sinks at fast_hot
 
 ireference_sink vddc vbn_col 5u
-xsink_replica vbn_col vbn_col vss vss sg13_lv_nmos w=2u l=2u m=2 $ two sink units
+xsink_replica vbn_col vbn_col vss vss sg13_lv_nmos w=4u l=2u m=2 $ two sink units
 
 xbleed_replica vbp_col vbp_col vddc vddc sg13_lv_pmos w=1u l=1u $ copy of the buffer load
 ireference_bleed vbp_col vss 2u

@@ -2,15 +2,15 @@
 .subckt column_converter col hit vcg vbn_col vbp_col vddc vss
 
 * Column sink and common-gate input
-xsink col vbn_col vss vss sg13_lv_nmos w=2u l=2u m=8 $ 8 units of 2.5 uA, long L to match the reference
+xsink col vbn_col vss vss sg13_lv_nmos w=4u l=2u m=8 $ 8 units of 2.5 uA, W/L of 2 for a low Vdsat at a column near 0.31 V
 xcg drain vcg col vss sg13_lv_nmos w=40u l=0.18u ng=8 $ 20 to 25 uA near weak inversion for 1/gm under 2.5 kOhm
 
 * Drain load and its copy
-xload drain drain vddc vddc sg13_lv_pmos w=24u l=1u ng=4 $ diode, wide for low Vsg so the common-gate device stays saturated
-xcopy compare drain vddc vddc sg13_lv_pmos w=24u l=1u ng=4 $ 1:1 copy of the common-gate current
+xload drain drain vddc vddc sg13_lv_pmos w=64u l=0.7u ng=8 $ diode near weak inversion, L of 0.7 um for low Vsg at slow_cold and little channel-length modulation in the copy
+xcopy compare drain vddc vddc sg13_lv_pmos w=64u l=0.7u ng=8 $ 1:1 copy of the common-gate current
 
 * Reference of I_sink + I_hit / 2
-xreference reference vbn_col vss vss sg13_lv_nmos w=2u l=2u m=9 $ 9 units against the sink's 8
+xreference reference vbn_col vss vss sg13_lv_nmos w=4u l=2u m=9 $ 9 units against the sink's 8
 xcascode compare vcg reference vss sg13_lv_nmos w=20u l=0.18u ng=4 $ holds the reference drain near the column level, since long sg13_lv NMOS have poor output resistance
 
 * Gate decoupling

@@ -83,3 +83,18 @@ The integration now weights each segment by the exact integral of the weighting.
 remain, and both make the estimate high: the node spectrum with the auto-zero loop closed is summed
 up to 10 GHz although the opening switch stores less of its top end, and front-end noise that passes
 the closed loop is counted in both terms (about 5 e at typical).
+
+Column sinks short of headroom at fast_hot
+------------------------------------------
+
+At fast_hot the column idled at 0.23 V, which left the converter's sink 40 mV above its Vdsat, its
+reference 27 mV and the pixel driver's sink 60 mV (operating points of the converter with a 5 uA
+driver sink, schematic). The column level comes from a long diode in the bias fixture, and long
+sg13_lv NMOS have low thresholds at fast corners. The level diode is now narrower (3 um instead of
+8 um at L = 2 um), which puts the column at 0.31 to 0.40 V over the corners, and the sink and
+reference units are twice as wide for a lower Vdsat. The higher column took the common-gate
+device's margin at slow_cold down to about 45 mV, because the diode load then dropped 0.54 V. The
+load and its copy are now 64 um by 0.7 um, which drops about 0.48 V there. A longer load had a
+higher threshold at slow_cold, and a shorter one slowed the hit's release at fast corners from 30
+to 96 ns through channel-length modulation of the copy. The least margin over the sink, the
+common-gate device and the reference (with the copy winning) is now about 100 mV, at slow_cold.

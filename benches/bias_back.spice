@@ -1,6 +1,6 @@
 * Comparator and driver biases
 
-.subckt bias_back vbp_cmp vbn_cmp vaz vbn_out vdda vss
+.subckt bias_back vbp_cmp vaz vbn_out vdda vss
 
 * Stage 1 load, 3 uA
 ibp vbp_cmp vss 3u
@@ -8,11 +8,7 @@ xbp vbp_cmp vbp_cmp vdda vdda sg13_lv_pmos w=1.5u l=2u
 
 * Stage 1 in unity feedback, for the T-switch hold level
 xazload vaz vbp_cmp vdda vdda sg13_lv_pmos w=1.5u l=2u
-xazin vaz vaz vss vss sg13_lv_nmos w=1.5u l=0.5u
-
-* Stage 2 input at 2 uA
-ibn vdda vbn_cmp 2u
-xbn vbn_cmp vbn_cmp vss vss sg13_lv_nmos w=1u l=0.5u
+xazin vaz vaz vss vss sg13_lv_nmos w=2u l=1u
 
 * Driver sink, 5 uA
 iout vdda vbn_out 5u

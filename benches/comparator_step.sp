@@ -1,10 +1,11 @@
 Comparator, trim array and driver: auto-zero, threshold and hit
 .param ileak=0
-.param level=0.45 vth_level=0.9 vtrim_level=0.037
+.param level=0.45
 * 4 ke at the follower output: 7.7 uV/e at the node, attenuated by 0.57 from the follower
 .param step4k={-4000*7.7e-6/0.57}
 .include "detector.spice"
 .include "bias_back.spice"
+.include "references.spice"
 
 * Feed the bias fixture and the strobe buffers from their own supplies
 vdda vdda 0 {vdd}
@@ -13,9 +14,9 @@ vbench vbench 0 {vdd}
 vstrobe vstrobe 0 {vddd}
 
 * Derive the biases and references
-xbias vbp_cmp vbn_cmp vaz vbn_out vbench 0 bias_back
-xvth vth 0 reference params: v={vth_level}
-xvtrim vtrim 0 reference params: v={vtrim_level}
+xbias vbp_cmp vaz vbn_out vbench 0 bias_back
+xvth vth 0 reference params: v={vth}
+xvtrim vtrim 0 reference params: v={vtrim}
 
 * Drive the follower output through 15 kOhm: code 0 ramp, code 16 ramp, 4 ke step
 vlevel level 0 {level}
@@ -38,7 +39,7 @@ xtrim1 0 trim1 vstrobe 0 strobe
 xtrim0 0 trim0 vstrobe 0 strobe
 
 * Connect the blocks, with an estimated wire load on the node
-xcomparator in node out az arm vth vaz vbp_cmp vbn_cmp vdda vddd 0 comparator
+xcomparator in node out az arm vth vaz vbp_cmp vdda vddd 0 comparator
 xtrim node trim4 trim3 trim2 trim1 trim0 arm vtrim vddd 0 trim_array
 xdriver out col arm vbn_out vddd 0 driver
 cwire node 0 3f
@@ -50,7 +51,7 @@ cwire node 0 3f
 * Hold the column at 0.3 V
 vcol col 0 0.3
 
-.save i(vdda) i(vddd) v(node) v(vaz) v(source) v(level) i(vcol) v(vbp_cmp) v(vbn_cmp) v(vbn_out)
+.save i(vdda) i(vddd) v(vddd) v(node) v(vaz) v(source) v(level) i(vcol) v(vbp_cmp) v(vbn_out) v(out)
 + v(xcomparator.first) v(xcomparator.middle) v(xdriver.tail)
 .control
 set num_threads=1
@@ -113,13 +114,10 @@ echo "stage1_out_mv = $&stage1_out_mv"
 
 * Read the biases during the hold
 meas tran bias_p find v(vbp_cmp) at=5u
-meas tran bias_n find v(vbn_cmp) at=5u
 meas tran bias_out find v(vbn_out) at=5u
 let vbp_cmp_mv = 1e3*bias_p
-let vbn_cmp_mv = 1e3*bias_n
 let vbn_out_mv = 1e3*bias_out
 echo "vbp_cmp_mv = $&vbp_cmp_mv"
-echo "vbn_cmp_mv = $&vbn_cmp_mv"
 echo "vbn_out_mv = $&vbn_out_mv"
 
 * Find the threshold at the follower output, code 0 then code 16
@@ -146,15 +144,34 @@ echo "delay_ns = $&delay_ns"
 echo "hit_ua = $&hit_ua"
 echo "sink_vds_mv = $&sink_vds_mv"
 
-* Check the column current around the second auto-zero, arm low
-meas tran col_az1 max i(vcol) from=0.1u to=0.23u
-meas tran col_az1_min min i(vcol) from=0.1u to=0.23u
-meas tran col_az2 max i(vcol) from=14.19u to=14.33u
-meas tran col_az2_min min i(vcol) from=14.19u to=14.33u
-meas tran col_az_charge integ i(vcol) from=14.19u to=14.33u
+* Check the column from arm falling to 200 ns after arm rises, past the driver's enable delay
+meas tran col_az1 max i(vcol) from=0.1u to=0.42u
+meas tran col_az1_min min i(vcol) from=0.1u to=0.42u
+meas tran col_az2 max i(vcol) from=14.19u to=14.52u
+meas tran col_az2_min min i(vcol) from=14.19u to=14.52u
+meas tran col_az_charge integ i(vcol) from=14.19u to=14.52u
 let col_az_na = 1e9*max(abs(col_az2_min), abs(col_az2))
+let guard_col_na = 1e9*max(max(abs(col_az1_min), abs(col_az1)), max(abs(col_az2_min), abs(col_az2)))
 let col_az_fc = 1e15*col_az_charge
 echo "col_az_na = $&col_az_na"
 echo "col_az_fc = $&col_az_fc"
+echo "guard_col_na = $&guard_col_na"
+
+* Read stage 2's output at the end of each auto-zero
+meas tran out_end1 find v(out) at=0.2095u
+meas tran out_end2 find v(out) at=14.3095u
+let guard_out_mv = 1e3*min(out_end1, out_end2)
+echo "guard_out_mv = $&guard_out_mv"
+
+* Measure the guard margin, stage 2's trip point above stage 1's
+* The code 0 ramp moves stage 1's output slowly, so its level where stage 2's output falls
+* through half of vddd is stage 2's trip point.
+meas tran first_end1 find v(xcomparator.first) at=0.2095u
+meas tran logic_v find v(vddd) at=0.1u
+let half = logic_v/2
+meas tran t_stage2 when v(out)=$&half fall=1 from=10.3u to=13.9u
+meas tran first_stage2 find v(xcomparator.first) at=t_stage2
+let guard_margin_mv = 1e3*(first_stage2 - first_end1)
+echo "guard_margin_mv = $&guard_margin_mv"
 .endc
 .end

@@ -1,27 +1,32 @@
 Channel input noise
 .include "rig_core.spice"
 
-* Code 0 puts the threshold well above 2000 e, so the comparator stays quiet during the gain step
+* Code 0 puts the threshold well above the test charges, which stay linear at stage 1's output
 .param code=0
 
 * Use Sparse, because KLU breaks .noise
 .options sparse
 
-* A 2000 e hit at 3 us
-xhit in 0 charge q=2000 t0=3u
+* Close stage 1 on the node at DC only
+* The node floats between auto-zeros, so this bench-only path holds it at stage 1's trip point,
+* where the decision is taken. Above a few kHz the inductor is open.
+lbreak first node 1g
 
-* Input probe for .noise, open at DC
+* Probes for .noise and .ac, open at DC: one at the input, one at stage 1's output
 iprobe 0 in dc 0 ac 1
+ifirst 0 first dc 0 ac 0
 
-* Auto-zero strobes
-* Each strobe is a DC source in series with a step that is zero at t=0. The transient starts
-* in auto-zero, az falls at 1 us and arm rises 10 ns later. The DC sources alone set the
-* operating point of each .noise state, and the control block alters them.
-vaz_state az_state 0 {vddd}
-vaz_step az_level az_state pwl(0 0 1u 0 1.0001u {-vddd})
+* Test charges of 20 e and 40 e in the hold
+* Each moves stage 1's output by a few mV, well short of stage 2's trip point, whose Miller
+* capacitance would compress a larger step. The control block repeats their sizes and times.
+xsmall in 0 charge q=20 t0=1u
+xlarge in 0 charge q=40 t0=4u
+
+* Strobes, static in the hold state
+* The control block alters the DC levels for the auto-zero state.
+vaz_state az_level 0 0
 xaz az_level az bench_d 0 strobe
-varm_state arm_state 0 0
-varm_step arm_level arm_state pwl(0 0 1.01u 0 1.0101u {vddd})
+varm_state arm_level 0 {vddd}
 xarm arm_level arm bench_d 0 strobe
 
 * Static trim code and injection
@@ -38,50 +43,69 @@ xtrim0 trim0_level trim0 bench_d 0 strobe
 vinject inject_level 0 0
 xinject inject_level inj bench_d 0 strobe
 
-.save v(sf) v(node) v(az) v(arm)
 .control
-tran 1n 4u 0 5n
+set filetype=binary
 
-* Check the sequence
-meas tran az_high find v(az) at=0.9u
-meas tran az_low find v(az) at=2.9u
-meas tran arm_low find v(arm) at=0.9u
-meas tran arm_high find v(arm) at=2.9u
-
-* Charge gains for 2000 e
-meas tran sf_base find v(sf) at=2.95u
-meas tran sf_low min v(sf) from=3u to=3.5u
-meas tran node_base find v(node) at=2.95u
-meas tran node_low min v(node) from=3u to=3.5u
-let gain_sf_uv = (sf_base - sf_low) / 2000 / 1u
-let gain_node_uv = (node_base - node_low) / 2000 / 1u
-echo "gain_sf_uv = $&gain_sf_uv"
+* Measure the charge gains in the hold
+save v(first) v(node) v(sf) v(az) v(arm)
+tran 1n 7u 0 5n
+meas tran az_v find v(az) at=0.5u
+meas tran arm_v find v(arm) at=0.5u
+meas tran first_base1 find v(first) at=0.95u
+meas tran first_peak1 max v(first) from=1u to=3.5u
+meas tran first_base2 find v(first) at=3.95u
+meas tran first_peak2 max v(first) from=4u to=6.5u
+meas tran node_base find v(node) at=3.95u
+meas tran node_low min v(node) from=4u to=6.5u
+meas tran sf_base find v(sf) at=3.95u
+meas tran sf_low min v(sf) from=4u to=6.5u
+let gain_small_uv = (first_peak1 - first_base1) / 20 / 1u
+let gain_first_uv = (first_peak2 - first_base2) / 40 / 1u
+let gain_node_uv = (node_base - node_low) / 40 / 1u
+let gain_sf_uv = (sf_base - sf_low) / 40 / 1u
+echo "hold_az_v = $&az_v"
+echo "hold_arm_v = $&arm_v"
+echo "gain_small_uv = $&gain_small_uv"
+echo "gain_first_uv = $&gain_first_uv"
 echo "gain_node_uv = $&gain_node_uv"
-set high = "$&az_high"
-
-* Drop the transient's save list, which would leave .noise with nothing to record
+echo "gain_sf_uv = $&gain_sf_uv"
+set high = "$&arm_v"
 delete all
 
-* Hold state, az low and arm high
-alter vaz_state dc = 0
-alter varm_state dc = $high
+* Hold state: responses to the input and to stage 1's output, then the noise at stage 1's output
 op
-print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcore.xcomparator.first)
-noise v(sf) iprobe dec 50 100 10g
-let front_rms_uv = onoise_total / 1u
-echo "front_rms_uv = $&front_rms_uv"
+let trip_v = v(first)
+echo "trip_v = $&trip_v"
+ac dec 50 100 10g
+write ac_hold_input.raw v(first) v(node) v(sf)
+alter iprobe ac = 0
+alter ifirst ac = 1
+ac dec 50 100 10g
+write ac_hold_first.raw v(first) v(node) v(sf)
+alter iprobe ac = 1
+alter ifirst ac = 0
+noise v(first) iprobe dec 50 100 10g 1
 setplot previous
-wrdata noise_front.txt onoise_spectrum
+write noise_hold.raw
 
-* Auto-zero state, az high and arm low, which the opening switch samples
+* Auto-zero state, az high and arm low: the same responses, and the noise on the node
 alter vaz_state dc = $high
 alter varm_state dc = 0
 op
-print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcore.xcomparator.first)
-noise v(node) iprobe dec 50 100 10g
-let node_rms_uv = onoise_total / 1u
-echo "node_rms_uv = $&node_rms_uv"
+let az_first_v = v(first)
+let az_node_v = v(node)
+echo "az_first_v = $&az_first_v"
+echo "az_node_v = $&az_node_v"
+ac dec 50 100 10g
+write ac_az_input.raw v(first) v(node) v(sf)
+alter iprobe ac = 0
+alter ifirst ac = 1
+ac dec 50 100 10g
+write ac_az_first.raw v(first) v(node) v(sf)
+alter iprobe ac = 1
+alter ifirst ac = 0
+noise v(node) iprobe dec 50 100 10g 1
 setplot previous
-wrdata noise_node.txt onoise_spectrum
+write noise_az.raw
 .endc
 .end

@@ -4,6 +4,9 @@
 
 .param search=0 code=0 injections=1 hold=1000 inject_at=1
 
+* Start the floating comparator node near its trip point, so that the operating point converges
+.ic v(node)=0.3
+
 * Sequencer, and a tester's own injection strobe beside it
 xsequencer hit arm az inj_logic trim4 trim3 trim2 trim1 trim0 done low high bench_d 0 sequencer
 + injections={injections} hold={hold} search={search} code={code}

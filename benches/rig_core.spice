@@ -4,8 +4,9 @@
 .include bias_back.spice
 .include bias_column.spice
 .include pixel.spice
+.include references.spice
 
-.param ileak=0 vth=0.75 vtrim=0.031 vcal=0.051
+.param ileak=0
 
 * Supplies, each metered apart
 vpixel_analog vdda 0 {vdd}
@@ -17,20 +18,17 @@ vbench bench_d 0 {vddd}
 
 * Biases and references
 xbias_front vfb vcasp vbn_csa vbn_sf bias_a 0 bias_front
-xbias_back vbp_cmp vbn_cmp vaz vbn_out bias_a 0 bias_back
+xbias_back vbp_cmp vaz vbn_out bias_a 0 bias_back
 xbias_column vcg vbn_col vbp_col bias_d 0 bias_column
 xvth vth 0 reference v={vth}
 xvtrim vtrim 0 reference v={vtrim}
 xvcal vcal 0 reference v={vcal}
-
-* Start the floating comparator node near its trip point, so that the operating point converges
-.ic v(node)=0.3
 
 * Detector
 xdetector in 0 detector ileak={ileak}
 
 * Pixel, column and converter
 xpixel in col az arm inj trim4 trim3 trim2 trim1 trim0 vcal vth vtrim vaz
-+ vfb vcasp vbn_csa vbn_sf vbp_cmp vbn_cmp vbn_out vdda vddd 0 amp sf node pixel
++ vfb vcasp vbn_csa vbn_sf vbp_cmp vbn_out vdda vddd 0 amp sf node first middle pixel
 xcolumn col 0 cparasitic c=4p
 xconverter col hit vcg vbn_col vbp_col vddc 0 column_converter

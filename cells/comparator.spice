@@ -1,5 +1,5 @@
 * Auto-zeroed comparator
-.subckt comparator in node out az arm vth vaz vbp_cmp vbn_cmp vdda vddd vss
+.subckt comparator in node out az arm vth vaz vbp_cmp vdda vddd vss
 
 * Coupling and threshold capacitors
 xcac node in cap_cmim w=2u l=2u m=45 $ CAC, 284 fF
@@ -12,13 +12,18 @@ xplatep plate armb vth vth sg13_lv_pmos w=0.5u l=0.13u
 xplaten plate armb vss vss sg13_lv_nmos w=0.36u l=0.13u
 
 * Stage 1
-xin1 first node vss vss sg13_lv_nmos w=1.5u l=0.5u $ trips at 0.26 to 0.43 V over corners, small gate area for low gate current
+xin1 first node vss vss sg13_lv_nmos w=2u l=1u $ trips at 0.25 to 0.40 V over corners, L for gain and matching, small gate area for low gate current
 xload1 first vbp_cmp vdda vdda sg13_lv_pmos w=1.5u l=2u $ 3 uA from vbp_cmp, long L for gain
 
 * Stage 2
-* The input has half of stage 1's W/L at 2/3 of its current, so stage 2 trips about 12 mV above
-* stage 1 and its output stays high while stage 1 sits at its own trip point after auto-zero.
-xin2 out first vss vss sg13_lv_nmos w=0.75u l=0.5u $ 2 uA, trips 12 mV above stage 1
+* Three copies of stage 1's input in series, each 1.5 times as wide, at 2/3 of its current, trip
+* about 20 mV above stage 1, several sigma of their mismatch. Stage 2's output is then high
+* whenever the auto-zero ends, so arm can rise without a false hit.
+* Their gate capacitance band-limits stage 1. Less of it let stage 2's swing, carried into vbp_cmp by
+* its load, make stage 1's own load peak near 10 MHz.
+xin2a out first stack2 vss sg13_lv_nmos w=3u l=1u
+xin2b stack2 first stack1 vss sg13_lv_nmos w=3u l=1u
+xin2c stack1 first vss vss sg13_lv_nmos w=3u l=1u
 xload2 out vbp_cmp vdda vdda sg13_lv_pmos w=1u l=2u $ 2 uA
 
 * Auto-zero T-switch

@@ -74,12 +74,91 @@ precision, which was 1 ps. The logic has no delays and runs on a 10 ns clock who
 whole nanoseconds, so its precision is now 1 ns, and a reversal below 1 ns shifts a sampled hit by
 at most one clock cycle, which the hit synchroniser already allows.
 
-Noise estimate method
----------------------
+Noise estimate without the comparator
+-------------------------------------
 
-The auto-zero weighting 2 (1 - cos 2 pi f t) swings many times within one segment of a log
-frequency grid above a few 100 kHz, and a plain trapezoid read the follower term about 4.5 % low.
-The integration now weights each segment by the exact integral of the weighting. Two approximations
-remain, and both make the estimate high: the node spectrum with the auto-zero loop closed is summed
-up to 10 GHz although the opening switch stores less of its top end, and front-end noise that passes
-the closed loop is counted in both terms (about 5 e at typical).
+The first noise estimate analysed only the follower output in the hold, with the comparator node
+floating at its ``.ic``. Stage 1 then rested off, so neither its noise nor its bandwidth was seen,
+and the follower noise above the auto-zero loop's bandwidth was counted both in the hold and in the
+sample (``noise``, schematic, 193 e at slow_hot and 1.2 nA). The ``noise`` bench now closes stage 1
+on the node through a bench-only 1 GH inductor, so the node sits at stage 1's trip point in both
+states, and reads the noise at stage 1's output, where the decision is taken. Two test charges of
+20 e and 40 e in the same hold state give the charge gain to that output, and the run fails if
+they differ by more than 5 %. Charges of 50 e and 100 e differed by 15 % at fast_cold, because
+they took stage 1's output near stage 2's trip point, where stage 2's Miller capacitance grows. The inductor reaches stage 1's output through the probe net
+``first`` of ``benches/pixel.spice``, which is the one place that names the inner net. The ``.ic``
+on the node moved to ``benches/rig.spice``, because an ``.ic`` on a node that the inductor ties to
+stage 1 leaves a current in the inductor at the start of the transient.
+
+The decision sees n(t) - G n(0) for every source n that acts in both states, where G is the part of
+n that the auto-zero stored, as seen at stage 1's output. ``model/noise.py`` takes G from four
+``.ac`` runs of the hold and auto-zero states. For sources that reach the decision through the
+node, G is the closed loop's response H times A(0) / A(f), where A is stage 1's gain in the hold,
+because the stored sample acts as an offset at stage 1's DC gain while the live noise passes
+stage 1's own bandwidth. For stage 1's own devices and its load bias, G comes from a current
+injected into stage 1's output. Each device's hold spectrum is weighted by
+\|1 - G exp(-j 2 pi f t)\|\ :sup:`2`, integrated exactly over each segment of the log grid, and the
+T-switch's own noise on the node in the auto-zero state is added once, as a sample at stage 1's DC
+gain. The script prints the 12 largest devices in its log (``split:`` lines).
+
+These approximations remain. ngspice has no periodic noise analysis, so each state is analysed at
+its own operating point, and the sample is taken at the instant the switch opens, fully on. A
+source acting in both states is taken to have one spectrum in both, although CAC loads the
+follower differently in each. The operating point has stage 1's output at its own trip point,
+about 20 mV below stage 2's, where the decision is taken and stage 2's Miller capacitance
+band-limits stage 1 a little more. Stage 1's gate current noise goes with stage 1, although it
+enters at the node. The plate switches of CTH and the trim weights act in one state each but are weighted
+like sources of both, which moves the total by well under 1 %. An extracted core renames its
+devices, so the device names in ``model/noise.py`` that pick out the T-switch and stage 1 must be
+mapped before the bench runs on it, and the run fails until they are.
+
+Stage 1 peaking through its load bias
+-------------------------------------
+
+With stage 1 held at its trip point, its gain peaked 3.3 times near 30 MHz, and the two test
+charges gave 139 and 123 uV/e at stage 1's output (``noise``, schematic, slow_hot, 1.2 nA). With
+a longer stage 1 input the same run gave 630 uV/e, close to oscillation. The loop runs through
+``vbp_cmp``, which biases both stage 1's and stage 2's loads: fed from an ideal source, either
+load alone removed the peak, while 1 pF on the line left 1.18 times and a PMOS cascode on stage 2's
+load left 1.28 times. The gate capacitance of stage 2's input, three devices of 3 um by 1 um in
+series, now band-limits stage 1 near 8 MHz at slow_hot, which keeps the loop's gain below one. The
+same run gives a peak of 1.00 times the DC gain and 108.3 uV/e for both test charges, and so does
+fast_cold.
+
+Band-limiting stage 1 in the hold
+---------------------------------
+
+A capacitor on stage 1's output was meant to band-limit the channel, since the comparator is its
+only filter. On the corrected estimate it raised the noise at slow_hot and 1.2 nA from 165 e with
+none to 167, 182, 214 and 271 e with 50, 100, 200 and 400 fF (``noise`` deck with an ideal
+capacitor added, schematic). The auto-zero stores the front-end noise through its own loop,
+whose bandwidth (near 11 MHz) is set by stage 1's transconductance on the node and by the
+T-switch, and that sample acts at stage 1's DC gain. A filter that acts in the hold only lowers the
+signal's peak at stage 1's output and leaves the stored part, so every front-end term rises. A
+capacitor switched onto stage 1's output during the auto-zero only did not narrow the sample,
+because the T-switch's resistance on the node then sets it. Stage 1 is therefore left at the 8 to
+11 MHz that the gate capacitance of stage 2's input gives. About half of each front-end term's
+power is the stored sample, and narrowing it needs a slower auto-zero loop that still settles in
+the 100 ns of az.
+
+False hit guard over mismatch
+-----------------------------
+
+Stage 2 tripped only about 12 mV above stage 1, and over 10 mismatch samples at fast_hot with the
+analog supply at 1.08 V its output at the end of the auto-zero ranged from 400 to 879 mV, two
+samples below vddd/2, so only the driver's enable delay kept the column quiet when arm rose
+(design review of the first transistor-level channel). Stage 1's input is now 2 um by 1 um, and
+stage 2's input is three devices of 3 um by 1 um in series at 2/3 of stage 1's current. Stage 2
+then trips 16 to 22 mV above stage 1 over the same 10 samples (mean 18.7 mV, sigma 2.1 mV), its
+output ends every auto-zero at 890 mV or more, and the margin is 17 to 23 mV at the five corners
+(``comparator_step``, schematic). The bench checks the column up to 200 ns after arm rises, past
+the enable delay.
+
+Untrimmed threshold above its range
+-----------------------------------
+
+A first stack of three devices of 2 um by 1 um tripped 50 to 67 mV above stage 1. Referred to the
+node by stage 1's gain of about 20, that offset added to the threshold, most at slow_hot, where
+Q(0) came to 3918 e against at most 3460 e (``trim``, schematic, slow_hot, 1.2 nA; fast_cold at
+0 nA gave 2894 e). Wider stack devices bring the offset down to about 20 mV, and vth is now 0.70 V
+instead of 0.75 V.

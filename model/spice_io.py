@@ -50,3 +50,43 @@ def table(path, columns):
     if not np.all(np.isfinite(data)):
         raise ReadError(f"{path} holds a value that is not a number")
     return data
+
+
+def raw(path):
+    """An ngspice binary raw file as (plot name, {vector name: array}). Complex plots give complex arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ReadError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields, names, inside = {}, [], False
+    for line in header:
+        if inside:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise ReadError(f"{path} has a garbled variable line: {line!r}")
+            names.append(parts[1])
+        elif line.strip() == "Variables:":
+            inside = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ReadError(f"{path} has no variable or point count") from None
+    if count != len(names) or count < 2 or points < 2:
+        raise ReadError(f"{path} lists {len(names)} of {count} variables in {points} points")
+    complex_values = "complex" in fields.get("flags", "").lower()
+    width = 2 if complex_values else 1
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * width * count * points:
+        raise ReadError(f"{path} holds {len(body)} bytes of data, not {8 * width * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count, width)
+    values = values[..., 0] + 1j * values[..., 1] if complex_values else values[..., 0]
+    if not np.all(np.isfinite(values)):
+        raise ReadError(f"{path} holds a value that is not a number")
+    return fields.get("plotname", ""), {name: values[:, index] for index, name in enumerate(names)}

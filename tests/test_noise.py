@@ -1,85 +1,210 @@
-"""Tests of the noise integration"""
+"""Tests of the noise estimate"""
 
 import math
+import struct
 
 import numpy as np
 import pytest
 
 from model import noise
 
-
-def white(level, top, points=200001):
-    frequency = np.linspace(0, top, points)
-    return frequency, np.full(points, level)
+LEVEL = 1e-16
+CORNER = 1e5
 
 
-def test_white_noise_has_its_closed_form():
-    level, top, hold = 1e-8, 1e7, 1e-6
-    expected = level * math.sqrt(2 * top - math.sin(2 * math.pi * top * hold) / (math.pi * hold))
-    assert noise.weighted_rms(*white(level, top), hold) == pytest.approx(expected, rel=1e-3)
+def one_pole(points_per_decade=400):
+    frequency = np.logspace(1, 9, 8 * points_per_decade + 1)
+    return frequency, np.sqrt(LEVEL / (1 + (frequency / CORNER) ** 2))
 
 
-def test_auto_zero_doubles_the_power_of_fast_noise():
-    level, top = 1e-8, 1e8
-    assert noise.weighted_rms(*white(level, top), 1e-5) == pytest.approx(math.sqrt(2) * noise.rms(*white(level, top)), rel=1e-3)
+def test_one_pole_with_the_whole_noise_stored_has_its_closed_form():
+    frequency, density = one_pole()
+    hold = 2e-6
+    expected = 2 * LEVEL * math.pi * CORNER / 2 * (1 - math.exp(-2 * math.pi * CORNER * hold))
+    stored = np.ones(frequency.size)
+    assert noise.weighted_power(frequency, density, stored, hold) == pytest.approx(expected, rel=1e-3)
 
 
-def test_auto_zero_removes_slow_noise():
-    frequency = np.linspace(0, 1e3, 1001)
-    assert noise.weighted_rms(frequency, np.full(1001, 1e-6), 1e-6) < 0.01 * 1e-6 * math.sqrt(1e3)
+def test_one_pole_loop_stores_its_own_band_once():
+    frequency, density = one_pole()
+    loop = 3e5
+    stored = 1 / (1 + 1j * frequency / loop)
+    expected = LEVEL * math.pi / 2 * (CORNER + CORNER * loop / (CORNER + loop))
+    assert noise.weighted_power(frequency, density, stored, 1e-3) == pytest.approx(expected, rel=1e-3)
 
 
-def test_plain_rms_of_white_noise():
-    assert noise.rms(*white(1e-8, 1e6, 101)) == pytest.approx(1e-5)
+def test_nothing_stored_leaves_the_plain_power():
+    frequency, density = one_pole()
+    expected = LEVEL * math.pi * CORNER / 2
+    assert noise.weighted_power(frequency, density, np.zeros(frequency.size), 1e-5) == pytest.approx(expected, rel=1e-3)
+    assert noise.power(frequency, density) == pytest.approx(expected, rel=1e-3)
 
 
-def test_enc_adds_in_quadrature_and_divides_by_gain():
-    level, top = 1e-7, 1e6
-    front = (*white(level, top, 20001), 3e-6)
-    sampled = (*white(level / 10, top, 20001), 30e-6)
-    total, parts = noise.enc(front, sampled, 10e-6)
-    assert parts["front"] == pytest.approx(level * math.sqrt(2 * top) / 3e-6, rel=0.01)
-    assert parts["sampled"] == pytest.approx(level / 10 * math.sqrt(top) / 30e-6, rel=0.01)
-    assert total == pytest.approx(math.hypot(parts["front"], parts["sampled"]))
+def test_a_stored_sample_of_opposite_sign_adds():
+    frequency, density = one_pole()
+    hold = 2e-6
+    expected = 2 * LEVEL * math.pi * CORNER / 2 * (1 + math.exp(-2 * math.pi * CORNER * hold))
+    assert noise.weighted_power(frequency, density, -np.ones(frequency.size), hold) == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.parametrize("frequency, density", [([], []), ([1.0], [1e-9]), ([2.0, 1.0], [1e-9, 1e-9]),
-                                                ([1.0, 2.0], [1e-9, -1e-9]), ([1.0, 2.0, 3.0], [1e-9, 1e-9])])
-def test_bad_spectra_fail(frequency, density):
-    with pytest.raises(ValueError):
-        noise.weighted_rms(frequency, density, 1e-6)
-
-
-def test_zero_gain_fails():
-    with pytest.raises(ValueError):
-        noise.enc((*white(1e-8, 1e6, 11), 0.0), (*white(1e-8, 1e6, 11), 1e-6), 1e-5)
-
-
-def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
-    frequency = np.linspace(0, 1e6, 1001)
-    np.savetxt(tmp_path / "noise_front.txt", np.column_stack([frequency, np.full(1001, 1e-7)]))
-    np.savetxt(tmp_path / "noise_node.txt", np.column_stack([frequency, np.full(1001, 1e-8)]))
-    (tmp_path / "run.log").write_text("gain_sf_uv = 10\ngain_node_uv = 5\n")
-    monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
-    noise.main()
-    printed = capsys.readouterr().out
-    assert f"enc_front_e = {1e-7 * math.sqrt(2e6) / 10e-6:.4g}" in printed
-    assert f"enc_sampled_e = {1e-8 * 1e3 / 5e-6:.4g}" in printed
-
-
-def test_main_fails_without_a_gain(tmp_path, monkeypatch):
-    frequency = np.linspace(0, 1e6, 11)
-    np.savetxt(tmp_path / "noise_front.txt", np.column_stack([frequency, np.full(11, 1e-7)]))
-    np.savetxt(tmp_path / "noise_node.txt", np.column_stack([frequency, np.full(11, 1e-8)]))
-    (tmp_path / "run.log").write_text("gain_sf_uv = 10\n")
-    monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
-    with pytest.raises(Exception):
-        noise.main()
-
-
-def test_log_grid_keeps_the_weight():
+def test_coarse_log_grid_keeps_the_weight():
     frequency = np.logspace(2, 10, 8 * 20 + 1)
     density = np.full(frequency.size, 1e-8)
     top, bottom, hold = frequency[-1], frequency[0], 10e-6
     exact = 2 * (top - bottom) - (math.sin(2 * math.pi * top * hold) - math.sin(2 * math.pi * bottom * hold)) / (math.pi * hold)
-    assert noise.weighted_rms(frequency, density, hold) == pytest.approx(1e-8 * math.sqrt(exact), rel=1e-4)
+    assert noise.weighted_power(frequency, density, np.ones(frequency.size), hold) == pytest.approx(1e-16 * exact, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, density", [([], []), ([1.0], [1e-9]), ([2.0, 1.0], [1e-9, 1e-9]),
+                                                ([1.0, 2.0], [1e-9, -1e-9]), ([1.0, 2.0, 3.0], [1e-9, 1e-9]),
+                                                ([1.0, 2.0], [1e-9, float("nan")])])
+def test_bad_spectra_fail(frequency, density):
+    with pytest.raises(noise.EstimateError):
+        noise.weighted_power(frequency, density, np.ones(len(frequency)), 1e-6)
+
+
+@pytest.mark.parametrize("stored, hold", [(np.ones(3), 1e-6), (np.array([1, np.nan, 1, 1]), 1e-6), (np.ones(4), 0.0)])
+def test_bad_stored_fraction_or_hold_fails(stored, hold):
+    with pytest.raises(noise.EstimateError):
+        noise.weighted_power([1.0, 2.0, 3.0, 4.0], [1e-9] * 4, stored, hold)
+
+
+def loop_responses(frequency, gain=20.0, pole=5e6, loop=10e6, coupling=0.55, resistance=4e5):
+    """Responses of an inverting stage 1 of this gain and pole, with the auto-zero loop of one pole."""
+    stage = -gain / (1 + 1j * frequency / pole)
+    sf = np.full(frequency.size, 1e7, complex)
+    closed = 1 / (1 + 1j * frequency / loop)
+    hold_input = {"first": stage * coupling * sf, "node": coupling * sf, "sf": sf}
+    az_input = {"first": (1 - closed) * coupling * sf, "node": (1 - closed) * coupling * sf, "sf": sf}
+    impedance = resistance / (1 + 1j * frequency / pole)
+    hold_first = {"first": impedance, "node": np.zeros(frequency.size, complex), "sf": np.zeros(frequency.size, complex)}
+    az_first = {"first": impedance * closed / (1 + gain), "node": impedance * closed / (1 + gain), "sf": hold_first["sf"]}
+    return hold_input, az_input, hold_first, az_first, stage, closed
+
+
+def test_stored_fractions_follow_the_loop():
+    frequency = np.logspace(2, 10, 81)
+    hold_input, az_input, hold_first, az_first, stage, closed = loop_responses(frequency)
+    through_node, through_stage, dc_gain = noise.stored_fractions(hold_input, az_input, hold_first, az_first)
+    assert dc_gain == pytest.approx(stage[0])
+    assert through_node == pytest.approx(closed * stage[0] / stage)
+    assert through_stage[0] == pytest.approx(20 / 21, rel=1e-4)
+    assert through_stage.real[0] > 0
+
+
+def test_a_stage_that_does_not_invert_fails():
+    frequency = np.logspace(2, 10, 81)
+    hold_input, az_input, hold_first, az_first, _, _ = loop_responses(frequency)
+    hold_input["first"] = -hold_input["first"]
+    with pytest.raises(noise.EstimateError):
+        noise.stored_fractions(hold_input, az_input, hold_first, az_first)
+
+
+def test_bandwidth_of_one_pole():
+    frequency = np.logspace(2, 10, 801)
+    assert noise.bandwidth(frequency, 1 / (1 + 1j * frequency / 3e6)) == pytest.approx(3e6, rel=0.01)
+    with pytest.raises(noise.EstimateError):
+        noise.bandwidth(frequency, np.ones(frequency.size))
+
+
+def noise_plot(frequency, devices):
+    """A noise plot as ngspice writes it: each device's total and one part of it."""
+    plot = {"frequency": frequency}
+    for name, density in devices.items():
+        plot[name] = density
+        plot[name + "_thermal"] = density
+    plot["onoise_spectrum"] = np.sqrt(np.sum([density**2 for density in devices.values()], axis=0))
+    return plot
+
+
+def test_devices_are_read_by_path():
+    frequency = np.logspace(2, 4, 3)
+    plot = noise_plot(frequency, {"onoise_n.xpixel.xcore.xamp.xinput.nsg13_lv_pmos": np.full(3, 3e-9),
+                                  "onoise_r.xvth.rsource": np.full(3, 4e-9), "onoise_r1": np.full(3, 1e-9)})
+    found = noise.devices(plot)
+    assert sorted(found) == ["r1", "xpixel.xcore.xamp.xinput", "xvth.rsource"]
+    plot["onoise_spectrum"] = plot["onoise_spectrum"] * 2
+    with pytest.raises(noise.EstimateError):
+        noise.devices(plot)
+
+
+def test_switch_noise_is_sampled_once_at_stage_gain():
+    frequency = np.linspace(0, 1e6, 1001)
+    flat = np.full(frequency.size, 1e-8)
+    hold = {"xpixel.xcore.xcomparator.xaznode": flat * 0, "xpixel.xcore.xcomparator.xin1": flat,
+            "xpixel.xcore.xamp.xinput": flat}
+    az = {"xpixel.xcore.xcomparator.xaznode": flat / 10}
+    zero = np.zeros(frequency.size, complex)
+    parts = noise.estimate(frequency, hold, az, zero, zero, -20.0, 1e-5)
+    assert parts["xpixel.xcore.xcomparator.xaznode"] == pytest.approx(400 * 1e-18 * 1e6)
+    assert parts["xpixel.xcore.xamp.xinput"] == pytest.approx(1e-16 * 1e6)
+    with pytest.raises(noise.EstimateError):
+        noise.estimate(frequency, hold, {"xpixel.xcore.xamp.xinput": flat}, zero, zero, -20.0, 1e-5)
+
+
+def write_raw(path, plotname, vectors, complex_values=False):
+    """A binary raw file in ngspice's layout."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: today", f"Plotname: {plotname}", f"Flags: {'complex' if complex_values else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = bytearray()
+    for point in range(points):
+        for name in names:
+            value = complex(vectors[name][point])
+            body += struct.pack("<dd", value.real, value.imag) if complex_values else struct.pack("<d", value.real)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + bytes(body))
+
+
+def write_run(folder, small=100.0, large=100.0):
+    """A noise run of white spectra, a stage 1 source and a T-switch, with an auto-zero loop of one pole."""
+    frequency = np.logspace(2, 8, 601)
+    hold_input, az_input, hold_first, az_first, _, _ = loop_responses(frequency, loop=1e4)
+    for name, response in (("hold_input", hold_input), ("az_input", az_input), ("hold_first", hold_first), ("az_first", az_first)):
+        write_raw(folder / f"ac_{name}.raw", "AC Analysis", {"frequency": frequency, "v(first)": response["first"],
+                                                             "v(node)": response["node"], "v(sf)": response["sf"]}, True)
+    flat = np.full(frequency.size, 1e-6)
+    write_raw(folder / "noise_hold.raw", "Noise Spectral Density Curves",
+              noise_plot(frequency, {"onoise_n.xpixel.xcore.xcomparator.xin1.nsg13_lv_nmos": flat,
+                                     "onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat * 0}))
+    write_raw(folder / "noise_az.raw", "Noise Spectral Density Curves",
+              noise_plot(frequency, {"onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat / 10}))
+    (folder / "run.log").write_text(f"gain_small_uv = {small}\ngain_first_uv = {large}\n")
+    return frequency
+
+
+def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
+    frequency = write_run(tmp_path)
+    monkeypatch.setattr("sys.argv", ["noise", str(tmp_path), "--hold", "1e-2"])
+    noise.main()
+    printed = capsys.readouterr().out
+    low, high, loop, stored = frequency[0], frequency[-1], 1e4, 20 / 21
+    hold_power = 1e-12 * (high - low + stored**2 * loop * (math.atan(high / loop) - math.atan(low / loop)))
+    switch_power = 400 * 1e-14 * (high - low)
+    assert float(printed.split("enc_e = ")[1].split()[0]) == pytest.approx(math.sqrt(hold_power + switch_power) / 100e-6, rel=1e-3)
+    assert float(printed.split("enc_switch_e = ")[1].split()[0]) == pytest.approx(math.sqrt(switch_power) / 100e-6, rel=1e-3)
+    assert float(printed.split("az_bandwidth_mhz = ")[1].split()[0]) == pytest.approx(0.01, rel=0.01)
+    assert "stage1_gain = 20\n" in printed
+
+
+def test_main_fails_when_stage_1_is_not_linear(tmp_path, monkeypatch):
+    write_run(tmp_path, small=120.0)
+    monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
+    with pytest.raises(noise.EstimateError):
+        noise.main()
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no_gain"])
+def test_main_fails_on_a_damaged_run(tmp_path, monkeypatch, damage):
+    write_run(tmp_path)
+    if damage == "missing":
+        (tmp_path / "ac_az_first.raw").unlink()
+    elif damage == "truncated":
+        data = (tmp_path / "noise_hold.raw").read_bytes()
+        (tmp_path / "noise_hold.raw").write_bytes(data[:-8])
+    else:
+        (tmp_path / "run.log").write_text("gain_small_uv = 100\n")
+    monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
+    with pytest.raises(ValueError):
+        noise.main()

@@ -1,5 +1,9 @@
 """Tests of the ngspice readers"""
 
+import math
+import subprocess
+
+import numpy as np
 import pytest
 
 from model import spice_io
@@ -35,3 +39,61 @@ def test_garbled_table_fails(tmp_path, text):
     data.write_text(text)
     with pytest.raises(spice_io.ReadError):
         spice_io.table(data, 1)
+
+
+RC_DECK = """RC noise
+vin in 0 dc 0 ac 1
+r1 in out 10k
+c1 out 0 1p
+.control
+set filetype=binary
+ac dec 50 1k 1e12
+write rc_ac.raw v(out)
+noise v(out) vin dec 50 1 1e12 1
+setplot previous
+write rc_noise.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    (folder / "rc.sp").write_text(RC_DECK)
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def test_raw_noise_of_an_rc_is_kt_over_c(rc_run):
+    plotname, plot = spice_io.raw(rc_run / "rc_noise.raw")
+    assert "noise" in plotname.lower()
+    frequency, density = plot["frequency"], plot["onoise_spectrum"]
+    power = float(np.sum((density[1:] ** 2 + density[:-1] ** 2) / 2 * np.diff(frequency)))
+    assert power == pytest.approx(1.380649e-23 * 300.15 / 1e-12, rel=0.01)
+    assert set(plot) >= {"onoise_r1", "inoise_spectrum"}
+
+
+def test_raw_ac_of_an_rc_falls_3_db_at_its_pole(rc_run):
+    _, plot = spice_io.raw(rc_run / "rc_ac.raw")
+    frequency, response = plot["frequency"].real, plot["v(out)"]
+    assert np.iscomplexobj(response)
+    pole = 1 / (2 * math.pi * 10e3 * 1e-12)
+    at_pole = np.interp(math.log(pole), np.log(frequency), np.abs(response))
+    assert at_pole == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert np.angle(np.interp(math.log(pole), np.log(frequency), response.real)
+                    + 1j * np.interp(math.log(pole), np.log(frequency), response.imag), deg=True) == pytest.approx(-45, abs=1)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "no_binary", "count", "missing"])
+def test_damaged_raw_fails(rc_run, tmp_path, damage):
+    data = (rc_run / "rc_ac.raw").read_bytes()
+    path = tmp_path / "damaged.raw"
+    if damage == "truncated":
+        path.write_bytes(data[:-16])
+    elif damage == "no_binary":
+        path.write_bytes(data.replace(b"Binary:", b"Values:"))
+    elif damage == "count":
+        path.write_bytes(data.replace(b"No. Variables: 2", b"No. Variables: 3"))
+    with pytest.raises(spice_io.ReadError):
+        spice_io.raw(path)

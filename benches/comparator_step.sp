@@ -157,21 +157,22 @@ echo "col_az_na = $&col_az_na"
 echo "col_az_fc = $&col_az_fc"
 echo "guard_col_na = $&guard_col_na"
 
-* Read stage 2's output at the end of each auto-zero
-meas tran out_end1 find v(out) at=0.2095u
-meas tran out_end2 find v(out) at=14.3095u
+* Read stage 2's output just before arm rises, after the T-switch has opened
+meas tran out_end1 find v(out) at=0.2195u
+meas tran out_end2 find v(out) at=14.3195u
 let guard_out_mv = 1e3*min(out_end1, out_end2)
 echo "guard_out_mv = $&guard_out_mv"
 
-* Measure the guard margin, stage 2's trip point above stage 1's
+* Measure the guard margin, stage 2's trip point above stage 1's output just before arm rises
 * The code 0 ramp moves stage 1's output slowly, so its level where stage 2's output falls
 * through half of vddd is stage 2's trip point.
-meas tran first_end1 find v(xcomparator.first) at=0.2095u
+meas tran first_open1 find v(xcomparator.first) at=0.2195u
+meas tran first_open2 find v(xcomparator.first) at=14.3195u
 meas tran logic_v find v(vddd) at=0.1u
 let half = logic_v/2
 meas tran t_stage2 when v(out)=$&half fall=1 from=10.3u to=13.9u
 meas tran first_stage2 find v(xcomparator.first) at=t_stage2
-let guard_margin_mv = 1e3*(first_stage2 - first_end1)
+let guard_margin_mv = 1e3*(first_stage2 - max(first_open1, first_open2))
 echo "guard_margin_mv = $&guard_margin_mv"
 .endc
 .end

@@ -2,4 +2,4 @@
 
 * Threshold step, trim step and injection levels
 * vth and vtrim are set from the measured charge gain, so that Q(0) and the trim step stay in range.
-.param vth=0.70 vtrim=0.031 vcal=0.051
+.param vth=0.643 vtrim=0.028 vcal=0.051

@@ -95,8 +95,8 @@ n that the auto-zero stored, as seen at stage 1's output. ``model/noise.py`` tak
 ``.ac`` runs of the hold and auto-zero states. For sources that reach the decision through the
 node, G is the closed loop's response H times A(0) / A(f), where A is stage 1's gain in the hold,
 because the stored sample acts as an offset at stage 1's DC gain while the live noise passes
-stage 1's own bandwidth. For stage 1's own devices and its load bias, G comes from a current
-injected into stage 1's output. Each device's hold spectrum is weighted by
+stage 1's own bandwidth. For the devices of both stages and stage 1's load bias, G comes from a
+current injected into stage 1's output. Each device's hold spectrum is weighted by
 \|1 - G exp(-j 2 pi f t)\|\ :sup:`2`, integrated exactly over each segment of the log grid, and the
 T-switch's own noise on the node in the auto-zero state is added once, as a sample at stage 1's DC
 gain. The script prints the 12 largest devices in its log (``split:`` lines).
@@ -148,17 +148,25 @@ Stage 2 tripped only about 12 mV above stage 1, and over 10 mismatch samples at 
 analog supply at 1.08 V its output at the end of the auto-zero ranged from 400 to 879 mV, two
 samples below vddd/2, so only the driver's enable delay kept the column quiet when arm rose
 (design review of the first transistor-level channel). Stage 1's input is now 2 um by 1 um, and
-stage 2's input is three devices of 3 um by 1 um in series at 2/3 of stage 1's current. Stage 2
-then trips 16 to 22 mV above stage 1 over the same 10 samples (mean 18.7 mV, sigma 2.1 mV), its
-output ends every auto-zero at 890 mV or more, and the margin is 17 to 23 mV at the five corners
-(``comparator_step``, schematic). The bench checks the column up to 200 ns after arm rises, past
-the enable delay.
+stage 2's input is three devices of 3 um by 1 um in series at 2/3 of stage 1's current. Just
+before arm rises, stage 2 now trips 23.1 to 29.0 mV above stage 1's output over the same 10
+samples (mean 25.8 mV, sigma 1.9 mV), and its output is at 924 mV or more. The margin is 23 to
+28 mV at the five corners (``comparator_step``, schematic). The bench checks the column up to
+200 ns after arm rises, past the enable delay, and the project's rows ``arm_guard`` and
+``arm_guard_margin`` hold both over 10 samples at fast_hot with the analog supply at 1.08 V.
 
-Untrimmed threshold above its range
------------------------------------
+Untrimmed threshold out of its range
+------------------------------------
 
 A first stack of three devices of 2 um by 1 um tripped 50 to 67 mV above stage 1. Referred to the
 node by stage 1's gain of about 20, that offset added to the threshold, most at slow_hot, where
-Q(0) came to 3918 e against at most 3460 e (``trim``, schematic, slow_hot, 1.2 nA; fast_cold at
-0 nA gave 2894 e). Wider stack devices bring the offset down to about 20 mV, and vth is now 0.70 V
-instead of 0.75 V.
+Q(0) came to 3918 e against at most 3460 e (``trim``, schematic, slow_hot, 1.2 nA). Wider stack
+devices brought the offset down to about 20 mV, but Q(0) was still 3562 e at slow_hot and 0 nA
+with vth at 0.70 V. The charge that the T-switch's node-side device left on the node when az fell
+also moved the threshold, by 0.6 mV at slow corners and 1.6 mV at fast ones, which widened the
+spread of Q(0) over corners, and it moved stage 1's output toward stage 2's trip point in the
+10 ns before arm rises. A dummy device of half the node-side one, driven by the inverse of az, now
+takes that charge back (0.05 to 0.5 mV left), and vth is 0.643 V and vtrim 28 mV, which centre
+Q(0) between slow_hot at 0 nA and fast_cold at 1.2 nA and keep the step between 50 and 67 e. The
+dummy's gate sits at vddd through the hold, and its gate current moves the drift at fast_hot and
+85 C from 8.4 e toward firing to 17.8 e away from it (``drift``, schematic, 0 nA).

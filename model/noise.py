@@ -19,8 +19,8 @@ from model import spice_io
 # - The operating point has stage 1's output at its own trip point, about 20 mV below stage 2's,
 #   where the decision is taken and stage 2's Miller capacitance band-limits stage 1 a little more.
 # - Sources reaching the decision through the node use the loop response of the follower's signal,
-#   and stage 1's own devices and its load bias that of a current into stage 1's output. Stage 1's
-#   gate current noise, which enters at the node, goes with stage 1.
+#   and the devices of both stages and stage 1's load bias that of a current into stage 1's output.
+#   Stage 1's gate current noise, which enters at the node, goes with stage 1.
 # - Only the T-switch pair is counted as a sampled-only source. The plate switches of CTH and the trim
 #   weights act in one state each but are weighted like sources of both, which moves the total by well
 #   under 1 %.
@@ -28,7 +28,7 @@ from model import spice_io
 # Devices by their path in the bench. An extracted core renames its devices, so these must name them
 # there too; a run that finds none of them fails.
 SWITCH = re.compile(r"xcomparator[._]xaz(node|out)\b")
-STAGE1 = re.compile(r"xcomparator[._]x(in1|load1)\b|xbias_back\.xbp\b")
+STAGES = re.compile(r"xcomparator[._]x(in1|load1|in2\w*|load2)\b|xbias_back\.xbp\b")
 
 TEST_CHARGES = (20.0, 40.0)
 LINEARITY = 0.05
@@ -137,11 +137,11 @@ def estimate(frequency, hold_devices, az_devices, through_node, through_stage, d
     """Mean square at stage 1's output for each device: its hold noise less what the auto-zero stored,
     and for the T-switch its own noise sampled on the node when the switch opens."""
     switches = [name for name in az_devices if SWITCH.search(name)]
-    stage = [name for name in hold_devices if STAGE1.search(name)]
+    stage = [name for name in hold_devices if STAGES.search(name)]
     if not switches:
         raise EstimateError("no T-switch device in the auto-zero noise")
     if not stage:
-        raise EstimateError("no stage 1 device in the hold noise")
+        raise EstimateError("no device of the comparator stages in the hold noise")
     result = {}
     for name, density in hold_devices.items():
         if name in switches:
@@ -214,7 +214,7 @@ def main():
     print(f"stage1_peaking = {np.max(np.abs(stage_gain)) / abs(dc_gain):.4g}")
     print(f"hold_bandwidth_mhz = {bandwidth(frequency, stage_gain) / 1e6:.4g}")
     print(f"az_bandwidth_mhz = {bandwidth(frequency, through_node * stage_gain / dc_gain) / 1e6:.4g}")
-    print(f"enc_stage1_e = {math.sqrt(sum(parts[name] for name in parts if STAGE1.search(name))) / gain:.4g}")
+    print(f"enc_stages_e = {math.sqrt(sum(parts[name] for name in parts if STAGES.search(name))) / gain:.4g}")
     print(f"enc_switch_e = {sampled:.4g}")
     print(f"enc_e = {total:.4g}")
 

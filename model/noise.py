@@ -183,6 +183,9 @@ def main():
     # Read the gains and check that stage 1 stayed linear
     print("noise: reading the gains", file=sys.stderr)
     found = spice_io.figures(os.path.join(args.folder, "run.log"))
+    az, arm = spice_io.figure(found, "hold_az_v"), spice_io.figure(found, "hold_arm_v")
+    if not arm > 0.5 or not az < 0.1 * arm:
+        raise EstimateError(f"the gains were not taken in the hold state (az {az:.3g} V, arm {arm:.3g} V)")
     small, large = spice_io.figure(found, "gain_small_uv"), spice_io.figure(found, "gain_first_uv")
     if not small > 0 or not large > 0:
         raise EstimateError("a test charge gave no step at stage 1's output")

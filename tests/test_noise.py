@@ -157,7 +157,7 @@ def write_raw(path, plotname, vectors, complex_values=False):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + bytes(body))
 
 
-def write_run(folder, small=100.0, large=100.0):
+def write_run(folder, small=100.0, large=100.0, az=0.0):
     """A noise run of white spectra, a stage 1 source and a T-switch, with an auto-zero loop of one pole."""
     frequency = np.logspace(2, 8, 601)
     hold_input, az_input, hold_first, az_first, _, _ = loop_responses(frequency, loop=1e4)
@@ -170,7 +170,7 @@ def write_run(folder, small=100.0, large=100.0):
                                      "onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat * 0}))
     write_raw(folder / "noise_az.raw", "Noise Spectral Density Curves",
               noise_plot(frequency, {"onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat / 10}))
-    (folder / "run.log").write_text(f"gain_small_uv = {small}\ngain_first_uv = {large}\n")
+    (folder / "run.log").write_text(f"hold_az_v = {az}\nhold_arm_v = 1.2\ngain_small_uv = {small}\ngain_first_uv = {large}\n")
     return frequency
 
 
@@ -188,8 +188,9 @@ def test_main_reads_a_run(tmp_path, monkeypatch, capsys):
     assert "stage1_gain = 20\n" in printed
 
 
-def test_main_fails_when_stage_1_is_not_linear(tmp_path, monkeypatch):
-    write_run(tmp_path, small=120.0)
+@pytest.mark.parametrize("small, az", [(120.0, 0.0), (100.0, 1.2)])
+def test_main_fails_when_stage_1_is_not_linear_or_not_in_the_hold(tmp_path, monkeypatch, small, az):
+    write_run(tmp_path, small=small, az=az)
     monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
     with pytest.raises(noise.EstimateError):
         noise.main()
@@ -204,7 +205,7 @@ def test_main_fails_on_a_damaged_run(tmp_path, monkeypatch, damage):
         data = (tmp_path / "noise_hold.raw").read_bytes()
         (tmp_path / "noise_hold.raw").write_bytes(data[:-8])
     else:
-        (tmp_path / "run.log").write_text("gain_small_uv = 100\n")
+        (tmp_path / "run.log").write_text("hold_az_v = 0\nhold_arm_v = 1.2\ngain_small_uv = 100\n")
     monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
     with pytest.raises(ValueError):
         noise.main()

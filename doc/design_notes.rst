@@ -131,12 +131,12 @@ Band-limiting stage 1 in the hold
 A capacitor on stage 1's output was meant to band-limit the channel, since the comparator is its
 only filter. On the corrected estimate it raised the noise at slow_hot and 1.2 nA from 165 e with
 none to 167, 182, 214 and 271 e with 50, 100, 200 and 400 fF (``noise`` deck with an ideal
-capacitor added, schematic). The auto-zero stores the front-end noise through its own loop,
+capacitor added, schematic, first comparator with an ideal 1 pF on ``vbp_cmp``). The auto-zero stores the front-end noise through its own loop,
 whose bandwidth (near 11 MHz) is set by stage 1's transconductance on the node and by the
 T-switch, and that sample acts at stage 1's DC gain. A filter that acts in the hold only lowers the
 signal's peak at stage 1's output and leaves the stored part, so every front-end term rises. A
-capacitor switched onto stage 1's output during the auto-zero only did not narrow the sample,
-because the T-switch's resistance on the node then sets it. Stage 1 is therefore left at the 8 to
+capacitor of 0.5 to 2 pF switched onto stage 1's output during the auto-zero only did not narrow
+the sample (10 to 14 MHz), because the T-switch's resistance on the node then sets it. Stage 1 is therefore left at the 8 to
 11 MHz that the gate capacitance of stage 2's input gives. About half of each front-end term's
 power is the stored sample, and narrowing it needs a slower auto-zero loop that still settles in
 the 100 ns of az.

@@ -1,0 +1,5 @@
+* Bench references
+
+* Threshold step, trim step and injection levels
+* vth and vtrim are set from the measured charge gain, so that Q(0) and the trim step stay in range.
+.param vth=0.643 vtrim=0.028 vcal=0.051

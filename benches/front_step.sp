@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbias vbias 0 {vdd}
 xbias vfb vcasp vbn_csa vbn_sf vbias 0 bias_front
-xcal vcal 0 reference v=0.051
+xcal vcal 0 reference v=0.032
 
 * Injection strobe, high from 3 us to 5 us
 vinjwave injwave 0 pulse(0 {vddd} 3u 100p 100p 2u 20u)
@@ -20,8 +20,8 @@ xsmall in 0 charge q=2000 t0=1u
 xlarge in 0 charge q=25000 t0=7u
 
 * Front end loaded by the comparator input
-xamp in out inj vcal vfb vcasp vbn_csa vdda vddd 0 charge_amp
-xfollower out follow vbn_sf vdda 0 follower
+xamp in out inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd 0 charge_amp
+xfollower out follow vbp_lift vbn_sf vdda 0 follower
 xcac follow node cap_cmim w=2u l=2u m=45
 xnode node 0 cap_cmim w=2u l=2u m=34
 rnode node 0 1g

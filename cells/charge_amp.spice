@@ -1,18 +1,24 @@
 * Charge amplifier
-.subckt charge_amp in out inj vcal vfb vcasp vbn_csa vdda vddd vss
+.subckt charge_amp in out inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd vss
 
 * Cascoded inverter
-xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ 12 uA in moderate inversion, L for 1/f and matching
-xcascode out vcasp cascode vdda sg13_lv_pmos w=8u l=0.5u ng=2 $ raises output resistance, keeps Miller off the input
-xsource out vbn_csa vss vss sg13_lv_nmos w=3u l=3u $ 12 uA, long L for low gm and noise
-xload out vss cap_cmim w=8u l=8u $ 97 fF output load sets the noise bandwidth
+xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ 11 uA in weak inversion for gm, L for 1/f
+xcascode out vcasp cascode vdda sg13_lv_pmos w=32u l=0.3u ng=8 $ weak inversion for the least Vdsat
+xsource out vbn_csa lower vss sg13_lv_nmos w=40u l=1u ng=8 $ upper device of a composite source
+xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u $ 12 uA, long L for low gm, runs at the edge of saturation
+xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noise bandwidth
 
-* Feedback
-xcf out in cap_cmim w=2.45u l=2.45u $ CF, 9.4 fF with its perimeter
-xfeedback out vfb in vdda sg13_lv_pmos w=2u l=5u $ weak inversion, I_s near 3 nA from vfb
+* Feedback, returned from 0.1 V above the output
+* The lift source drives about 1 uA through xshift into the output, so the feedback holds the
+* output 0.1 V below the input. Without it the input and the cascode share only the input's Vsg,
+* which is too little for both at fast_hot.
+xlift lift vbp_lift vdda vdda sg13_lv_pmos w=2.7u l=3u $ a third of the follower current, long L for low gm
+xshift lift out vss rppd w=0.5u l=170u $ 90 kOhm, rppd for its small spread and drift
+xcf out in cap_cmim w=2.53u l=2.53u $ CF, 10 fF with its perimeter
+xfeedback lift vfb in vdda sg13_lv_pmos w=2u l=5u $ weak inversion, I_s near 3 nA from vfb
 
 * Test injection
-xcinj plate in cap_cmim w=2u l=2u $ 1 Cu, 2000 e at 51 mV of vcal
+xcinj plate in cap_cmim w=2.53u l=2.53u $ equal to CF, 2000 e at 32 mV of vcal
 xcal plate inj vcal vss sg13_lv_nmos w=0.3u l=0.13u $ small to limit charge injection
 xground plate inj_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * Invert inj on vddd

@@ -1,0 +1,200 @@
+"""Headroom of the saturated analog devices in the hold state"""
+
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+from model import rig, spice_io
+
+# The pixel core sits at this place in the rig. Its inner nets are named x1.n in the schematic and
+# x1_n in an extracted core, so both are written x1_n here.
+CORE = "xpixel.xcore."
+
+# Force the comparator node this far from stage 1's trip point to make the hold quiet or a hit
+OFFSET = 0.1
+
+# Least sink current, in amperes, that shows the driver is on
+DRIVER_ON = 1e-6
+
+
+@dataclass(frozen=True)
+class Role:
+    """A saturated device, named by its block and job and found by its gate and channel nets."""
+    block: str
+    name: str
+    kind: str
+    gate: str
+    channel: frozenset
+    states: tuple = ("quiet", "hit")
+
+
+def role(block, name, kind, gate, drain, source, states=("quiet", "hit")):
+    return Role(block, name, kind, gate, frozenset((drain, source)), states)
+
+
+# The lower device of the composite source and the feedback device are left out: the first runs
+# at the edge of saturation by design, the second in weak inversion with a few mV across it. The
+# driver sink carries current only with a hit. The converter's copy and its reference pair meet at
+# the decision node, so each is saturated only on its own side of a decision: the copy without a
+# hit, the reference and its cascode with one.
+ROLES = (
+    role("charge_amp", "input", "pmos", "in", "xamp_cascode", "vdda"),
+    role("charge_amp", "cascode", "pmos", "vcasp", "amp", "xamp_cascode"),
+    role("charge_amp", "source", "nmos", "vbn_csa", "amp", "xamp_lower"),
+    role("charge_amp", "lift", "pmos", "vbp_lift", "xamp_lift", "vdda"),
+    role("follower", "diode", "pmos", "vbp_lift", "vbp_lift", "vdda"),
+    role("follower", "driver", "nmos", "amp", "vbp_lift", "sf"),
+    role("follower", "sink", "nmos", "vbn_sf", "sf", "0"),
+    role("driver", "sink", "nmos", "vbn_out", "col", "xdriver_tail", states=("hit",)),
+    role("column_converter", "sink", "nmos", "vbn_col", "col", "0"),
+    role("column_converter", "common_gate", "nmos", "vcg", "xconverter.drain", "col"),
+    role("column_converter", "copy", "pmos", "xconverter.drain", "xconverter.compare", "vddc", states=("quiet",)),
+    role("column_converter", "reference", "nmos", "vbn_col", "xconverter.reference", "0", states=("hit",)),
+    role("column_converter", "cascode", "nmos", "vcg", "xconverter.compare", "xconverter.reference", states=("hit",)),
+)
+
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+\.nsg13_lv_([np])mos)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+@dataclass(frozen=True)
+class Device:
+    instance: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+
+def net(name):
+    """A listing's net in the form that ROLES uses."""
+    name = name.lower()
+    if name.startswith(CORE):
+        return name[len(CORE):].replace(".", "_")
+    return name
+
+
+def devices(listing):
+    """The sg13_lv MOS devices of an expanded ngspice listing."""
+    found = []
+    for line in listing.split("\n"):
+        match = DEVICE.match(line)
+        if match:
+            instance, letter, drain, gate, source, _, model = match.groups()
+            kind = f"{letter}mos"
+            if f"lv_{kind}" not in model.lower():
+                raise ValueError(f"device {instance} names the model {model}")
+            found.append(Device(instance, kind, net(drain), net(gate), net(source)))
+    if not found:
+        raise ValueError("the listing holds no sg13_lv device")
+    return found
+
+
+def assign(roles, found):
+    """Each role with the devices that fill it. A role that no device fills is an error."""
+    assigned = {}
+    for each in roles:
+        matches = [device for device in found if device.kind == each.kind and device.gate == each.gate
+                   and frozenset((device.drain, device.source)) == each.channel]
+        if not matches:
+            raise ValueError(f"no {each.kind} with gate {each.gate} and channel {sorted(each.channel)} "
+                             f"for the {each.block} {each.name}")
+        assigned[each] = matches
+    return assigned
+
+
+def margin(vds, vdss):
+    """Vds less Vdsat in volts, from the signed values of either device type."""
+    return abs(vds) - abs(vdss)
+
+
+def least(margins):
+    """The smallest of (margin, label) pairs."""
+    margins = list(margins)
+    if not margins:
+        raise ValueError("no margin to judge")
+    return min(margins, key=lambda pair: pair[0])
+
+
+def listing_run(channel, elements):
+    """Write the expanded listing, and find stage 1's trip point with the auto-zero loop closed."""
+    control = ["listing expand > listing.txt", "op", "let trip_v = v(node)", "print trip_v"]
+    found, _ = channel.run("listing", {}, elements(vaz=channel.vddd, varm=0.0), control)
+    path = channel.folder / "listing.txt"
+    if not path.is_file():
+        raise rig.SimulationError("ngspice wrote no listing")
+    text = path.read_text(errors="replace")
+    path.unlink()
+    return text, spice_io.figure(found, "trip_v")
+
+
+def hold_run(channel, elements, assigned, trip):
+    """Operating points of the quiet hold and of the hold with a hit. Returns (margin, label) pairs."""
+    names = {}
+    prints = []
+    for each, matches in assigned.items():
+        for index, device in enumerate(matches):
+            key = f"d{len(names)}"
+            names[key] = (each, device)
+            probe = f"@{device.instance}"
+            prints += [f"let {key}_vds = {probe}[vds]", f"let {key}_vdss = {probe}[vdss]", f"let {key}_ids = {probe}[ids]"]
+    control = []
+    for state, level in (("quiet", trip + OFFSET), ("hit", trip - OFFSET)):
+        control += [f"alter vforce dc = {level}", "op", f"let {state}_hit_v = v(hit)", f"print {state}_hit_v"]
+        control += [line.replace("let d", f"let {state}_d") for line in prints]
+        control += [f"print {state}_{key}_{item}" for key in names for item in ("vds", "vdss", "ids")]
+    force = ["vforce force 0 dc 0", "lforce force node 1"]
+    found, _ = channel.run("hold", {}, elements(vaz=0.0, varm=channel.vddd) + force, control)
+
+    if rig.digital(spice_io.figure(found, "quiet_hit_v"), channel.vddd):
+        raise rig.SimulationError("the converter reports a hit in the quiet hold")
+    if not rig.digital(spice_io.figure(found, "hit_hit_v"), channel.vddd):
+        raise rig.SimulationError("the converter reports no hit with the node below its trip point")
+
+    margins = []
+    for state in ("quiet", "hit"):
+        for key, (each, device) in names.items():
+            if state not in each.states:
+                continue
+            value = lambda item: spice_io.figure(found, f"{state}_{key}_{item}")
+            if each.block == "driver" and abs(value("ids")) < DRIVER_ON:
+                raise rig.SimulationError(f"the driver sink carries {abs(value('ids')) * 1e6:.2f} uA in the hit state")
+            margins.append((margin(value("vds"), value("vdss")), f"{each.block} {each.name} ({device.instance}, {state})"))
+    return margins
+
+
+def elements_for(code=16):
+    """Strobes and the static trim code, each through a kit buffer, as the noise bench drives them."""
+    def elements(vaz, varm):
+        lines = [f"vaz az_level 0 {vaz}", "xaz az_level az bench_d 0 strobe",
+                 f"varm arm_level 0 {varm}", "xarm arm_level arm bench_d 0 strobe",
+                 "vinject inject_level 0 0", "xinject inject_level inj bench_d 0 strobe"]
+        for bit in range(5):
+            level = "{vddd}" if code >> bit & 1 else "0"
+            lines += [f"vtrim{bit} trim{bit}_level 0 {level}", f"xtrim{bit} trim{bit}_level trim{bit} bench_d 0 strobe"]
+        return lines
+    return elements
+
+
+def main():
+    channel = rig.Rig(os.environ.get("SIGNOFF_DIR", "."), "benches/rig_core.spice")
+    elements = elements_for()
+    print("headroom: listing the devices", file=sys.stderr, flush=True)
+    listing, trip = listing_run(channel, elements)
+    assigned = assign(ROLES, devices(listing))
+    print(f"headroom: {sum(map(len, assigned.values()))} devices in {len(ROLES)} roles, trip point {trip:.3f} V",
+          file=sys.stderr, flush=True)
+    margins = hold_run(channel, elements, assigned, trip)
+
+    for block in dict.fromkeys(each.block for each in ROLES):
+        value, _ = least(pair for pair in margins if pair[1].startswith(block + " "))
+        print(f"{block}_mv = {value * 1e3:.1f}")
+    for value, label in sorted(margins):
+        print(f"headroom: {value * 1e3:7.1f} mV  {label}", file=sys.stderr)
+    value, label = least(margins)
+    print(f"least_mv = {value * 1e3:.1f}")
+    print(f"headroom: least at the {label}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

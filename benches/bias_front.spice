@@ -6,7 +6,7 @@
 bcsa vdda vbn_csa i = 96u * min(1, max(0, v(vdda, vss) / 0.5))
 bsf vdda vbn_sf i = 12u * min(1, max(0, v(vdda, vss) / 0.5))
 bcasp vcasp vss i = 12u * min(1, max(0, v(vdda, vss) / 0.5))
-bbase base vss i = 11u * min(1, max(0, v(vdda, vss) / 0.5))
+bbase base vss i = 10.8u * min(1, max(0, v(vdda, vss) / 0.5))
 bfb vfb vss i = 96n * min(1, max(0, v(vdda, vss) / 0.5))
 
 * Current source replicas
@@ -19,7 +19,7 @@ xsf vbn_sf vbn_sf vss vss sg13_lv_nmos w=12u l=4u m=4
 * Cascode bias
 xcasp vcasp vcasp vdda vdda sg13_lv_pmos w=2u l=0.5u
 
-* Input stack replica at the input's 11 uA gives the amplifier baseline
+* Input stack replica at the input's 10.8 uA gives the amplifier baseline
 xinput stack base vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4
 xcascode base vcasp stack vdda sg13_lv_pmos w=32u l=0.3u ng=8
 

@@ -12,9 +12,9 @@ xcal vcal 0 reference v=0.032
 xinj inj 0 reference v=0
 
 * Forward path, the amplifier driven at its input and loaded as in the pixel
-xforward gate out inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd 0 charge_amp
+xforward gate out inj vcal vfb vcasp vbn_csa vdda vddd 0 charge_amp
 xdetforward gate 0 detector ileak={ileak}
-xfollower out follow vbp_lift vbn_sf vdda 0 follower
+xfollower out follow vbn_sf vdda 0 follower
 xcac follow node cap_cmim w=2u l=2u m=45
 xnode node 0 cap_cmim w=2u l=2u m=34
 rnode node 0 1g
@@ -22,7 +22,7 @@ rnode node 0 1g
 * Return path
 * The loop closes inside the cell, so a second copy carries the feedback network. Its output is
 * forced to the forward output, and its input sees the detector, CF and its own input device.
-xreturn return copy inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd 0 charge_amp
+xreturn return copy inj vcal vfb vcasp vbn_csa vdda vddd 0 charge_amp
 xdetreturn return 0 detector ileak={ileak}
 ecopy copy 0 out 0 1
 

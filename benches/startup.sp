@@ -12,8 +12,8 @@ xinj inj 0 reference v=0
 
 * Front end loaded as in the pixel
 xdetector in 0 detector ileak={ileak}
-xamp in out inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd 0 charge_amp
-xfollower out follow vbp_lift vbn_sf vdda 0 follower
+xamp in out inj vcal vfb vcasp vbn_csa vdda vddd 0 charge_amp
+xfollower out follow vbn_sf vdda 0 follower
 xcac follow node cap_cmim w=2u l=2u m=45
 xnode node 0 cap_cmim w=2u l=2u m=34
 rnode node 0 1g

@@ -1,5 +1,5 @@
 * Charge amplifier
-.subckt charge_amp in out inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd vss
+.subckt charge_amp in out inj vcal vfb vcasp vbn_csa vdda vddd vss
 
 * Cascoded inverter
 xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ 11 uA in weak inversion for gm, L for 1/f
@@ -9,11 +9,14 @@ xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u $ 12 uA, long L for low 
 xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noise bandwidth
 
 * Feedback, returned from 0.1 V above the output
-* The lift source drives about 1 uA through xshift into the output, so the feedback holds the
+* The lift source drives about 1.2 uA through xshift into the output, so the feedback holds the
 * output 0.1 V below the input. Without it the input and the cascode share only the input's Vsg,
 * which is too little for both at fast_hot.
-xlift lift vbp_lift vdda vdda sg13_lv_pmos w=2.7u l=3u $ a third of the follower current, long L for low gm
-xshift lift out vss rppd w=0.5u l=170u $ 90 kOhm, rppd for its small spread and drift
+xcopy mirror vbn_csa copylow vss sg13_lv_nmos w=4u l=1u $ a tenth of the composite source, 1.2 uA
+xcopylow copylow vbn_csa vss vss sg13_lv_nmos w=0.5u l=6u
+xdiode mirror mirror vdda vdda sg13_lv_pmos w=2u l=4u $ long L for low gm
+xlift lift mirror vdda vdda sg13_lv_pmos w=2u l=4u $ saturated by the input's Vsg
+xshift lift out vss rppd w=0.5u l=160u $ 83 kOhm, rppd for its small spread and drift
 xcf out in cap_cmim w=2.53u l=2.53u $ CF, 10 fF with its perimeter
 xfeedback lift vfb in vdda sg13_lv_pmos w=2u l=5u $ weak inversion, I_s near 3 nA from vfb
 

@@ -1,8 +1,8 @@
 * Pixel core
 .subckt pixel_core in col az arm inj trim4 trim3 trim2 trim1 trim0 vcal vth vtrim vaz
 + vfb vcasp vbn_csa vbn_sf vbp_cmp vbn_cmp vbn_out vdda vddd vss amp sf node
-xamp in amp inj vcal vfb vcasp vbn_csa vbp_lift vdda vddd vss charge_amp
-xfollower amp sf vbp_lift vbn_sf vdda vss follower
+xamp in amp inj vcal vfb vcasp vbn_csa vdda vddd vss charge_amp
+xfollower amp sf vbn_sf vdda vss follower
 xcomparator sf node out az arm vth vaz vbp_cmp vbn_cmp vdda vddd vss comparator
 xtrim node trim4 trim3 trim2 trim1 trim0 arm vtrim vddd vss trim_array
 xdriver out col arm vbn_out vddd vss driver

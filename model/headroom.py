@@ -33,18 +33,19 @@ def role(block, name, kind, gate, drain, source, states=("quiet", "hit")):
     return Role(block, name, kind, gate, frozenset((drain, source)), states)
 
 
-# The lower device of the composite source and the feedback device are left out: the first runs
-# at the edge of saturation by design, the second in weak inversion with a few mV across it. The
-# driver sink carries current only with a hit. The converter's copy and its reference pair meet at
-# the decision node, so each is saturated only on its own side of a decision: the copy without a
-# hit, the reference and its cascode with one.
+# The lower devices of the composite source and of its copy, and the feedback device, are left
+# out: the first two run at the edge of saturation by design, the last in weak inversion with a few
+# mV across it. The driver sink carries current only with a hit. The converter's copy and its
+# reference pair meet at the decision node, so each is saturated only on its own side of a
+# decision: the copy without a hit, the reference and its cascode with one.
 ROLES = (
     role("charge_amp", "input", "pmos", "in", "xamp_cascode", "vdda"),
     role("charge_amp", "cascode", "pmos", "vcasp", "amp", "xamp_cascode"),
     role("charge_amp", "source", "nmos", "vbn_csa", "amp", "xamp_lower"),
-    role("charge_amp", "lift", "pmos", "vbp_lift", "xamp_lift", "vdda"),
-    role("follower", "diode", "pmos", "vbp_lift", "vbp_lift", "vdda"),
-    role("follower", "driver", "nmos", "amp", "vbp_lift", "sf"),
+    role("charge_amp", "copy", "nmos", "vbn_csa", "xamp_mirror", "xamp_copylow"),
+    role("charge_amp", "diode", "pmos", "xamp_mirror", "xamp_mirror", "vdda"),
+    role("charge_amp", "lift", "pmos", "xamp_mirror", "xamp_lift", "vdda"),
+    role("follower", "driver", "nmos", "amp", "vdda", "sf"),
     role("follower", "sink", "nmos", "vbn_sf", "sf", "0"),
     role("driver", "sink", "nmos", "vbn_out", "col", "xdriver_tail", states=("hit",)),
     role("column_converter", "sink", "nmos", "vbn_col", "col", "0"),

@@ -5,7 +5,7 @@
 .include bias_column.spice
 .include pixel.spice
 
-.param ileak=0 vth=0.75 vtrim=0.031 vcal=0.051
+.param ileak=0 vth=0.78 vtrim=0.033 vcal=0.032
 
 * Supplies, each metered apart
 vpixel_analog vdda 0 {vdd}

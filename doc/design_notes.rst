@@ -83,3 +83,147 @@ The integration now weights each segment by the exact integral of the weighting.
 remain, and both make the estimate high: the node spectrum with the auto-zero loop closed is summed
 up to 10 GHz although the opening switch stores less of its top end, and front-end noise that passes
 the closed loop is counted in both terms (about 5 e at typical).
+
+Cascode out of saturation at fast_hot
+-------------------------------------
+
+The cascode PMOS of the charge amplifier had 152 mV across it against a Vdsat of 192 mV at
+fast_hot and 0 nA (hold-state operating point, schematic). The feedback device holds the output at
+the input's DC level, so the input and the cascode share exactly the input's Vsg, which is only
+0.35 V at fast_hot. Both devices need at least 140 mV of Vdsat there even in weak inversion, so no
+sizing of the two fits 50 mV of margin each while the output also stays high enough for the
+follower at slow_cold. The feedback now returns from a node 0.1 V above the output: a 1.2 uA copy
+of the source current flows through an 83 kOhm rppd resistor into the output, and the feedback
+device's drain sits on the top of that resistor. The input and cascode then share the input's Vsg
+plus 0.1 V. The copy is a tenth of the composite source, mirrored by a long PMOS pair, so its
+current follows the bench reference and not the signal. rppd is used because its spread (10 %)
+and drift are small, which the 0.08 to 0.13 V window of the shift needs. The headroom bench
+(``signoff sim signoff/hitpixel.toml headroom``, schematic) gives the charge amplifier at least
+59.9 mV at every corner and leakage, the least being the input at fast_cold.
+
+A first version took the shift current from the follower's drain current. It coupled the
+comparator node's steps at every arm edge back into the amplifier output through the coupling
+capacitor, so the baseline moved by about 4 mV in the 300 ns after each auto-zero. The trim search
+then chose code 16 where the threshold was 1672 e (``trim`` at typical and 1.2 nA, schematic). With
+the copy of the source current the same run chose code 18 and a threshold of 1973 e.
+
+Follower sink short at slow_cold
+--------------------------------
+
+The follower sink had 21 mV of headroom at slow_cold and 1.2 nA (Vds 223 mV, Vdsat 202 mV), and the
+shift above lowers the amplifier output by a further 0.1 V. Both follower devices now work in weak
+inversion: the driver is 16 um by 2 um for a low Vgs, and the sink 12 um by 4 um for a Vdsat near
+95 mV, with its replica the same device. The sink keeps 73 mV at slow_cold and 1.2 nA (headroom
+bench, schematic). Its current rises to 3.6 uA at fast_hot, where the drain sees 0.7 V.
+
+Open-loop gain of the charge amplifier
+--------------------------------------
+
+The open-loop gain was 34 to 39 dB, because long sg13_lv NMOS have a poor output resistance: a
+single source device gives only 0.15 to 0.75 MOhm at 12 uA for any L from 3 to 20 um (operating
+point sweeps at slow_cold and fast_hot). The source is now a composite of a 5 um by 6 um lower
+device and a 40 um by 1 um upper device on one gate, which gives 4.6 to 10.6 MOhm over the five
+corners in the same kind of sweep, with a knee near 0.3 V, inside the output level at every corner.
+The lower device runs at the edge of saturation by design and the headroom bench leaves it out. The
+stability bench now prints the forward amplifier's gain at 10 kHz as ``open_loop_gain_db``: 47 to 53
+dB over the five corners, with a phase margin of 71 to 86 deg. The charge gain of the front-end step
+bench rose from 0.71 to 0.79 of 1/CF to 0.80 to 0.85, taking CF at each corner's capacitor model
+(9.05, 10.01 and 10.97 fF). What is left is mostly the ballistic deficit: the output peaks about 55
+ns after the hit, and the feedback returns the charge with a time constant of 100 to 170 ns.
+
+Noise of the feedback device
+----------------------------
+
+The noise bench's per-device split at slow_hot gave 122 e for the feedback PMOS, although its
+kT/CF estimate is 44 e at 85 C. Four factors make up the difference, and each is in the kit's
+models or in the circuit. The auto-zero difference doubles the variance of every term above about
+16 kHz, which is all of this one. At 1.2 nA the device carries the leakage with a small Vds, so its
+channel noise is the shot noise of the forward and reverse currents, 2 q (I_f + I_r), which is
+1.35 times the thermal noise of the same conductance at I_s = 3 nA. The kit's PMOS model multiplies
+the channel noise by 1.85 (fnto), where the NMOS has 1.0. Last, the finite open-loop gain and the
+ballistic deficit lower the charge gain that the noise is divided by, by 0.8 to 0.9. Together these
+give 110 to 120 e, and the gate line vfb adds only 5 e. A higher I_s lowers the first factor but
+raises the ballistic deficit, and near 3 nA the two balance. CF stays 10 fF, so the feedback and the
+leakage shot noise together hold the front end above about 125 e at slow_hot. An NMOS feedback
+device (fnto 1.0) would take about a quarter off, but it would change the plan and needs a review.
+
+The bias lines for the source and the follower had been single replicas at the pixel's current,
+so each line carried as much noise as the device it biases, 43 e for vbn_csa. The bias fixture's
+masters are now 8 and 4 units at as many times the pixel's current, as a column master would be,
+and vbn_csa adds 14 e. Front-end terms of the noise bench at slow_hot and 1.2 nA (``signoff sim
+signoff/hitpixel.toml noise --corner slow_hot --schematic``, split by ngspice's per-device spectra
+with the bench's own weighting and gain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Before (e)
+     - Now (e)
+   * - Feedback PMOS
+     - 124
+     - 125
+   * - Input device (thermal, induced gate, 1/f)
+     - 93
+     - 89
+   * - Leakage shot noise
+     - 46
+     - 46
+   * - NMOS source
+     - 49
+     - 44
+   * - vbn_csa line
+     - 48
+     - 14
+   * - Shift source, its mirror and resistor
+     - 0
+     - 32
+   * - Follower and vbn_sf line
+     - 30
+     - 32
+   * - vcasp line and cascode
+     - 14
+     - 10
+   * - Sum in quadrature
+     - 179
+     - 173
+
+The noise row's estimate at slow_hot went from 193.3 e to 184.7 e on the schematic.
+
+Threshold references after the gain change
+------------------------------------------
+
+The higher charge gain lowered the untrimmed threshold by about 10 %, and the equal injection
+capacitor changed the calibration level. The references are now vth = 0.78 V, vtrim = 33 mV and a
+nominal vcal of 32 mV, which is 2000 e on the 10.0 fF of Cinj at typical. The trim bench
+(``signoff sim signoff/hitpixel.toml trim --samples 0``, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, leakage
+     - Q(0) (e)
+     - Step (e)
+     - Code
+     - Trimmed threshold (e)
+   * - typical, 1.2 nA
+     - 2872
+     - 61.1
+     - 15
+     - 1962
+   * - fast_cold, 1.2 nA
+     - 2360
+     - 52.4
+     - 7
+     - 1989
+   * - slow_hot, 0 nA
+     - 3473
+     - 69.7
+     - 22
+     - 1956
+
+Q(0) spreads by a factor of 1.47 over the corners, mostly through the capacitor corners of CF,
+while the budget of 2400 to 3460 e allows 1.44. No single vth fits both ends, so vth centres the
+spread, and fast_cold and slow_hot fall 40 e and 13 e outside the budget. With the untrimmed sigma
+of 67 e found before, the mean less 4 sigma at fast_cold is still above 2000 e and the mean plus 4
+sigma at slow_hot below 3860 e, so every pixel trims. The other corners and leakages were not run.

@@ -224,6 +224,7 @@ nominal vcal of 32 mV, which is 2000 e on the 10.0 fF of Cinj at typical. The tr
 
 Q(0) spreads by a factor of 1.47 over the corners, mostly through the capacitor corners of CF,
 while the budget of 2400 to 3460 e allows 1.44. No single vth fits both ends, so vth centres the
-spread, and fast_cold and slow_hot fall 40 e and 13 e outside the budget. With the untrimmed sigma
-of 67 e found before, the mean less 4 sigma at fast_cold is still above 2000 e and the mean plus 4
-sigma at slow_hot below 3860 e, so every pixel trims. The other corners and leakages were not run.
+spread, and fast_cold and slow_hot fall 40 e and 13 e outside the budget. If the untrimmed sigma
+is still near the 67 e measured on the previous front end (not rerun), the mean less 4 sigma at
+fast_cold stays above 2000 e and the mean plus 4 sigma at slow_hot below 3860 e, so every pixel
+still trims. The other corners and leakages were not run with these references.

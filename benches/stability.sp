@@ -45,6 +45,7 @@ meas ac gain_low find magnitude at=1e4
 * Open-loop gain of the forward amplifier, its own feedback device in place
 let open = db(v(out) / v(gate))
 meas ac open_low find open at=1e4
+
 let margin = 180 + phase_at_ugf
 let ugf_mhz = ugf / 1e6
 echo "phase_margin_deg = $&margin"

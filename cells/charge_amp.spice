@@ -9,9 +9,10 @@ xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u $ 12 uA, long L for low 
 xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noise bandwidth
 
 * Feedback, returned from 0.1 V above the output
-* The lift source drives about 1.2 uA through xshift into the output, so the feedback holds the
-* output 0.1 V below the input. Without it the input and the cascode share only the input's Vsg,
-* which is too little for both at fast_hot.
+* xlift drives 1.2 uA through xshift into the output, so the feedback holds the output 0.1 V below
+* the input. Without it the input and the cascode share only the input's Vsg, which is too little
+* for both at fast_hot. The current is copied from the source's bias line rather than from any
+* signal branch, so that no step of the follower or comparator reaches the output through it.
 xcopy mirror vbn_csa copylow vss sg13_lv_nmos w=4u l=1u $ a tenth of the composite source, 1.2 uA
 xcopylow copylow vbn_csa vss vss sg13_lv_nmos w=0.5u l=6u
 xdiode mirror mirror vdda vdda sg13_lv_pmos w=2u l=4u $ long L for low gm

@@ -144,7 +144,7 @@ the channel noise by 1.85 (fnto), where the NMOS has 1.0. Last, the finite open-
 ballistic deficit lower the charge gain that the noise is divided by, by 0.8 to 0.9. Together these
 give 110 to 120 e, and the gate line vfb adds only 5 e. A higher I_s lowers the first factor but
 raises the ballistic deficit, and near 3 nA the two balance. CF stays 10 fF, so the feedback and the
-leakage shot noise together hold the front end above about 125 e at slow_hot. An NMOS feedback
+leakage shot noise together hold the front end near 130 e at slow_hot. An NMOS feedback
 device (fnto 1.0) would take about a quarter off, but it would change the plan and needs a review.
 
 The bias lines for the source and the follower had been single replicas at the pixel's current,

@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbias vbias 0 {vdd}
 xbias vfb vcasp vbn_csa vbn_sf vbias 0 bias_front
-xcal vcal 0 reference v=0.051
+xcal vcal 0 reference v=0.032
 
 * Injection strobe, high from 3 us to 5 us
 vinjwave injwave 0 pulse(0 {vddd} 3u 100p 100p 2u 20u)

@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbias vbias 0 {vdd}
 xbias vfb vcasp vbn_csa vbn_sf vbias 0 bias_front
-xcal vcal 0 reference v=0.051
+xcal vcal 0 reference v=0.032
 xinj inj 0 reference v=0
 
 * Forward path, the amplifier driven at its input and loaded as in the pixel
@@ -32,7 +32,7 @@ lbreak return gate 1g
 cbreak drive gate 1
 vdrive drive 0 dc 0 ac 1
 
-.save v(return) v(gate)
+.save v(return) v(gate) v(out)
 .control
 ac dec 40 1k 10g
 let loop = -v(return) / v(gate)
@@ -41,10 +41,16 @@ let phase = 180 / pi * cph(loop)
 meas ac ugf when magnitude=0 fall=1
 meas ac phase_at_ugf find phase when magnitude=0 fall=1
 meas ac gain_low find magnitude at=1e4
+
+* Open-loop gain of the forward amplifier, its own feedback device in place
+let open = db(v(out) / v(gate))
+meas ac open_low find open at=1e4
+
 let margin = 180 + phase_at_ugf
 let ugf_mhz = ugf / 1e6
 echo "phase_margin_deg = $&margin"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_10khz_db = $&gain_low"
+echo "open_loop_gain_db = $&open_low"
 .endc
 .end

@@ -7,7 +7,7 @@ Charge amplifier start-up
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 xbias vfb vcasp vbn_csa vbn_sf vdda 0 bias_front
-xcal vcal 0 reference v=0.051
+xcal vcal 0 reference v=0.032
 xinj inj 0 reference v=0
 
 * Front end loaded as in the pixel

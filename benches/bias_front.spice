@@ -17,10 +17,10 @@ xcsalow csa_lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u m=8
 xsf vbn_sf vbn_sf vss vss sg13_lv_nmos w=12u l=4u m=4
 
 * Cascode bias
-xcasp vcasp vcasp vdda vdda sg13_lv_pmos w=2u l=0.5u
+xcasp vcasp vcasp vdda vdda sg13_lv_pmos w=2.2u l=0.5u
 
 * Input stack replica at the input's 10.8 uA gives the amplifier baseline
-xinput stack base vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4
+xinput stack base vdda vdda sg13_lv_pmos w=16u l=0.3u ng=4
 xcascode base vcasp stack vdda sg13_lv_pmos w=32u l=0.3u ng=8
 
 * Feedback replica at I_s, its source on the baseline

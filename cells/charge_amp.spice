@@ -2,7 +2,7 @@
 .subckt charge_amp in out inj vcal vfb vcasp vbn_csa vdda vddd vss
 
 * Cascoded inverter
-xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ 11 uA in weak inversion for gm, L for 1/f
+xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.3u ng=4 $ 11 uA in weak inversion for gm, short L for a small gate and a higher threshold
 xcascode out vcasp cascode vdda sg13_lv_pmos w=32u l=0.3u ng=8 $ weak inversion for the least Vdsat
 xsource out vbn_csa lower vss sg13_lv_nmos w=40u l=1u ng=8 $ upper device of a composite source
 xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u $ 12 uA, long L for low gm, runs at the edge of saturation

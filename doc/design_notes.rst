@@ -295,10 +295,11 @@ The noise row's estimate at slow_hot went from 193.3 e to 184.7 e on the schemat
 Threshold references after the gain change
 ------------------------------------------
 
-The higher charge gain lowered the untrimmed threshold by about 10 %, and the equal injection
-capacitor changed the calibration level. The references are now vth = 0.78 V, vtrim = 33 mV and a
-nominal vcal of 32 mV, which is 2000 e on the 10.0 fF of Cinj at typical. The trim bench
-(``signoff sim signoff/hitpixel.toml trim --samples 0``, schematic) gave:
+The front end's higher charge gain lowered the untrimmed threshold, the comparator's new stage 2
+raised it, and the equal injection capacitor changed the calibration level. With both changes in,
+the references are vth = 0.69 V, vtrim = 32 mV and a nominal vcal of 32 mV, which is 2000 e on the
+10.0 fF of Cinj at typical (``benches/references.spice``). The trim bench (``signoff sim
+signoff/hitpixel.toml trim --samples 0``, schematic) gave:
 
 .. list-table::
    :header-rows: 1
@@ -309,24 +310,88 @@ nominal vcal of 32 mV, which is 2000 e on the 10.0 fF of Cinj at typical. The tr
      - Code
      - Trimmed threshold (e)
    * - typical, 1.2 nA
-     - 2872
-     - 61.1
-     - 15
-     - 1962
+     - 2783
+     - 60.3
+     - 13
+     - 2006
    * - fast_cold, 1.2 nA
-     - 2360
-     - 52.4
-     - 7
-     - 1989
+     - 2426
+     - 53.9
+     - 9
+     - 1945
    * - slow_hot, 0 nA
-     - 3473
-     - 69.7
-     - 22
-     - 1956
+     - 3339
+     - 70.4
+     - 19
+     - 2028
 
-Q(0) spreads by a factor of 1.47 over the corners, mostly through the capacitor corners of CF,
-while the budget of 2400 to 3460 e allows 1.44. No single vth fits both ends, so vth centres the
-spread, and fast_cold and slow_hot fall 40 e and 13 e outside the budget. If the untrimmed sigma
-is still near the 67 e measured on the previous front end (not rerun), the mean less 4 sigma at
-fast_cold stays above 2000 e and the mean plus 4 sigma at slow_hot below 3860 e, so every pixel
-still trims. The other corners and leakages were not run with these references.
+Q(0) now lies within 2400 to 3460 e at the two extremes of the corners, with 26 e and 121 e to
+spare. A first choice of the front end alone (vth = 0.78 V, vtrim = 33 mV, before the comparator's
+new stage 2) spread Q(0) from 2360 to 3473 e, outside that range at both ends. The trimmed threshold
+of 2006 e at typical lies above 2000 e by less than the bisection's 10 e resolution and the
+calibration's error.
+
+Trim calibration away from the reference charge
+-----------------------------------------------
+
+The trim bench calibrated the injection at a fixed vcal of 51 mV, which is 3200 e on the new
+10 fF Cinj, and scaled it to the 2000 e detector pulse. The amplifier compresses the larger step,
+so the scaled vcal came out about 3 % high and the search chose a code whose threshold was up to
+270 e above 2000 e (``trim``, slow_hot, 0 nA, schematic, with an NMOS feedback device that
+compresses more). The calibration now injects at the benches' nominal vcal, which is near 2000 e,
+reads that level from the run, and scales it.
+
+Noise at the worst corner
+-------------------------
+
+The issue was to bring the noise row's worst corner (slow_hot, 1.2 nA) to 150 e or less on the
+corrected estimate. These attempts were made on the schematic, each with ``signoff sim
+signoff/hitpixel.toml noise --corner slow_hot --at ileak=1.2e-9`` and its per-device split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 15 35
+
+   * - No.
+     - Attempt
+     - Noise (e)
+     - Outcome
+   * - 1
+     - Band-limit stage 1 in the hold with 50 to 400 fF on its output
+     - 167 to 271
+     - Worse, because the auto-zero stores the front-end noise through its own loop (see
+       Band-limiting stage 1 in the hold)
+   * - 2
+     - Front end resized: composite source, follower in weak inversion, bias masters of 8 and 4
+       units, level shift for headroom
+     - 171 to 167
+     - Kept
+   * - 3
+     - Output load of the charge amplifier raised from 55 fF to 200 and 385 fF
+     - 172, 180
+     - Worse: the slower rise loses more signal to the feedback's return than it saves in series
+       noise
+   * - 4
+     - NMOS feedback device (the kit's NMOS channel noise factor is 1.0, the PMOS's 1.85) at
+       I_s of 3, 1.5 and 0.75 nA, with a start-up pull-up on vfb
+     - 145, 134, 128
+     - Rejected: an NMOS in this place returns a hole signal exponentially, so a 25 ke hit
+       overshot the baseline by 180 mV and took 2 us to return through the slow direction, and the
+       injection's return edge did the same. The channel bench at typical and 0 nA counted 2
+       errors.
+   * - 5
+     - PMOS feedback at I_s of 1.5, 2, 6 and 12 nA instead of 3 nA
+     - 218, 175, 185, 232
+     - Worse at each: a lower I_s leaves the device far from equilibrium at 1.2 nA, and a higher
+       one returns the signal before its peak
+   * - 6
+     - Input device 16 um by 0.3 um (was 0.5 um), less gate capacitance at the same current, with
+       the cascode bias replica widened to 2.2 um to keep the headroom row
+     - 159.8
+     - Kept. 24 um by 0.2 um gave 155.8 e but left the cascode 16 mV above Vdsat at fast_hot.
+
+The best figure is 159.8 e, within the specification's 200 e and short of 150 e. The floor is the
+feedback PMOS (about 124 e, see Noise of the feedback device) with the leakage's own shot noise
+(46 e), which together give about 132 e, so every other term together must stay under 80 e for
+150 e, and they stand near 95 e (input device 70 e, composite source 27 e, comparator 33 e, level
+shift 23 e).

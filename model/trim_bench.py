@@ -6,7 +6,6 @@ import sys
 from model import rig, spice_io
 
 REFERENCE_CHARGE = 2000.0
-NOMINAL_VCAL = 0.051
 DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
 SEARCH_TIME = 16e-6
 HIT_AT = 1.5e-6
@@ -42,16 +41,19 @@ def scaled_vcal(detector_step, inject_step, nominal):
 
 def calibrate(channel):
     """Scale vcal so that an injection equals the detector's reference charge, as a tester does with a source."""
-    control = ["save v(amp)", "tran 1n 3.3u 0 5n",
+    control = ["save v(amp) v(vcal)", "tran 1n 3.3u 0 5n",
+               f"meas tran nominal_vcal find v(vcal) at={DETECTOR_AT - 50e-9}",
                f"meas tran before_detector find v(amp) at={DETECTOR_AT - 50e-9}",
                f"meas tran peak_detector min v(amp) from={DETECTOR_AT} to={DETECTOR_AT + 300e-9}",
                f"meas tran before_inject find v(amp) at={INJECT_AT - 50e-9}",
                f"meas tran peak_inject min v(amp) from={INJECT_AT} to={INJECT_AT + 300e-9}"]
     elements = [f"xreference in 0 charge q={REFERENCE_CHARGE} t0={DETECTOR_AT}"]
-    found, _ = channel.run("calibration", {"vcal": NOMINAL_VCAL, "inject_at": INJECT_AT}, elements, control)
+    # Calibrate at the benches' nominal vcal, near the reference charge, because the amplifier
+    # compresses larger steps and a far level would skew the ratio.
+    found, _ = channel.run("calibration", {"inject_at": INJECT_AT}, elements, control)
     detector_step = spice_io.figure(found, "before_detector") - spice_io.figure(found, "peak_detector")
     inject_step = spice_io.figure(found, "before_inject") - spice_io.figure(found, "peak_inject")
-    vcal = scaled_vcal(detector_step, inject_step, NOMINAL_VCAL)
+    vcal = scaled_vcal(detector_step, inject_step, spice_io.figure(found, "nominal_vcal"))
     print(f"detector_step_mv = {detector_step * 1e3:.4g}")
     print(f"inject_step_mv = {inject_step * 1e3:.4g}")
     print(f"vcal_mv = {vcal * 1e3:.4g}")

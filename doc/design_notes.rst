@@ -344,7 +344,7 @@ reads that level from the run, and scales it.
 Noise at the worst corner
 -------------------------
 
-The issue was to bring the noise row's worst corner (slow_hot, 1.2 nA) to 150 e or less on the
+The design target for the noise row's worst corner (slow_hot, 1.2 nA) is 150 e or less on the
 corrected estimate. These attempts were made on the schematic, each with ``signoff sim
 signoff/hitpixel.toml noise --corner slow_hot --at ileak=1.2e-9`` and its per-device split.
 

@@ -2,13 +2,15 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel signoff clean
+.PHONY: all rtl tb test channel layout signoff clean
 
-all: rtl
+all: rtl layout
 
 # Trim logic for Icarus and d_cosim
 rtl: $(BUILD)/trim_search.vvp
@@ -21,6 +23,17 @@ $(BUILD)/trim_search_tb.vvp: tb/trim_search_tb.sv rtl/trim_search.sv | $(BUILD)
 
 tb: $(BUILD)/trim_search_tb.vvp
 	$(VVP) -n $<
+
+# Pixel core drawn in Magic from the kit's generators
+layout: $(BUILD)/layout/pixel_core.gds
+
+$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/placeroute.tcl layout/capacitors.tcl \
+		cells/pixel_core.spice cells/charge_amp.spice cells/follower.spice cells/comparator.spice \
+		cells/trim_array.spice cells/driver.spice
+	rm -rf $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/pixel_core.tcl </dev/null
+	test -s $@
 
 # Python packages of the model and measurements
 $(VENV)/ready: requirements.txt | $(BUILD)

@@ -4,11 +4,12 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel layout signoff clean
+.PHONY: all rtl tb test channel layout picture signoff clean
 
 all: rtl layout
 
@@ -34,6 +35,12 @@ $(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/placeroute.tcl layo
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/pixel_core.tcl </dev/null
 	test -s $@
+
+# Picture of the drawn core for the documents, by KLayout's Python module
+picture: doc/pixel_core.png
+
+doc/pixel_core.png: $(BUILD)/layout/pixel_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # Python packages of the model and measurements
 $(VENV)/ready: requirements.txt | $(BUILD)

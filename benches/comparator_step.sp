@@ -3,6 +3,10 @@ Comparator, trim array and driver: auto-zero, threshold and hit
 .param level=0.45 vth_level=0.9 vtrim_level=0.037
 * 4 ke at the follower output: 7.7 uV/e at the node, attenuated by 0.57 from the follower
 .param step4k={-4000*7.7e-6/0.57}
+* Blocks on their own, from their schematics, since the cell list holds only the drawn core
+.include "../cells/comparator.spice"
+.include "../cells/trim_array.spice"
+.include "../cells/driver.spice"
 .include "detector.spice"
 .include "bias_back.spice"
 

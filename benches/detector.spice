@@ -5,6 +5,7 @@
 * same current also carries its full shot noise (2 q I) into .noise.
 .subckt detector in vss params: ileak=0
 cdet in vss 100f
+xpad in vss cparasitic c=15f $ bump pad, which the drawn core leaves out
 ibias vss anode dc {ileak}
 chold anode vss 1u
 dshot anode sense dshot

@@ -1,4 +1,7 @@
 Charge amplifier start-up
+* Blocks on their own, from their schematics, since the cell list holds only the drawn core
+.include "../cells/charge_amp.spice"
+.include "../cells/follower.spice"
 .include "detector.spice"
 .include "bias_front.spice"
 .param ileak=0

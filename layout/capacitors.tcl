@@ -130,8 +130,9 @@ proc unit_centre {origin i j} {
 
 # Draw the unit array. slots orders the bottom-plate nets of the Metal4 tracks under each row,
 # labels takes a pattern label to its bottom-plate net, and trunks gives each of those nets' Metal3
-# trunk x. Returns {net {y ...}} of the tracks, which its trunk must reach.
-proc draw_array {origin pattern labels slots trunks node_x} {
+# trunk x; node_x is the node's trunk and shield_x a vss trunk. Returns {net {y ...}} of the
+# tracks, which each trunk must reach.
+proc draw_array {origin pattern labels slots trunks node_x shield_x} {
     global unit
     set cell [capacitor_cell $unit(mim) $unit(mim)]
     set half_pad [expr {$unit(pad) / 2}]
@@ -215,6 +216,19 @@ proc draw_array {origin pattern labels slots trunks node_x} {
         if {$i == [lindex $drop 0] && [tcl::mathfunc::min {*}$all] < [lindex $drop 2] + 1.0} {
             error "the track of $net under the node drop"
         }
+    }
+
+    # Shield the gaps between rows of plates, so that the node sheet sees vss there and not the
+    # wiring under the array. The lines sit midway between two rows' tracks and tie to vss.
+    lassign [unit_centre $origin 0 0] x1 y1
+    lassign [unit_centre $origin 10 10] x2 y2
+    set half_gap [expr {$unit(pitch) / 2}]
+    for {set i 0} {$i < 10} {incr i} {
+        lassign [unit_centre $origin $i 0] - y
+        set y [expr {$y + $half_gap}]
+        paint_box m4 [expr {$x1 - $half_plate}] [expr {$y - 0.1}] [expr {$x2 + $half_plate}] [expr {$y + 0.1}]
+        foreach x $shield_x {via m3 $x $y}
+        dict lappend reach vss $y
     }
     return $reach
 }

@@ -346,11 +346,12 @@ foreach line [check_centroids $pattern] {puts "  $line"}
 set trunk_x [dict create]
 dict for {net list} $drawn {dict set trunk_x $net [lindex $list 0 0]}
 foreach net [dict keys $full] {
-    puts [format "  trunk of %s at x %s" $net [lmap trunk [dict get $drawn $net] {lindex $trunk 0}]]
+    puts [format "  trunk of %s at x %s" $net [lmap trunk [dict get $drawn $net] {format %.2f [lindex $trunk 0]}]]
 }
 puts "  node drop in row $drop of the inner array"
 
-set reach [draw_array $array_origin $pattern $array_labels $slots $trunk_x [dict get $trunk_x node]]
+set reach [draw_array $array_origin $pattern $array_labels $slots $trunk_x [dict get $trunk_x node] \
+    [lindex [dict get $drawn vss] 0 0]]
 
 # CF and Cinj at the top right, the load under them
 set cf_y [expr {$top - 0.6 - $cf_l / 2}]
@@ -387,7 +388,8 @@ dict for {net ys} $reach {
     dict set drawn $net [list [list $x $y1 $y2] {*}[lrange [dict get $drawn $net] 1 end]]
 }
 lassign $ring_trunk x y1 y2
-paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {[lindex [unit_centre $array_origin 10 0] 1] + 0.145}]
+set ys [concat [dict get $reach vss] [list $y1 $y2 [lindex [unit_centre $array_origin 10 0] 1]]]
+paint_box m3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
 lassign $load_trunk x y1 y2
 paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$load_y + 0.145}]
 

@@ -158,10 +158,11 @@ proc device_cell {kind w l ng} {
 }
 
 proc tap_item {kind net} {
-    # A 0.16 um by 0.52 um contact strip, two contacts high
-    set frame {-0.15 0 0.15 0.66}
+    # A 0.16 um by 0.52 um contact strip, two contacts high. The frame takes in the implant or NWell.
+    set core {-0.15 0 0.15 0.66}
+    set frame [expr {$kind eq "ptap" ? {-0.18 0 0.18 0.66} : {-0.46 0 0.46 0.66}}]
     set class [expr {$kind eq "ptap" ? "n" : "p:$net"}]
-    return [dict create kind $kind class $class net $net frame $frame core $frame \
+    return [dict create kind $kind class $class net $net frame $frame core $core \
         terminals [list [list $net 0 0.33 up m1]]]
 }
 
@@ -310,10 +311,6 @@ proc route_block {name rows options} {
     foreach specs $rows {lappend placed [place_row $specs]}
     set row_count [llength $placed]
     load $name
-    foreach items $placed {
-        set last [lindex $items end]
-        puts [format "  row of %d items, %.2f um wide" [llength $items] [dict get $last right]]
-    }
     set xmin 1e9
     set xmax -1e9
     foreach items $placed {
@@ -505,6 +502,11 @@ proc route_block {name rows options} {
             $rule(channel_margin)}]
     }
     set block_top [snap $y]
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lindex $row_base $r] base top
+        set last [lindex $placed $r end]
+        puts [format "  row %d: y %.2f to %.2f um, x 0 to %.2f um" $r $base $top [dict get $last right]]
+    }
 
     # Draw the items and their wells
     for {set r 0} {$r < $row_count} {incr r} {

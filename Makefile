@@ -52,10 +52,11 @@ test: $(VENV)/ready tb
 	python3 -m pytest -q tests
 
 # Whole channel at the typical corner
-channel: $(VENV)/ready rtl
+channel: $(VENV)/ready rtl layout
 	signoff sim signoff/hitpixel.toml channel --corner typical
 
-signoff: $(VENV)/ready rtl
+signoff: $(VENV)/ready rtl layout
+	signoff run signoff/pixel_core.toml
 	signoff run signoff/hitpixel.toml
 
 $(BUILD):

@@ -1,6 +1,6 @@
 Pixel core alone: hits at a fixed trim code
 .param ileak=0 vth_level=0.75 vtrim_level=0.031 vcal_level=0.051
-.param small=1500 large=2500
+.param small=1200 large=3000
 .include "detector.spice"
 .include "bias_front.spice"
 .include "bias_back.spice"
@@ -83,12 +83,12 @@ echo "small_peak_ua = $&small_peak_ua"
 echo "large_peak_ua = $&large_peak_ua"
 
 * Read inner nets: stage 1 at its trip point at the end of the auto-zero, the T-switch middle held
-* at vaz in the hold, and the driver's tail during the first large hit
+* at vaz in the hold, and the driver's tail at its lowest in the first large hit
 meas tran node_trip find v(node) at=1.095u
 meas tran first_trip find v(xcore.xcomparator.first) at=1.095u
 meas tran middle_hold find v(xcore.xcomparator.middle) at=1.9u
 meas tran vaz_hold find v(vaz) at=1.9u
-meas tran tail_hit find v(xcore.xdriver.tail) at=3.1u
+meas tran tail_hit min v(xcore.xdriver.tail) from=3u to=3.9u
 let trip_mv = 1e3*node_trip
 let stage1_offset_mv = 1e3*(first_trip - node_trip)
 let middle_offset_mv = 1e3*(middle_hold - vaz_hold)

@@ -83,3 +83,66 @@ The integration now weights each segment by the exact integral of the weighting.
 remain, and both make the estimate high: the node spectrum with the auto-zero loop closed is summed
 up to 10 GHz although the opening switch stores less of its top end, and front-end noise that passes
 the closed loop is counted in both terms (about 5 e at typical).
+
+Open last finger of multi-finger devices
+----------------------------------------
+
+The first drawn core failed LVS with 34 PMOS in the layout against 32 in the schematic
+(``signoff run signoff/pixel_core.toml --only drc,lvs``). The kit's Magic generator labels every
+diffusion of a multi-finger device but the last one, and leaves that one unjoined, so the input and
+cascode devices each had a finger whose drain went nowhere. The layout script now finds every
+contact column of a generated device and gives each its own stub to the channel.
+
+CF and Cinj plates too close
+----------------------------
+
+The same run found M5.b at the front end's capacitors. Their Metal5 bottom plates were 0.20 um
+apart, under the 0.21 um rule, because the top plates must keep 1.64 um of TopMetal1 space. Both
+plates are the amplifier input, so they are now joined over the whole height of the smaller one.
+
+Amplifier output along the input's trunk
+----------------------------------------
+
+The first extraction (``signoff extract signoff/pixel_core.toml pixel_core``) gave 1.96 fF of
+wiring between the amplifier output and its input, which adds 20 % to CF and lowers the charge
+gain. The output came down from above CF beside the input's trunk, and its track ran 13 um along
+the input's track to reach the follower. CF and Cinj now sit at the top with the load under them,
+the output leaves below the load, the follower sits next to the input devices, and the output is a
+signal net that keeps 1.5 um from the input's trunk. The same extraction now gives 0.90 fF, of
+which about 0.2 fF is CF's own fringe.
+
+Node metal over the comparator
+------------------------------
+
+The first cut shorted the two inner dummies beside the node's drop to the node, which put 20 um2 of
+node Metal5 over stage 1 and the T-switch (0.83 fF from the node to stage 1's output in the first
+extraction). Those dummies are now tied to vss with the ring, and the node sheet is cut back 1.64 um
+around them. The node's drop is a 1.2 um island, and the coupling to stage 1's output is 0.75 fF,
+most of it inside stage 1's own device.
+
+Node sheet over the wiring below
+--------------------------------
+
+The extraction also gave 0.20 fF from the node to arm and 0.10 fF to vddd, though no wire of
+either ran within 1 um of the node. The node's TopMetal1 sheet saw the wiring under the array
+through the 0.21 um gaps between the bottom plates. Metal4 lines tied to vss now run under the gaps
+between rows of plates, and the same couplings are 0.11 fF and 0.08 fF.
+
+Block benches after the switch to the drawn core
+------------------------------------------------
+
+Once ``signoff/hitpixel.toml`` listed the drawn pixel_core in place of its five blocks,
+``signoff sim signoff/hitpixel.toml front_step --corner typical`` stopped with ngspice's "unknown
+subckt ... charge_amp", and comparator_step, stability and startup would have done the same. These
+benches place the blocks themselves, which are no longer cells. They now include the blocks'
+schematics, so they run on the schematic blocks as before, and only the benches that place the
+whole pixel simulate the extracted core.
+
+Core bench charges near the threshold
+-------------------------------------
+
+The core's own bench first used 1500 e and 2500 e at trim code 16. With the bump pad in the
+detector fixture, a sweep of the small charge put the threshold at code 16 between 2400 e and
+2500 e at slow_hot (``signoff sim signoff/pixel_core.toml core_hits --corner slow_hot --at
+small=2300,2400``), which left 2500 e within 100 e of it. The charges are now 1200 e and 3000 e,
+about 450 e from the threshold at fast_cold and at slow_hot.

@@ -47,8 +47,9 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - Blocks DRC and LVS of the core
      - Cu is 2.0 um by 2.0 um (6.3 fF) in schematic and layout, CAC is 45 Cu, CTH 2 Cu, vtrim near
        37 mV.
-     - the schematic cells use exactly this unit. DRC and LVS of the drawn core are not built yet and
-       stand in ``signoff/pending``.
+     - the schematic cells use exactly this unit, and the drawn core places the kit generator's
+       2 um unit. ``signoff/pixel_core.toml``, checks drc (no violation) and lvs (a match, each
+       capacitor group compared by area).
    * - R5
      - If az rose while arm was still high, stage 1 would be forced to its trip point, which can lie
        above stage 2's, and stage 2 would fire for 10 ns with the driver enabled at every auto-zero.

@@ -14,7 +14,7 @@ set schematic {pixel_core charge_amp follower comparator trim_array driver}
 
 # Transistor rows, bottom first. A name is a device of the schematic, @NAME a subcell use below,
 # and {at X} starts the next item at X um or further right. Charge amplifier devices stay right of
-# x = 38, under its own capacitors and away from the strobes.
+# x = 34, under the dummy column and the front end's capacitors, clear of the plate tracks.
 set floorplan {
     {@bit4 @bit3 @bit2}
     {@bit1 @bit0 {at 34} @inj xamp.xcal xamp.xground}
@@ -197,11 +197,6 @@ proc build_templates {} {
         dict incr count $template
         set name ${template}_[dict get $count $template]
         lassign [lindex $group 0] - first_roles first_nets
-        set inside {}
-        foreach member $group {
-            lassign $member - roles -
-            foreach {role path} $roles {lappend inside $path}
-        }
         set exports {}
         foreach member $group {
             lassign $member - roles nets
@@ -270,7 +265,8 @@ foreach path {xamp.xload xamp.xcf xamp.xcinj} {capacitor_cell {*}$size($path)}
 # Floor: the unit array from the origin, the front end's capacitors right of it. CF and Cinj sit
 # along the top, their bottom plates joined as the input, 1.4 um apart so that their top plates
 # keep TM1.b. The load hangs under them, and the amplifier output leaves below the load, away from
-# the input's trunk, which comes down under the load's vss plate.
+# the input's trunk, which comes down under the load's vss plate. Metal5 encloses a MIM by 0.6 um
+# (MIM.c), keeps 0.21 um to other Metal5 (M5.b), and a TopVia1 island is 0.82 um square.
 set array_origin {0 0}
 set array_size [expr {10 * $unit(pitch) + $unit(plate)}]
 set front_x [expr {$array_size + 0.21}]
@@ -328,7 +324,7 @@ foreach path [array names device] {
     }
 }
 
-
+# Route the transistors, the trunks that the capacitors reach among them
 set core [route_block pixel_core $rows [dict create classes $classes full $full]]
 set drawn [dict get $core drawn]
 lassign [dict get $core frame] - - core_x2 core_top
@@ -350,10 +346,13 @@ foreach net [dict keys $full] {
 }
 puts "  node drop in row $drop of the inner array"
 
+# Draw the unit array over the rows
+puts "Drawing the unit array"
 set reach [draw_array $array_origin $pattern $array_labels $slots $trunk_x [dict get $trunk_x node] \
     [lindex [dict get $drawn vss] 0 0]]
 
-# CF and Cinj at the top right, the load under them
+# Draw CF and Cinj at the top right, the load under them
+puts "Drawing the front end's capacitors"
 set cf_y [expr {$top - 0.6 - $cf_l / 2}]
 set inj_y $cf_y
 set load_y [expr {$cf_y - $cf_l / 2 - 0.6 - 0.21 - 0.6 - $load_l / 2}]
@@ -394,7 +393,9 @@ lassign $load_trunk x y1 y2
 paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$load_y + 0.145}]
 
 # Label the ports on their trunks, or on a pad of their own when nothing reaches them
+puts "Labelling the ports"
 set index 0
+set alone 0
 foreach port $ports {
     incr index
     if {[dict exists $drawn $port]} {
@@ -404,14 +405,16 @@ foreach port $ports {
         lassign [lindex [dict get $core tracks $port] 0] x1 x2 y
         port_label $port m2 [expr {($x1 + $x2) / 2}] $y $index
     } else {
-        set y [expr {$top - 0.5 - 0.6 * $index / 27.0}]
-        paint_centre m4 0.5 [expr {$top - 0.5}] 0.4 0.4
-        port_label $port m4 0.5 [expr {$top - 0.5}] $index
+        set x [expr {0.5 + 0.8 * $alone}]
+        incr alone
+        paint_centre m4 $x [expr {$top - 0.5}] 0.4 0.4
+        port_label $port m4 $x [expr {$top - 0.5}] $index
         puts "  $port has no device, so its label sits on a pad alone"
     }
 }
 
 puts [format "Pixel core: %.2f um by %.2f um" [expr {max($core_x2, $front_x + $load_w + 1.2, $plate_x + 0.63)}] $top]
+
 # Write the cells and the GDS into the build folder
 cellname delete generator_scratch
 set written {}

@@ -1,11 +1,6 @@
 # Rows, channels and trunks
 
-# Every block is drawn as rows of devices. Each row has a channel below it for the gates and a
-# channel above it for sources, drains, taps and the terminals of subcells. A terminal rises or
-# falls on Metal1 (Metal3 for a subcell) to its net's Metal2 track in the channel, and a net that
-# spans several channels joins them with one vertical Metal3 trunk. Metal4 and up are left to the
-# capacitors. The rules below are those of the SG13G2 layout rules that the pitches were set by.
-
+# Pitches, from the SG13G2 layout rules
 set rule(stub) 0.16          ;# Metal1 stub width
 set rule(track) 0.20         ;# Metal2 track width
 set rule(level) 0.42         ;# track pitch within a channel
@@ -21,7 +16,7 @@ set rule(wells_gap) 2.60     ;# PMOS diffusions in wells of different nets (NW.b
 set rule(cell_gap) 2.00      ;# frame to frame next to a subcell
 set rule(well_margin) 0.31   ;# NWell beyond P+ and N+ diffusion (NW.c)
 set rule(tap_every) 12.0     ;# substrate taps at least this often along a row (LU.b)
-set rule(sensitive_gap) 1.50 ;# trunk of a sensitive net to that of a switching net
+set rule(sensitive_gap) 1.50 ;# trunk of a sensitive net to a switching or signal net's
 
 # Geometry
 
@@ -289,20 +284,23 @@ proc place_row {specs} {
     return $items
 }
 
-# Route a block and draw it into the edit cell. Options:
+# Route a block and draw it into its own cell. Each row of devices has a channel below it for the
+# gates and one above it for sources, drains, taps and subcell terminals. A terminal rises or falls
+# on Metal1 (Metal3 from a subcell) to its net's Metal2 track in that channel, and a net that spans
+# channels joins them with a vertical Metal3 trunk. Metal4 and up are left to the capacitors.
+# Options:
 #   exports   nets that leave the block at its top edge on Metal3
 #   full      {net {{x1 x2 ?preferred? ?bottom?} ...}} trunks up to the top, each somewhere in x1
 #             to x2, for nets that the capacitors above reach; bottom reserves them from the very
 #             bottom, for capacitors below the net's lowest channel
-#   zones     {pattern {x1 x2}} where a net's free trunk may go
 #   classes   {pattern class}: sensitive nets keep switching and signal nets off the next level
 #             and away from their trunks, and switching trunks do not cross sensitive tracks
-# Returns the block's record: frame, terminals at its top edge, Metal3 trunks, rows and trunks.
+# Returns the block's record: frame, terminals at its top edge, the x of its Metal3 lines, the
+# trunks drawn, and the tracks.
 proc route_block {name rows options} {
     global rule
     set exports [expr {[dict exists $options exports] ? [dict get $options exports] : {}}]
     set full [expr {[dict exists $options full] ? [dict get $options full] : {}}]
-    set zones [expr {[dict exists $options zones] ? [dict get $options zones] : {}}]
     set classes [expr {[dict exists $options classes] ? [dict get $options classes] : {}}]
     puts "Routing $name: [llength $rows] rows"
 
@@ -388,17 +386,7 @@ proc route_block {name rows options} {
         if {[dict exists $full $net]} {
             set ranges [dict get $full $net]
         } else {
-            set xs {}
-            foreach stub $stubs {
-                if {[dict get $stub net] eq $net} {lappend xs [dict get $stub x]}
-            }
-            set xs [lsort -real $xs]
-            set preferred [lindex $xs [expr {[llength $xs] / 2}]]
-            set zone [list [expr {$xmin + 0.3}] [expr {$xmax - 0.3}]]
-            foreach {pattern range} $zones {
-                if {[string match $pattern $net]} {set zone $range; break}
-            }
-            set ranges [list [list {*}$zone $preferred]]
+            set ranges [list [list [expr {$xmin + 0.3}] [expr {$xmax - 0.3}]]]
         }
         foreach range $ranges {
             lassign $range x1 x2 preferred
@@ -467,7 +455,8 @@ proc route_block {name rows options} {
         }
     }
 
-    # Levels: pack the tracks of each channel, keeping sensitive and switching nets off adjacent levels
+    # Levels: pack the tracks of each channel, keeping sensitive nets off the levels next to
+    # switching and signal nets
     set levels [dict create]
     dict for {channel list} $tracks {
         set packed {}
@@ -612,7 +601,7 @@ proc route_block {name rows options} {
     }
     puts [format "  %s: %.2f um by %.2f um" $name [expr {$xmax - $xmin}] $block_top]
     return [dict create frame [list [snap $xmin] 0 [snap $xmax] $block_top] terminals $terminals \
-        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs row_base $row_base placed $placed]
+        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs]
 }
 
 # Position of a channel among rows: channel 2r at 3r, row r at 3r+1, channel 2r+1 at 3r+2

@@ -25,8 +25,10 @@ charge and binary-searches the trim code.
 
 Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it, on the
 schematic (estimated wire loads, junction areas from the kit) at the corners typical, slow_cold,
-slow_hot, fast_cold and fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it. No
-layout has been extracted yet. The worst figure and its corner are given.
+slow_hot, fast_cold and fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it.
+That run came before the pixel core was drawn. The configuration now simulates the extracted core,
+and the runs made on it so far are listed in `doc/layout.rst`. The worst figure and its corner are
+given.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -47,8 +49,8 @@ The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim
 between 2315 e (fast_cold) and 3384 e (slow_hot), and the step between 52 and 68 e (59 e at typical),
 so every corner trims with the untrimmed sigma above. The column moves by 6.5 to 9.0 mV on a hit.
 The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's bench against
-the model and its flow, the drawn core and the planted faults are not built yet, and their rows stand
-in `signoff/pending`.
+the model and its flow and the planted faults are not built yet, and their rows stand in
+`signoff/pending`.
 
 ## Operation
 
@@ -71,11 +73,23 @@ part of this repository. It runs every bench of `signoff/hitpixel.toml` at the c
 specification, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is
 signed off. While items stand in `signoff/pending`, a clean run ends SIGNOFF OPEN.
 
+`signoff/hitpixel.toml` simulates the pixel core from its extracted layout and the column converter
+from its schematic. `signoff/pixel_core.toml` checks the drawn core alone: DRC in the kit's KLayout
+deck, LVS against `cells/`, and one row on the core's own bench.
+
 ## Use
 
-You need ngspice 45 with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. The Python packages (numpy, scipy,
-pytest, matplotlib) are installed into `build/venv` by the Makefile.
+You need ngspice 45 with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic 8.3,
+the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. The Python packages (numpy,
+scipy, pytest, matplotlib) are installed into `build/venv` by the Makefile. The layout picture needs
+KLayout's Python module, in the Python that `PYTHON_EXE` names.
+
+Draw the pixel core (`build/layout/pixel_core.gds`) and check it:
+
+    make layout
+    signoff run signoff/pixel_core.toml --only drc,lvs
+
+`make picture` redraws `doc/pixel_core.png` from the last layout.
 
 Run the whole channel at the typical corner (trim search, hits, timing and column swing):
 
@@ -95,7 +109,8 @@ Run the tests (Python measurement code and the trim logic's Icarus bench):
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
 | benches/ | ngspice decks and fixtures: detector, bias replicas, the channel rig and the sequencer |
 | rtl/, tb/ | trim logic and its Icarus bench |
+| layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, and the picture script |
 | model/ | measurement code of the benches (noise integration, hit counting, trim bench) |
 | tests/ | pytest tests of model/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the list of open items |
+| doc/ | design review, design notes, layout guide and its picture |

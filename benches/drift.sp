@@ -8,7 +8,7 @@ Comparator node drift over one hold
 xcharge in 0 charge q=1000 t0=10.5u
 
 .control
-save v(node) v(az) v(arm) v(vddd) v(xpixel.xcore.xcomparator.middle)
+save v(node) v(az) v(arm) v(vddd) v(xpixel.xcomparator.middle)
 tran 1n 11u 0 5n
 
 * Find the auto-zero
@@ -33,8 +33,8 @@ meas tran node_low min v(node) from=10.5e-6 to=11e-6
 let gain_v_e = (node_before - node_low)/1000
 
 * Measure the node-side switch during the hold
-let switch_vds = v(node) - v(xpixel.xcore.xcomparator.middle)
-let switch_vgs = v(az) - v(xpixel.xcore.xcomparator.middle)
+let switch_vds = v(node) - v(xpixel.xcomparator.middle)
+let switch_vgs = v(az) - v(xpixel.xcomparator.middle)
 meas tran vds_v avg switch_vds from=$&start to=$&stop
 meas tran vgs_v avg switch_vgs from=$&start to=$&stop
 

@@ -66,7 +66,7 @@ delete all
 alter vaz_state dc = 0
 alter varm_state dc = $high
 op
-print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcore.xcomparator.first)
+print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcomparator.first)
 noise v(sf) iprobe dec 50 100 10g
 let front_rms_uv = onoise_total / 1u
 echo "front_rms_uv = $&front_rms_uv"
@@ -77,7 +77,7 @@ wrdata noise_front.txt onoise_spectrum
 alter vaz_state dc = $high
 alter varm_state dc = 0
 op
-print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcore.xcomparator.first)
+print v(az) v(arm) v(amp) v(sf) v(node) v(xpixel.xcomparator.first)
 noise v(node) iprobe dec 50 100 10g
 let node_rms_uv = onoise_total / 1u
 echo "node_rms_uv = $&node_rms_uv"

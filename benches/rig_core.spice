@@ -3,7 +3,6 @@
 .include bias_front.spice
 .include bias_back.spice
 .include bias_column.spice
-.include pixel.spice
 
 .param ileak=0 vth=0.75 vtrim=0.031 vcal=0.051
 
@@ -31,6 +30,6 @@ xdetector in 0 detector ileak={ileak}
 
 * Pixel, column and converter
 xpixel in col az arm inj trim4 trim3 trim2 trim1 trim0 vcal vth vtrim vaz
-+ vfb vcasp vbn_csa vbn_sf vbp_cmp vbn_cmp vbn_out vdda vddd 0 amp sf node pixel
++ vfb vcasp vbn_csa vbn_sf vbp_cmp vbn_cmp vbn_out vdda vddd 0 amp sf node pixel_core
 xcolumn col 0 cparasitic c=4p
 xconverter col hit vcg vbn_col vbp_col vddc 0 column_converter

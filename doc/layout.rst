@@ -254,9 +254,14 @@ The channel on the extracted core
 ---------------------------------
 
 ``signoff/hitpixel.toml`` lists the drawn pixel_core as a cell with its layout, so every bench that
-places the pixel (through ``benches/pixel.spice``) simulates the extracted core, with the column
-converter from its schematic. The estimated wire loads are gone from ``benches/pixel.spice``, and the
-15 fF bump pad is part of the detector fixture.
+places the pixel (the rig in ``benches/rig_core.spice``) simulates the extracted core, with the
+column converter from its schematic. The estimated wire loads are gone, and the 15 fF bump pad is
+part of the detector fixture.
+
+Place pixel_core directly in a deck when you probe its inner nets. signoff renames a probe one level
+below the core's instance, such as ``v(xpixel.xcomparator.first)``, to the extracted net's name, but
+it leaves a probe that passes through a subcircuit of the deck's own unchanged, and ngspice then
+finds no such vector. The rig therefore no longer wraps the core in a level of its own.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +285,26 @@ converter from its schematic. The estimated wire loads are gone from ``benches/p
      - 7.9 mV
      - 7.9 mV
 
-These come from ``signoff sim signoff/hitpixel.toml channel --corner typical`` on this build. The
-other corners and the other rows on the extracted core were not run here.
+These come from ``signoff sim signoff/hitpixel.toml channel --corner typical`` on this build. Two
+more rows were run once on the extracted core, at their worst corner of the schematic run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Figure
+     - Limit
+   * - Input noise at 1.2 nA (.noise estimate)
+     - ``noise --corner slow_hot``
+     - 184.2 e
+     - at most 200 e
+   * - Threshold drift over a 10 us hold at 85 C
+     - ``drift --corner fast_hot``
+     - 2.7 e at 0 nA, 6.8 e at 1.2 nA
+     - at most 100 e
+
+The other corners and the other rows on the extracted core were not run here.
 
 The block benches front_step and comparator_step, and the stability and startup benches, place
 single blocks rather than the pixel. They include the blocks' schematics themselves, so they still

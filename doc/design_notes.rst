@@ -146,3 +146,14 @@ detector fixture, a sweep of the small charge put the threshold at code 16 betwe
 2500 e at slow_hot (``signoff sim signoff/pixel_core.toml core_hits --corner slow_hot --at
 small=2300,2400``), which left 2500 e within 100 e of it. The charges are now 1200 e and 3000 e,
 about 450 e from the threshold at fast_cold and at slow_hot.
+
+Probes through the rig's pixel level
+------------------------------------
+
+On the extracted core, ``signoff sim signoff/hitpixel.toml drift --corner fast_hot`` stopped with
+"vector xpixel.xcore.xcomparator.middle is not available", and the noise bench at slow_hot did the
+same for stage 1's output. signoff renames a probe one level below the drawn core's instance to the
+extracted net's name, but the rig placed the core inside a ``pixel`` subcircuit of its own, and a
+probe through that level kept its schematic name. That level only held the estimated wire loads,
+which are gone, so the rig now places pixel_core directly and the probes are one level shorter. The
+drift bench then gave 6.8 e at fast_hot and the noise bench 184.2 e at slow_hot.

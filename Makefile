@@ -2,13 +2,16 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel signoff clean
+.PHONY: all rtl tb test channel layout picture signoff clean
 
-all: rtl
+all: rtl layout
 
 # Trim logic for Icarus and d_cosim
 rtl: $(BUILD)/trim_search.vvp
@@ -22,6 +25,23 @@ $(BUILD)/trim_search_tb.vvp: tb/trim_search_tb.sv rtl/trim_search.sv | $(BUILD)
 tb: $(BUILD)/trim_search_tb.vvp
 	$(VVP) -n $<
 
+# Pixel core drawn in Magic from the kit's generators
+layout: $(BUILD)/layout/pixel_core.gds
+
+$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/placeroute.tcl layout/capacitors.tcl \
+		cells/pixel_core.spice cells/charge_amp.spice cells/follower.spice cells/comparator.spice \
+		cells/trim_array.spice cells/driver.spice
+	rm -rf $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/pixel_core.tcl </dev/null
+	test -s $@
+
+# Picture of the drawn core for the documents, by KLayout's Python module
+picture: doc/pixel_core.png
+
+doc/pixel_core.png: $(BUILD)/layout/pixel_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # Python packages of the model and measurements
 $(VENV)/ready: requirements.txt | $(BUILD)
 	python3 -m venv $(VENV)
@@ -32,10 +52,11 @@ test: $(VENV)/ready tb
 	python3 -m pytest -q tests
 
 # Whole channel at the typical corner
-channel: $(VENV)/ready rtl
+channel: $(VENV)/ready rtl layout
 	signoff sim signoff/hitpixel.toml channel --corner typical
 
-signoff: $(VENV)/ready rtl
+signoff: $(VENV)/ready rtl layout
+	signoff run signoff/pixel_core.toml
 	signoff run signoff/hitpixel.toml
 
 $(BUILD):

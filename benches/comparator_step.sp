@@ -3,6 +3,10 @@ Comparator, trim array and driver: auto-zero, threshold and hit
 .param level=0.45
 * 4 ke at the follower output: 7.7 uV/e at the node, attenuated by 0.57 from the follower
 .param step4k={-4000*7.7e-6/0.57}
+* Blocks on their own, from their schematics, since the cell list holds only the drawn core
+.include "../cells/comparator.spice"
+.include "../cells/trim_array.spice"
+.include "../cells/driver.spice"
 .include "detector.spice"
 .include "bias_back.spice"
 .include "references.spice"
@@ -39,7 +43,7 @@ xtrim1 0 trim1 vstrobe 0 strobe
 xtrim0 0 trim0 vstrobe 0 strobe
 
 * Connect the blocks, with an estimated wire load on the node
-xcomparator in node out az arm vth vaz vbp_cmp vdda vddd 0 comparator
+xcomparator in node first middle out az arm vth vaz vbp_cmp vdda vddd 0 comparator
 xtrim node trim4 trim3 trim2 trim1 trim0 arm vtrim vddd 0 trim_array
 xdriver out col arm vbn_out vddd 0 driver
 cwire node 0 3f
@@ -52,7 +56,7 @@ cwire node 0 3f
 vcol col 0 0.3
 
 .save i(vdda) i(vddd) v(vddd) v(node) v(vaz) v(source) v(level) i(vcol) v(vbp_cmp) v(vbn_out) v(out)
-+ v(xcomparator.first) v(xcomparator.middle) v(xdriver.tail)
++ v(first) v(middle) v(xdriver.tail)
 .control
 set num_threads=1
 tran 0.5n 18.2u 0 5n
@@ -103,8 +107,8 @@ let injection_mv = 1e3*(node_open2 - node_end2)
 echo "injection_mv = $&injection_mv"
 
 * Read the node-side switch and stage 1 at the end of the hold
-meas tran middle_late find v(xcomparator.middle) at=10.21u
-meas tran first_late find v(xcomparator.first) at=10.21u
+meas tran middle_late find v(middle) at=10.21u
+meas tran first_late find v(first) at=10.21u
 let switch_vds_mv = 1e3*(node_late - middle_late)
 let switch_vgs_mv = -1e3*middle_late
 let stage1_out_mv = 1e3*first_late
@@ -166,12 +170,12 @@ echo "guard_out_mv = $&guard_out_mv"
 * Measure the guard margin, stage 2's trip point above stage 1's output just before arm rises
 * The code 0 ramp moves stage 1's output slowly, so its level where stage 2's output falls
 * through half of vddd is stage 2's trip point.
-meas tran first_open1 find v(xcomparator.first) at=0.2195u
-meas tran first_open2 find v(xcomparator.first) at=14.3195u
+meas tran first_open1 find v(first) at=0.2195u
+meas tran first_open2 find v(first) at=14.3195u
 meas tran logic_v find v(vddd) at=0.1u
 let half = logic_v/2
 meas tran t_stage2 when v(out)=$&half fall=1 from=10.3u to=13.9u
-meas tran first_stage2 find v(xcomparator.first) at=t_stage2
+meas tran first_stage2 find v(first) at=t_stage2
 let guard_margin_mv = 1e3*(first_stage2 - max(first_open1, first_open2))
 echo "guard_margin_mv = $&guard_margin_mv"
 .endc

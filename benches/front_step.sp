@@ -1,6 +1,10 @@
 Front end step response
+* Blocks on their own, from their schematics, since the cell list holds only the drawn core
+.include "../cells/charge_amp.spice"
+.include "../cells/follower.spice"
 .include "detector.spice"
 .include "bias_front.spice"
+.include "references.spice"
 .param ileak=0
 
 * Supplies and references
@@ -8,7 +12,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbias vbias 0 {vdd}
 xbias vfb vcasp vbn_csa vbn_sf vbias 0 bias_front
-xcal vcal 0 reference v=0.032
+xcal vcal 0 reference v={vcal}
 
 * Injection strobe, high from 3 us to 5 us
 vinjwave injwave 0 pulse(0 {vddd} 3u 100p 100p 2u 20u)

@@ -1,13 +1,17 @@
 Charge amplifier start-up
+* Blocks on their own, from their schematics, since the cell list holds only the drawn core
+.include "../cells/charge_amp.spice"
+.include "../cells/follower.spice"
 .include "detector.spice"
 .include "bias_front.spice"
+.include "references.spice"
 .param ileak=0
 
 * Supplies ramp from zero in 1 us
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 xbias vfb vcasp vbn_csa vbn_sf vdda 0 bias_front
-xcal vcal 0 reference v=0.032
+xcal vcal 0 reference v={vcal}
 xinj inj 0 reference v=0
 
 * Front end loaded as in the pixel

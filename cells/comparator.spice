@@ -1,5 +1,5 @@
 * Auto-zeroed comparator
-.subckt comparator in node out az arm vth vaz vbp_cmp vdda vddd vss
+.subckt comparator in node first middle out az arm vth vaz vbp_cmp vdda vddd vss
 
 * Coupling and threshold capacitors
 xcac node in cap_cmim w=2u l=2u m=45 $ CAC, 284 fF

@@ -9,7 +9,7 @@ from model import rig, spice_io
 
 # The pixel core sits at this place in the rig. Its inner nets are named x1.n in the schematic and
 # x1_n in an extracted core, so both are written x1_n here.
-CORE = "xpixel.xcore."
+CORE = "xpixel."
 
 # Force the comparator node this far from stage 1's trip point to make the hold quiet or a hit
 OFFSET = 0.1

@@ -155,7 +155,7 @@ def estimate(frequency, hold_devices, az_devices, through_node, through_stage, d
 
 def group(name):
     """A short label for the split: the device's path below the pixel core."""
-    return name.replace("xpixel.xcore.", "")
+    return name.replace("xpixel.", "")
 
 
 def _responses(folder, name):

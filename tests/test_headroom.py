@@ -6,17 +6,17 @@ from model import headroom
 
 SCHEMATIC = """
 Circuit: * listing
-   346 : n.xpixel.xcore.xamp.xinput.nsg13_lv_pmos xpixel.xcore.xamp.cascode in vdda vdda xpixel.xcore.xamp.xinput:sg13g2_lv_pmos_psp w=    1.6e-05     l=    5e-07
-   347 : n.xpixel.xcore.xfollower.xsource.nsg13_lv_nmos sf vbn_sf 0 0 xpixel.xcore.xfollower.xsource:sg13g2_lv_nmos_psp w=    1.2e-05     l=    4e-06
+   346 : n.xpixel.xamp.xinput.nsg13_lv_pmos xpixel.xamp.cascode in vdda vdda xpixel.xamp.xinput:sg13g2_lv_pmos_psp w=    1.6e-05     l=    5e-07
+   347 : n.xpixel.xfollower.xsource.nsg13_lv_nmos sf vbn_sf 0 0 xpixel.xfollower.xsource:sg13g2_lv_nmos_psp w=    1.2e-05     l=    4e-06
    348 : n.xconverter.xcg.nsg13_lv_nmos xconverter.drain vcg col 0 xconverter.xcg:sg13g2_lv_nmos_psp w=    4e-05     l=    1.8e-07
-   349 : n.xpixel.xcore.xamp.xshift.nr1 xpixel.xcore.xamp.lift amp 0 xpixel.xcore.xamp.xshift.dt xpixel.xcore.xamp.xshift:res_rppd l=    1.7e-04
+   349 : n.xpixel.xamp.xshift.nr1 xpixel.xamp.lift amp 0 xpixel.xamp.xshift.dt xpixel.xamp.xshift:res_rppd l=    1.7e-04
 """
 
 # The same devices as an extracted core gives them: renamed, inner nets written x1_n, source and
 # drain in either order
 EXTRACTED = """
-    12 : n.xpixel.xcore.x17.nsg13_lv_pmos vdda in xpixel.xcore.xamp_cascode vdda xpixel.xcore.x17:sg13g2_lv_pmos_psp w=    1.6e-05
-    13 : n.xpixel.xcore.x3.nsg13_lv_nmos 0 vbn_sf sf 0 xpixel.xcore.x3:sg13g2_lv_nmos_psp w=    1.2e-05
+    12 : n.xpixel.x17.nsg13_lv_pmos vdda in xpixel.xamp_cascode vdda xpixel.x17:sg13g2_lv_pmos_psp w=    1.6e-05
+    13 : n.xpixel.x3.nsg13_lv_nmos 0 vbn_sf sf 0 xpixel.x3:sg13g2_lv_nmos_psp w=    1.2e-05
     14 : n.xconverter.xcg.nsg13_lv_nmos col vcg xconverter.drain 0 xconverter.xcg:sg13g2_lv_nmos_psp w=    4e-05
 """
 
@@ -30,7 +30,7 @@ ROLES = (
 def test_devices_are_read_with_their_type_and_nets():
     found = headroom.devices(SCHEMATIC)
     assert [device.kind for device in found] == ["pmos", "nmos", "nmos"]
-    assert found[0].instance == "n.xpixel.xcore.xamp.xinput.nsg13_lv_pmos"
+    assert found[0].instance == "n.xpixel.xamp.xinput.nsg13_lv_pmos"
     assert (found[0].drain, found[0].gate, found[0].source) == ("xamp_cascode", "in", "vdda")
     assert (found[2].drain, found[2].gate, found[2].source) == ("xconverter.drain", "vcg", "col")
 
@@ -43,7 +43,7 @@ def test_roles_are_found_by_their_nets(listing):
 
 
 def test_extracted_names_give_the_same_nets():
-    assert headroom.net("xpixel.xcore.xamp.cascode") == headroom.net("xpixel.xcore.xamp_cascode") == "xamp_cascode"
+    assert headroom.net("xpixel.xamp.cascode") == headroom.net("xpixel.xamp_cascode") == "xamp_cascode"
     assert headroom.net("xconverter.drain") == "xconverter.drain"
     assert headroom.net("VDDA") == "vdda"
 

@@ -119,10 +119,10 @@ def noise_plot(frequency, devices):
 
 def test_devices_are_read_by_path():
     frequency = np.logspace(2, 4, 3)
-    plot = noise_plot(frequency, {"onoise_n.xpixel.xcore.xamp.xinput.nsg13_lv_pmos": np.full(3, 3e-9),
+    plot = noise_plot(frequency, {"onoise_n.xpixel.xamp.xinput.nsg13_lv_pmos": np.full(3, 3e-9),
                                   "onoise_r.xvth.rsource": np.full(3, 4e-9), "onoise_r1": np.full(3, 1e-9)})
     found = noise.devices(plot)
-    assert sorted(found) == ["r1", "xpixel.xcore.xamp.xinput", "xvth.rsource"]
+    assert sorted(found) == ["r1", "xpixel.xamp.xinput", "xvth.rsource"]
     plot["onoise_spectrum"] = plot["onoise_spectrum"] * 2
     with pytest.raises(noise.EstimateError):
         noise.devices(plot)
@@ -131,15 +131,15 @@ def test_devices_are_read_by_path():
 def test_switch_noise_is_sampled_once_at_stage_gain():
     frequency = np.linspace(0, 1e6, 1001)
     flat = np.full(frequency.size, 1e-8)
-    hold = {"xpixel.xcore.xcomparator.xaznode": flat * 0, "xpixel.xcore.xcomparator.xin1": flat,
-            "xpixel.xcore.xamp.xinput": flat}
-    az = {"xpixel.xcore.xcomparator.xaznode": flat / 10}
+    hold = {"xpixel.xcomparator.xaznode": flat * 0, "xpixel.xcomparator.xin1": flat,
+            "xpixel.xamp.xinput": flat}
+    az = {"xpixel.xcomparator.xaznode": flat / 10}
     zero = np.zeros(frequency.size, complex)
     parts = noise.estimate(frequency, hold, az, zero, zero, -20.0, 1e-5)
-    assert parts["xpixel.xcore.xcomparator.xaznode"] == pytest.approx(400 * 1e-18 * 1e6)
-    assert parts["xpixel.xcore.xamp.xinput"] == pytest.approx(1e-16 * 1e6)
+    assert parts["xpixel.xcomparator.xaznode"] == pytest.approx(400 * 1e-18 * 1e6)
+    assert parts["xpixel.xamp.xinput"] == pytest.approx(1e-16 * 1e6)
     with pytest.raises(noise.EstimateError):
-        noise.estimate(frequency, hold, {"xpixel.xcore.xamp.xinput": flat}, zero, zero, -20.0, 1e-5)
+        noise.estimate(frequency, hold, {"xpixel.xamp.xinput": flat}, zero, zero, -20.0, 1e-5)
 
 
 def write_raw(path, plotname, vectors, complex_values=False):
@@ -166,10 +166,10 @@ def write_run(folder, small=100.0, large=100.0, az=0.0):
                                                              "v(node)": response["node"], "v(sf)": response["sf"]}, True)
     flat = np.full(frequency.size, 1e-6)
     write_raw(folder / "noise_hold.raw", "Noise Spectral Density Curves",
-              noise_plot(frequency, {"onoise_n.xpixel.xcore.xcomparator.xin1.nsg13_lv_nmos": flat,
-                                     "onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat * 0}))
+              noise_plot(frequency, {"onoise_n.xpixel.xcomparator.xin1.nsg13_lv_nmos": flat,
+                                     "onoise_n.xpixel.xcomparator.xaznode.nsg13_lv_nmos": flat * 0}))
     write_raw(folder / "noise_az.raw", "Noise Spectral Density Curves",
-              noise_plot(frequency, {"onoise_n.xpixel.xcore.xcomparator.xaznode.nsg13_lv_nmos": flat / 10}))
+              noise_plot(frequency, {"onoise_n.xpixel.xcomparator.xaznode.nsg13_lv_nmos": flat / 10}))
     (folder / "run.log").write_text(f"hold_az_v = {az}\nhold_arm_v = 1.2\ngain_small_uv = {small}\ngain_first_uv = {large}\n")
     return frequency
 

@@ -46,6 +46,9 @@ xinject inject_level inj bench_d 0 strobe
 .control
 set filetype=binary
 
+* List the devices with their nets, by which the script finds the T-switch and the stages
+listing expand > listing.txt
+
 * Measure the charge gains in the hold
 save v(first) v(node) v(sf) v(az) v(arm)
 tran 1n 7u 0 5n

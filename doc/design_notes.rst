@@ -109,8 +109,9 @@ about 20 mV below stage 2's, where the decision is taken and stage 2's Miller ca
 band-limits stage 1 a little more. Stage 1's gate current noise goes with stage 1, although it
 enters at the node. The plate switches of CTH and the trim weights act in one state each but are weighted
 like sources of both, which moves the total by well under 1 %. An extracted core renames its
-devices, so the device names in ``model/noise.py`` that pick out the T-switch and stage 1 must be
-mapped before the bench runs on it, and the run fails until they are.
+devices, so the script finds the T-switch pair and the stage devices by their nets in ngspice's
+expanded listing (``listing.txt`` of the run), and the run fails if it does not find both switch
+devices.
 
 Stage 1 peaking through its load bias
 -------------------------------------

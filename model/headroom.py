@@ -1,15 +1,11 @@
 """Headroom of the saturated analog devices in the hold state"""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 
 from model import rig, spice_io
-
-# The pixel core sits at this place in the rig. Its inner nets are named x1.n in the schematic and
-# x1_n in an extracted core, so both are written x1_n here.
-CORE = "xpixel."
+from model.listing import devices
 
 # Force the comparator node this far from stage 1's trip point to make the hold quiet or a hit
 OFFSET = 0.1
@@ -54,42 +50,6 @@ ROLES = (
     role("column_converter", "reference", "nmos", "vbn_col", "xconverter.reference", "0", states=("hit",)),
     role("column_converter", "cascode", "nmos", "vcg", "xconverter.compare", "xconverter.reference", states=("hit",)),
 )
-
-DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+\.nsg13_lv_([np])mos)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
-
-
-@dataclass(frozen=True)
-class Device:
-    instance: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-
-
-def net(name):
-    """A listing's net in the form that ROLES uses."""
-    name = name.lower()
-    if name.startswith(CORE):
-        return name[len(CORE):].replace(".", "_")
-    return name
-
-
-def devices(listing):
-    """The sg13_lv MOS devices of an expanded ngspice listing."""
-    found = []
-    for line in listing.split("\n"):
-        match = DEVICE.match(line)
-        if match:
-            instance, letter, drain, gate, source, _, model = match.groups()
-            kind = f"{letter}mos"
-            if f"lv_{kind}" not in model.lower():
-                raise ValueError(f"device {instance} names the model {model}")
-            found.append(Device(instance, kind, net(drain), net(gate), net(source)))
-    if not found:
-        raise ValueError("the listing holds no sg13_lv device")
-    return found
-
 
 def assign(roles, found):
     """Each role with the devices that fill it. A role that no device fills is an error."""

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model import spice_io
+from model import listing, spice_io
 
 # Approximations of this estimate, each of which the design notes repeat:
 # - ngspice has no periodic noise analysis, so each state is analysed at its own operating point and
@@ -25,10 +25,8 @@ from model import spice_io
 #   weights act in one state each but are weighted like sources of both, which moves the total by well
 #   under 1 %.
 
-# Devices by their path in the bench. An extracted core renames its devices, so these must name them
-# there too; a run that finds none of them fails.
-SWITCH = re.compile(r"xcomparator[._]xaz(node|out)\b")
-STAGES = re.compile(r"xcomparator[._]x(in1|load1|in2\w*|load2)\b|xbias_back\.xbp\b")
+# The stage 1 load's bias master lies outside the core and keeps its name in every netlist
+LOAD_BIAS = "xbias_back.xbp"
 
 TEST_CHARGES = (20.0, 40.0)
 LINEARITY = 0.05
@@ -133,11 +131,29 @@ def devices(plot):
     return found
 
 
-def estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, hold):
+def comparator_devices(found):
+    """Paths of the T-switch pair and of the comparator stages' devices, from the listing's devices,
+    found by their nets so that an extracted core, whose devices are renamed, serves as well."""
+    switches, stages = set(), {LOAD_BIAS}
+    for device in found:
+        channel = {device.drain, device.source}
+        name = listing.path(device.instance)
+        if device.kind == "nmos" and device.gate == "az" and channel in ({"node", "middle"}, {"middle", "first"}):
+            switches.add(name)
+        elif device.kind == "nmos" and (device.gate == "first" or device.gate == "node" and "first" in channel):
+            stages.add(name)
+        elif device.kind == "pmos" and device.gate == "vbp_cmp" and channel & {"first", "out"}:
+            stages.add(name)
+    if len(switches) != 2:
+        raise EstimateError(f"the listing holds {len(switches)} T-switch devices, not 2")
+    return switches, stages
+
+
+def estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, hold, switch_names, stage_names):
     """Mean square at stage 1's output for each device: its hold noise less what the auto-zero stored,
     and for the T-switch its own noise sampled on the node when the switch opens."""
-    switches = [name for name in az_devices if SWITCH.search(name)]
-    stage = [name for name in hold_devices if STAGES.search(name)]
+    switches = [name for name in az_devices if name in switch_names]
+    stage = [name for name in hold_devices if name in stage_names]
     if not switches:
         raise EstimateError("no T-switch device in the auto-zero noise")
     if not stage:
@@ -202,22 +218,29 @@ def main():
         if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
             raise EstimateError("the runs do not share one frequency grid")
 
+    # Find the T-switch and the stage devices by their nets
+    path = os.path.join(args.folder, "listing.txt")
+    if not os.path.isfile(path):
+        raise EstimateError(f"{path} is missing")
+    with open(path, errors="replace") as text:
+        switches, stages = comparator_devices(listing.devices(text.read()))
+
     # Weight each device and sum
     print("noise: weighting the hold noise by the auto-zero", file=sys.stderr)
     through_node, through_stage, dc_gain = stored_fractions(*responses.values())
-    parts = estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, args.hold)
+    parts = estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, args.hold, switches, stages)
     electrons = {name: math.sqrt(value) / gain for name, value in parts.items()}
     total = math.sqrt(sum(parts.values())) / gain
 
     for name, value in sorted(electrons.items(), key=lambda item: -item[1])[:args.split]:
         print(f"split: {group(name):40s} {value:7.1f} e")
     stage_gain = responses["hold_input"]["first"] / responses["hold_input"]["node"]
-    sampled = math.sqrt(sum(parts[name] for name in parts if SWITCH.search(name))) / gain
+    sampled = math.sqrt(sum(parts[name] for name in parts if name in switches)) / gain
     print(f"stage1_gain = {abs(dc_gain):.4g}")
     print(f"stage1_peaking = {np.max(np.abs(stage_gain)) / abs(dc_gain):.4g}")
     print(f"hold_bandwidth_mhz = {bandwidth(frequency, stage_gain) / 1e6:.4g}")
     print(f"az_bandwidth_mhz = {bandwidth(frequency, through_node * stage_gain / dc_gain) / 1e6:.4g}")
-    print(f"enc_stages_e = {math.sqrt(sum(parts[name] for name in parts if STAGES.search(name))) / gain:.4g}")
+    print(f"enc_stages_e = {math.sqrt(sum(parts[name] for name in parts if name in stages)) / gain:.4g}")
     print(f"enc_switch_e = {sampled:.4g}")
     print(f"enc_e = {total:.4g}")
 

@@ -1,8 +1,9 @@
-"""Tests of the headroom bench's listing reader and its pick of the least margin"""
+"""Tests of the listing reader and of the headroom bench's pick of the least margin"""
 
 import pytest
 
 from model import headroom
+from model.listing import devices, net
 
 SCHEMATIC = """
 Circuit: * listing
@@ -28,7 +29,7 @@ ROLES = (
 
 
 def test_devices_are_read_with_their_type_and_nets():
-    found = headroom.devices(SCHEMATIC)
+    found = devices(SCHEMATIC)
     assert [device.kind for device in found] == ["pmos", "nmos", "nmos"]
     assert found[0].instance == "n.xpixel.xamp.xinput.nsg13_lv_pmos"
     assert (found[0].drain, found[0].gate, found[0].source) == ("xamp_cascode", "in", "vdda")
@@ -37,38 +38,38 @@ def test_devices_are_read_with_their_type_and_nets():
 
 @pytest.mark.parametrize("listing", [SCHEMATIC, EXTRACTED])
 def test_roles_are_found_by_their_nets(listing):
-    assigned = headroom.assign(ROLES, headroom.devices(listing))
+    assigned = headroom.assign(ROLES, devices(listing))
     assert [len(matches) for matches in assigned.values()] == [1, 1, 1]
     assert assigned[ROLES[0]][0].kind == "pmos"
 
 
 def test_extracted_names_give_the_same_nets():
-    assert headroom.net("xpixel.xamp.cascode") == headroom.net("xpixel.xamp_cascode") == "xamp_cascode"
-    assert headroom.net("xconverter.drain") == "xconverter.drain"
-    assert headroom.net("VDDA") == "vdda"
+    assert net("xpixel.xamp.cascode") == net("xpixel.xamp_cascode") == "xamp_cascode"
+    assert net("xconverter.drain") == "xconverter.drain"
+    assert net("VDDA") == "vdda"
 
 
 def test_a_role_with_no_device_fails():
     missing = ROLES + (headroom.role("driver", "sink", "nmos", "vbn_out", "col", "xdriver_tail"),)
     with pytest.raises(ValueError, match="driver sink"):
-        headroom.assign(missing, headroom.devices(SCHEMATIC))
+        headroom.assign(missing, devices(SCHEMATIC))
 
 
 def test_a_device_of_the_other_type_fills_no_role():
     swapped = SCHEMATIC.replace("xinput.nsg13_lv_pmos xpixel", "xinput.nsg13_lv_nmos xpixel").replace("lv_pmos_psp", "lv_nmos_psp")
     with pytest.raises(ValueError, match="charge_amp input"):
-        headroom.assign(ROLES, headroom.devices(swapped))
+        headroom.assign(ROLES, devices(swapped))
 
 
 @pytest.mark.parametrize("listing", ["", "Circuit: * listing\nNote: no devices\n", "346 n.x1 a b\ngarbled : : :\n"])
 def test_an_empty_or_garbled_listing_fails(listing):
     with pytest.raises(ValueError):
-        headroom.devices(listing)
+        devices(listing)
 
 
 def test_a_model_of_the_wrong_type_fails():
     with pytest.raises(ValueError):
-        headroom.devices(SCHEMATIC.replace("xinput:sg13g2_lv_pmos_psp", "xinput:sg13g2_lv_nmos_psp"))
+        devices(SCHEMATIC.replace("xinput:sg13g2_lv_pmos_psp", "xinput:sg13g2_lv_nmos_psp"))
 
 
 @pytest.mark.parametrize("vds, vdss, expected", [(0.25, 0.19, 0.06), (-0.25, -0.19, 0.06), (0.15, 0.19, -0.04)])

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model import noise
+from model.listing import devices
 
 LEVEL = 1e-16
 CORNER = 1e5
@@ -135,11 +136,53 @@ def test_switch_noise_is_sampled_once_at_stage_gain():
             "xpixel.xamp.xinput": flat}
     az = {"xpixel.xcomparator.xaznode": flat / 10}
     zero = np.zeros(frequency.size, complex)
-    parts = noise.estimate(frequency, hold, az, zero, zero, -20.0, 1e-5)
+    names = ({"xpixel.xcomparator.xaznode"}, {"xpixel.xcomparator.xin1"})
+    parts = noise.estimate(frequency, hold, az, zero, zero, -20.0, 1e-5, *names)
     assert parts["xpixel.xcomparator.xaznode"] == pytest.approx(400 * 1e-18 * 1e6)
     assert parts["xpixel.xamp.xinput"] == pytest.approx(1e-16 * 1e6)
     with pytest.raises(noise.EstimateError):
-        noise.estimate(frequency, hold, {"xpixel.xamp.xinput": flat}, zero, zero, -20.0, 1e-5)
+        noise.estimate(frequency, hold, {"xpixel.xamp.xinput": flat}, zero, zero, -20.0, 1e-5, *names)
+
+
+# The comparator's devices as the expanded listing gives them, in the schematic and in an extracted
+# core, where devices are renamed and inner nets are written x1_n
+SCHEMATIC_COMPARATOR = """
+Circuit: * listing
+   401 : n.xpixel.xcomparator.xin1.nsg13_lv_nmos first node 0 0 xpixel.xcomparator.xin1:sg13g2_lv_nmos_psp w=    2e-06
+   402 : n.xpixel.xcomparator.xload1.nsg13_lv_pmos first vbp_cmp vdda vdda xpixel.xcomparator.xload1:sg13g2_lv_pmos_psp w=    1.5e-06
+   403 : n.xpixel.xcomparator.xin2a.nsg13_lv_nmos xpixel.out first xpixel.xcomparator.stack2 0 xpixel.xcomparator.xin2a:sg13g2_lv_nmos_psp w=    3e-06
+   404 : n.xpixel.xcomparator.xload2.nsg13_lv_pmos xpixel.out vbp_cmp vdda vdda xpixel.xcomparator.xload2:sg13g2_lv_pmos_psp w=    1e-06
+   405 : n.xpixel.xcomparator.xaznode.nsg13_lv_nmos node az middle 0 xpixel.xcomparator.xaznode:sg13g2_lv_nmos_psp w=    5e-07
+   406 : n.xpixel.xcomparator.xazout.nsg13_lv_nmos middle az first 0 xpixel.xcomparator.xazout:sg13g2_lv_nmos_psp w=    5e-07
+   407 : n.xpixel.xcomparator.xhold.nsg13_lv_nmos middle xpixel.xcomparator.azb vaz 0 xpixel.xcomparator.xhold:sg13g2_lv_nmos_psp w=    3e-07
+   408 : n.xpixel.xamp.xinput.nsg13_lv_pmos xpixel.xamp.cascode in vdda vdda xpixel.xamp.xinput:sg13g2_lv_pmos_psp w=    1.6e-05
+   409 : n.xbias_back.xazload.nsg13_lv_pmos vaz vbp_cmp vdda vdda xbias_back.xazload:sg13g2_lv_pmos_psp w=    1.5e-06
+"""
+
+EXTRACTED_COMPARATOR = """
+    25 : n.xpixel.x25.nsg13_lv_nmos 0 node first 0 xpixel.x25:sg13g2_lv_nmos_psp w=    2e-06
+    26 : n.xpixel.x26.nsg13_lv_pmos vdda vbp_cmp first vdda xpixel.x26:sg13g2_lv_pmos_psp w=    1.5e-06
+    27 : n.xpixel.x27.nsg13_lv_nmos xpixel.xcomparator_stack1 first 0 0 xpixel.x27:sg13g2_lv_nmos_psp w=    3e-06
+    28 : n.xpixel.x28.nsg13_lv_nmos middle az node 0 xpixel.x28:sg13g2_lv_nmos_psp w=    5e-07
+    29 : n.xpixel.x29.nsg13_lv_nmos first az middle 0 xpixel.x29:sg13g2_lv_nmos_psp w=    5e-07
+    30 : n.xpixel.x30.nsg13_lv_nmos node xpixel.xcomparator_azb node 0 xpixel.x30:sg13g2_lv_nmos_psp w=    2.5e-07
+"""
+
+
+def test_comparator_devices_are_found_by_their_nets():
+    switches, stages = noise.comparator_devices(devices(SCHEMATIC_COMPARATOR))
+    assert switches == {"xpixel.xcomparator.xaznode", "xpixel.xcomparator.xazout"}
+    assert stages == {"xbias_back.xbp", "xpixel.xcomparator.xin1", "xpixel.xcomparator.xload1",
+                      "xpixel.xcomparator.xin2a", "xpixel.xcomparator.xload2"}
+    switches, stages = noise.comparator_devices(devices(EXTRACTED_COMPARATOR))
+    assert switches == {"xpixel.x28", "xpixel.x29"}
+    assert stages == {"xbias_back.xbp", "xpixel.x25", "xpixel.x26", "xpixel.x27"}
+
+
+def test_a_missing_switch_device_fails():
+    with pytest.raises(noise.EstimateError):
+        noise.comparator_devices(devices(EXTRACTED_COMPARATOR.replace(" first az middle ", " first azb middle ")))
+
 
 
 def write_raw(path, plotname, vectors, complex_values=False):
@@ -171,6 +214,7 @@ def write_run(folder, small=100.0, large=100.0, az=0.0):
     write_raw(folder / "noise_az.raw", "Noise Spectral Density Curves",
               noise_plot(frequency, {"onoise_n.xpixel.xcomparator.xaznode.nsg13_lv_nmos": flat / 10}))
     (folder / "run.log").write_text(f"hold_az_v = {az}\nhold_arm_v = 1.2\ngain_small_uv = {small}\ngain_first_uv = {large}\n")
+    (folder / "listing.txt").write_text(SCHEMATIC_COMPARATOR)
     return frequency
 
 
@@ -196,7 +240,7 @@ def test_main_fails_when_stage_1_is_not_linear_or_not_in_the_hold(tmp_path, monk
         noise.main()
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "no_gain"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no_gain", "no_listing", "garbled_listing"])
 def test_main_fails_on_a_damaged_run(tmp_path, monkeypatch, damage):
     write_run(tmp_path)
     if damage == "missing":
@@ -204,8 +248,12 @@ def test_main_fails_on_a_damaged_run(tmp_path, monkeypatch, damage):
     elif damage == "truncated":
         data = (tmp_path / "noise_hold.raw").read_bytes()
         (tmp_path / "noise_hold.raw").write_bytes(data[:-8])
-    else:
+    elif damage == "no_gain":
         (tmp_path / "run.log").write_text("hold_az_v = 0\nhold_arm_v = 1.2\ngain_small_uv = 100\n")
+    elif damage == "no_listing":
+        (tmp_path / "listing.txt").unlink()
+    else:
+        (tmp_path / "listing.txt").write_text("Circuit: * listing\n  12 : garbled\n")
     monkeypatch.setattr("sys.argv", ["noise", str(tmp_path)])
     with pytest.raises(ValueError):
         noise.main()

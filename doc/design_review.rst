@@ -3,8 +3,9 @@ Design review
 
 The plan of filterless_hitpixel was reviewed before design, against the specification alone. The
 reviews worked by hand from the kit's process specification, layout rules and model files, and
-simulated nothing. A second review of the plan and the specification followed, also by reading. The
-table keeps each failing case, its severity, the fix that the design carries, and the bench and
+simulated nothing. A second review of the plan and the specification followed, also by reading.
+The first channel on transistors was then reviewed by reading its cells and benches and by single
+bench runs (findings D1 to D7). The table keeps each failing case, its severity, the fix that the design carries, and the bench and
 printed figure that cover it. Every bench named here is a deck in ``benches/`` that ``signoff run``
 runs at the corners of ``signoff/hitpixel.limits.toml``.
 
@@ -82,3 +83,62 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - trim_cases bench (``tb/trim_search_tb.sv`` in Icarus), ``trim_cases.stuck_hit_failures`` in
        the project's row stuck_hit_recovery. The logic's self-checking bench against the model is not
        built yet and stands in ``signoff/pending``.
+   * - D1
+     - The noise estimate left the comparator out. In the hold-state operating point the node
+       floated at its ``.ic``, stage 1 rested off, and only the follower output was analysed, so
+       neither stage 1's noise nor its bandwidth was seen. Follower noise above the auto-zero
+       loop's bandwidth was counted twice.
+     - Blocks noise (the figure was unsound)
+     - A bench-only DC path holds the node at stage 1's trip point, the noise is read at stage 1's
+       output and referred to the input by the charge gain to that output, and each source is
+       weighted by what the auto-zero stored of it, taken from ``.ac`` runs of both states. Stage
+       1's peaking through its shared load bias was found and removed.
+     - noise bench at every corner, ``noise.enc_e`` and ``noise.stage1_peaking``; the integration's
+       known-answer tests in ``tests/test_noise.py``
+   * - D2
+     - The noise row was met by 7 e at slow_hot, and the drawn core adds input capacitance.
+     - Blocks noise on the extracted core
+     - Front end resized, bias masters of 8 and 4 units at the periphery, input device shortened to
+       0.3 um. The corrected estimate went from 193 e to 160 e at slow_hot on the schematic. Six
+       attempts toward 150 e are recorded in the design notes (Noise at the worst corner); the floor
+       is the feedback PMOS with the leakage's shot noise.
+     - noise bench on the extracted core at every corner, ``noise.enc_e`` (row noise)
+   * - D3
+     - The cascode PMOS was out of saturation at fast_hot, because the feedback held the output at
+       the input's level and the input and cascode shared only the input's Vsg. The open-loop gain
+       was 34 to 39 dB.
+     - Degrades margin
+     - The feedback returns from a node 0.1 V above the output (a copy of the source current through
+       83 kOhm of rppd), and the source is a composite of a long lower device under a wide upper one.
+     - headroom bench, ``headroom.least_mv`` in the project's row headroom at every corner;
+       ``stability.open_loop_gain_db`` at every corner
+   * - D4
+     - The follower sink had 21 mV of headroom at slow_cold and 1.2 nA. At fast_hot the column sat
+       at 0.22 V, leaving 40 mV on the converter's sink, 27 mV on its reference and 60 mV on the
+       pixel driver's sink.
+     - Degrades margin
+     - Follower devices in weak inversion. The column level is raised to 0.31 to 0.40 V, the
+       converter's sink and reference units are twice as wide, and its diode load and copy are
+       64 um by 0.7 um.
+     - headroom bench, row headroom (at least 50 mV at every corner and leakage)
+   * - D5
+     - The false-hit guard at arm rise did not hold over mismatch: stage 2 rested 400 to 879 mV at the
+       end of auto-zero over 10 samples at fast_hot and 1.08 V, so only the driver's enable delay
+       kept the column quiet, and the bench's check ended inside that delay.
+     - Degrades margin
+     - Stage 2's input is three devices in series, so stage 2 trips 23 to 29 mV above stage 1's
+       auto-zero level (about 13 sigma over the samples). The bench checks the column for 200 ns
+       after arm rises.
+     - comparator_step over 10 samples at fast_hot and 1.08 V, the project's rows arm_guard
+       (``comparator_step.guard_col_na``) and arm_guard_margin (``comparator_step.guard_margin_mv``)
+   * - D6
+     - vbn_cmp reached no device in the comparator and would be a dangling pin in the layout.
+     - Blocks LVS
+     - The port and its bias are removed.
+     - LVS of the drawn core in ``signoff/pixel_core.toml``
+   * - D7
+     - The comparator bench ran with vth 0.9 V and vtrim 37 mV while the other benches used 0.75 V and
+       31 mV.
+     - Degrades margin
+     - vth, vtrim and vcal are set once, in ``benches/references.spice``, which every bench includes.
+     - every bench that places the comparator or the injection

@@ -5,7 +5,9 @@ The plan of filterless_hitpixel was reviewed before design, against the specific
 reviews worked by hand from the kit's process specification, layout rules and model files, and
 simulated nothing. A second review of the plan and the specification followed, also by reading.
 The first channel on transistors was then reviewed by reading its cells and benches and by single
-bench runs (findings D1 to D7). The table keeps each failing case, its severity, the fix that the design carries, and the bench and
+bench runs (findings D1 to D7). The level shift that D3 brought into the charge amplifier changed
+the plan, so the changed plan was reviewed once more against the specification alone, with hand
+estimates and small decks of the reviewer's own (findings A1 to A4). The table keeps each failing case, its severity, the fix that the design carries, and the bench and
 printed figure that cover it. Every bench named here is a deck in ``benches/`` that ``signoff run``
 runs at the corners of ``signoff/hitpixel.limits.toml``.
 
@@ -142,3 +144,42 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - Degrades margin
      - vth, vtrim and vcal are set once, in ``benches/references.spice``, which every bench includes.
      - every bench that places the comparator or the injection
+   * - A1
+     - Cinj moves with the capacitor corner (9.0 to 11.0 fF), so a fixed vcal of 32 mV injects 1809 e
+       at fast_hot and 2196 e at slow_hot, and a search by injection would trim 150 to 250 e away
+       from 2000 e of detector charge.
+     - Blocks threshold if vcal is not calibrated
+     - No circuit change. Before every search the trim bench scales vcal so that one injection gives
+       the same step as a 2000 e detector pulse at that corner, as a tester does with a source line,
+       and the threshold row is judged by a bisection of detector charge, not of injected charge.
+     - trim bench at every corner, ``trim.vcal_mv`` and ``trim.threshold_e`` (rows threshold and
+       threshold_mismatch)
+   * - A2
+     - The level shift lowers the output by 77 to 108 mV in the direction that a hole signal swings.
+       At slow_hot and 1.2 nA the source's upper device keeps 127 mV above Vdsat (about 10 ke of
+       linear range), and at slow_cold and 1.2 nA the follower output idles at 0.18 V, so a 25 ke hit
+       reaches 0.88 and 0.62 of its linear swing.
+     - Degrades margin
+     - None. CF of 10 fF makes 25 ke a 0.4 V step, which no supply of 1.08 V keeps linear. The
+       discriminator needs only the leading edge of a large hit, and recovery after 25 ke was 2.3 to
+       3.6 us, shorter than before the shift. A wider lower source device (10 um by 6 um) would
+       restore most of the range and is left for a later revision.
+     - channel bench at every corner: 25 ke hits counted and timed (``channel.errors``,
+       ``channel.delay_ns``, ``channel.walk_ns``)
+   * - A3
+     - With ideal 3 uA and 2 uA loads, stage 2 trips only 11.8 to 18.1 mV above stage 1's auto-zero
+       level, and 7.6 mV at the least of 40 mismatch seeds at fast_cold, before the switch's
+       leftover charge and kT/C are taken off.
+     - Degrades margin
+     - With the real loads, which share vbp_cmp, the margin is 23 to 28 mV at the five corners and
+       19.3 mV at the least of 10 samples at fast_cold with the analog supply at 1.08 V. The guard's
+       rows now hold at fast_cold as well as fast_hot.
+     - comparator_step over 10 samples at fast_hot and fast_cold, 1.08 V, rows arm_guard and
+       arm_guard_margin
+   * - A4
+     - The changed plan's figures were loose: the shift current is 0.91 to 1.19 uA, the shift 77 to
+       125 mV, and the input device's margin at fast_cold is 55 mV with a mismatch sigma of 2 mV.
+     - Cosmetic
+     - The figures here and in the design notes come from the benches. The input device stays
+       saturated at every corner.
+     - headroom bench, row headroom at every corner and leakage

@@ -9,7 +9,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel layout picture signoff clean
+.PHONY: all rtl tb test channel layout picture signoff crossings clean
 
 all: rtl layout
 
@@ -58,6 +58,10 @@ channel: $(VENV)/ready rtl layout
 signoff: $(VENV)/ready rtl layout
 	signoff run signoff/pixel_core.toml
 	signoff run signoff/hitpixel.toml
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: $(VENV)/ready rtl layout
+	crossings/run
 
 $(BUILD):
 	mkdir -p $@

@@ -476,3 +476,116 @@ extracted net's name, but the rig placed the core inside a ``pixel`` subcircuit 
 probe through that level kept its schematic name. That level only held the estimated wire loads,
 which are gone, so the rig now places pixel_core directly and the probes are one level shorter. The
 drift bench then gave 6.8 e at fast_hot and the noise bench 184.2 e at slow_hot.
+
+Loop gain on the drawn core
+---------------------------
+
+The stability bench placed charge_amp and the follower from their schematics and broke the loop with
+a second copy of charge_amp, whose output was forced to the first one's. An extracted pixel core is
+one flat subcircuit with renamed devices, so neither the blocks nor a copy exist there, and the row
+could not be judged on the drawn core. ``model/stability.py`` now breaks the loop inside the pixel
+core. It finds the charge amplifier's input device in ngspice's expanded listing by its nets (a PMOS
+with its gate on ``in`` and its channel on vdda), moves that device's gate to a new net in a copy of
+the netlist, passing the net up through every level above, and measures the loop gain across the
+break with Middlebrook's double injection: a series voltage in one AC run and a current into the
+gate side in a second, on one operating point. The combination (Tv Ti - 1) / (Tv + Ti + 2) is exact
+for one loop whatever loads either side, so the detector, CF, the feedback device and the input's
+wiring stay on ``in``, and the input device's own gate capacitance stays on the gate. The rest of
+the pixel is as in the rig, in the hold state at trim code 16, with stage 1 held at its trip point
+by a DC-only inductor as in the noise bench.
+
+The table compares the old block bench, rerun on the present cells, with the new bench
+(``signoff sim signoff/hitpixel.toml stability --corner CORNER --schematic``, schematic, at 0 and
+1.2 nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, block bench (deg)
+     - Phase margin, pixel core (deg)
+     - Open-loop gain, block bench (dB)
+     - Open-loop gain, pixel core (dB)
+   * - typical
+     - 79.2, 85.0
+     - 78.9, 84.7
+     - 50.6, 51.2
+     - 52.4, 52.3
+   * - slow_cold
+     - 80.4, 86.2
+     - 80.1, 86.0
+     - 48.0, 48.4
+     - 49.4, 49.3
+   * - slow_hot
+     - 82.4, 86.7
+     - 82.2, 86.6
+     - 48.0, 48.4
+     - 49.2, 49.1
+   * - fast_cold
+     - 73.6, 82.4
+     - 73.1, 82.0
+     - 52.6, 53.5
+     - 55.1, 55.1
+   * - fast_hot
+     - 78.6, 84.3
+     - 78.4, 84.2
+     - 51.0, 52.0
+     - 52.7, 53.2
+
+The phase margins agree within 0.5 deg and the unity-gain frequencies (7.0 to 9.8 MHz) within 1 %.
+The open-loop gain reads 0.8 to 2.5 dB higher on the pixel core. The block bench drove the copy's
+gate while its feedback device and CF ran from the output back to that gate, so they loaded the
+output with the full swing across them. In the pixel, the input follows the output at 10 kHz, and
+that load is nearly gone.
+
+A flat copy of the schematic core with devices renamed X0 to X104 and the drain and source of every
+second device swapped, as an extraction may give them, gave 78.4 deg at fast_hot and 0 nA, the same
+as the schematic. It was run by hand with the bench's own environment, since no extracted core of
+the present cells existed.
+
+Start-up from a powered-off pixel
+---------------------------------
+
+The first start-up bench on the pixel core gave a baseline of 0.495 V at slow_cold and 1.2 nA, the
+same as at 0 nA, where the stability bench's operating point gives 0.484 V (``signoff sim
+signoff/hitpixel.toml startup --corner slow_cold --schematic``). The operating point at 0 V of
+supply had failed in gmin and source stepping, and ngspice's transient fallback left the detector
+fixture's 1 uF hold capacitor uncharged, so no leakage reached the input. At 0 V of supply every node
+rests on junction currents of a few fA. The old block bench had converged there with the input at
+0.40 V and vfb at 0.14 V, levels that no supply sets. The bench now takes no operating point and starts every
+node at 0 V, and a plain source carries the leakage from the start, with the fixture giving only
+its capacitance and bump pad. The old block bench gives 10.7 us at slow_cold and 1.2 nA from its own
+operating point, and 7.13 us with the same discharged start.
+
+Results of ``signoff sim signoff/hitpixel.toml startup --corner CORNER --schematic`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling at 0 nA (us)
+     - Settling at 1.2 nA (us)
+     - Baseline at 0 and 1.2 nA (V)
+   * - typical
+     - 6.05
+     - 6.32
+     - 0.691, 0.677
+   * - slow_cold
+     - 7.05
+     - 7.14
+     - 0.495, 0.484
+   * - slow_hot
+     - 6.33
+     - 6.69
+     - 0.556, 0.539
+   * - fast_cold
+     - 5.75
+     - 5.92
+     - 0.830, 0.819
+   * - fast_hot
+     - 4.81
+     - 5.21
+     - 0.901, 0.885
+
+The settling time is set by vfb, which rises with the supply to about 1 V and is then pulled down to
+its level by the bias fixture's feedback replica, about 0.14 V/us at slow_cold.

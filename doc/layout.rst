@@ -306,7 +306,10 @@ more rows were run once on the extracted core, at their worst corner of the sche
 
 The other corners and the other rows on the extracted core were not run here.
 
-The block benches front_step and comparator_step, and the stability and startup benches, place
+The stability and startup benches place the whole pixel core, so they simulate the drawn core
+like the channel benches. The stability bench finds the charge amplifier's input device by its nets
+and breaks the loop at its gate, which works on the extracted core's renamed devices too. Neither
+has been run on an extracted core yet. The block benches front_step and comparator_step place
 single blocks rather than the pixel. They include the blocks' schematics themselves, so they still
 run, on the schematic blocks and not on the drawn core.
 

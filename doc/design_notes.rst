@@ -540,8 +540,13 @@ that load is nearly gone.
 
 A flat copy of the schematic core with devices renamed X0 to X104 and the drain and source of every
 second device swapped, as an extraction may give them, gave 78.4 deg at fast_hot and 0 nA, the same
-as the schematic. It was run by hand with the bench's own environment, since no extracted core of
-the present cells existed.
+as the schematic. It was run by hand with the bench's own environment. An extracted core of the
+present cells, drawn by a newer layout script than this branch holds (this branch's script has no
+layout for rppd), was then run once at typical (``signoff sim signoff/hitpixel.toml stability
+--corner typical``). The bench found the input device there as four devices, two of them with drain
+and source swapped, and gave 77.3 deg at 0 nA and 83.2 deg at 1.2 nA, with unity gain at 7.0 and
+7.4 MHz, against 78.9 and 84.7 deg on the schematic. The start-up bench on the same core gave 6.07
+and 6.33 us.
 
 Start-up from a powered-off pixel
 ---------------------------------

@@ -306,12 +306,12 @@ more rows were run once on the extracted core, at their worst corner of the sche
 
 The other corners and the other rows on the extracted core were not run here.
 
-The stability and startup benches place the whole pixel core, so they simulate the drawn core
-like the channel benches. The stability bench finds the charge amplifier's input device by its nets
-and breaks the loop at its gate, which works on the extracted core's renamed devices too. Neither
-has been run on an extracted core yet. The block benches front_step and comparator_step place
-single blocks rather than the pixel. They include the blocks' schematics themselves, so they still
-run, on the schematic blocks and not on the drawn core.
+The stability and startup benches place the whole pixel core, so they simulate the drawn core like
+the channel benches. The stability bench finds the charge amplifier's input device by its nets and
+breaks the loop at its gate, which works on the extracted core's renamed devices too. Both were run
+once, at typical, on an extracted core, and the design notes give the figures. The block benches
+front_step and comparator_step place single blocks rather than the pixel. They include the blocks'
+schematics themselves, so they still run, on the schematic blocks and not on the drawn core.
 
 Changing the design
 -------------------

@@ -3,6 +3,7 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 MAGIC ?= magic
+KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 BUILD := build
@@ -29,12 +30,13 @@ tb: $(BUILD)/trim_search_tb.vvp
 layout: $(BUILD)/layout/pixel_core.gds
 
 $(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/placeroute.tcl layout/capacitors.tcl \
-		cells/pixel_core.spice cells/charge_amp.spice cells/follower.spice cells/comparator.spice \
-		cells/trim_array.spice cells/driver.spice
+		layout/extblock.py cells/pixel_core.spice cells/charge_amp.spice cells/follower.spice \
+		cells/comparator.spice cells/trim_array.spice cells/driver.spice
 	rm -rf $(BUILD)/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/pixel_core.tcl </dev/null
 	test -s $@
+	$(KLAYOUT) -b -r layout/extblock.py -rd gds=$@ || (rm -f $@; false)
 
 # Picture of the drawn core for the documents, by KLayout's Python module
 picture: doc/pixel_core.png

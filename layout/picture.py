@@ -9,6 +9,7 @@ LAYERS = [
     ((31, 0), 0xE8E4C8, False),   # NWell
     ((1, 0), 0x40B040, False),    # Activ
     ((5, 0), 0xD03030, False),    # GatPoly
+    ((128, 0), 0x902020, False),  # PolyRes
     ((8, 0), 0x3050E0, False),    # Metal1
     ((10, 0), 0xF08020, False),   # Metal2
     ((30, 0), 0xA030C0, False),   # Metal3

@@ -13,18 +13,24 @@ source [file join $here capacitors.tcl]
 set schematic {pixel_core charge_amp follower comparator trim_array driver}
 
 # Transistor rows, bottom first. A name is a device of the schematic, @NAME a subcell use below,
-# and {at X} starts the next item at X um or further right. Charge amplifier devices stay right of
-# x = 34, under the dummy column and the front end's capacitors, clear of the plate tracks.
+# {at X} starts the next item at X um or further right, and {tap} ties the well or substrate there.
 set floorplan {
     {@bit4 @bit3 @bit2}
-    {@bit1 @bit0 {at 34} @inj xamp.xcal xamp.xground}
-    {xcomparator.xhold xcomparator.xazout xcomparator.xaznode xcomparator.xin1 xcomparator.xin2
+    {@bit1 @bit0 @inj xamp.xcal xamp.xground xamp.xsourcelow}
+    {xcomparator.xhold xcomparator.xazout xcomparator.xaznode xcomparator.xdummy xcomparator.xin1
+     xcomparator.xin2a xcomparator.xin2b xcomparator.xin2c
      xcomparator.xload1 xcomparator.xload2 @arm @az xcomparator.xplatep xcomparator.xplaten
-     {at 34} xamp.xsource xamp.xfeedback}
+     xamp.xcopy xamp.xcopylow}
+    {xfollower.xsource xamp.xshift xfollower.xdriver xamp.xsource}
     {xdriver.xarmp xdriver.xnorpa xdriver.xnorpb xdriver.xarmn xdriver.xdelay xdriver.xnorna
-     xdriver.xnornb xdriver.xswitch xdriver.xsource xfollower.xsource
-     {at 34} xamp.xinput xamp.xcascode xfollower.xdriver}
+     xdriver.xnornb xdriver.xswitch xdriver.xsource
+     xamp.xdiode xamp.xlift {tap} xamp.xcascode xamp.xinput xamp.xfeedback}
 }
+
+# Devices drawn with more fingers than the schematic gives them, to fit a row's height, and the
+# strips of each resistor
+set folds {xfollower.xsource 2 xdriver.xsource 2}
+set strips {xamp.xshift 9}
 
 # Subcells drawn once: name, the roles' rows, and each use with its devices
 set templates {
@@ -44,14 +50,14 @@ lappend uses az inverter {p xcomparator.xazp n xcomparator.xazn}
 lappend uses inj inverter {p xamp.xinvp n xamp.xinvn}
 
 # Nets by how they may couple: the charge amplifier input and the comparator node are sensitive,
-# strobes, trim plates, logic and the column are switching, and the amplifier output is a signal
-# that would add to CF
+# strobes, trim plates, logic and the column are switching, and the amplifier output and the level
+# shift above it are signals that would add to CF
 set classes {
-    in sensitive node sensitive amp signal
+    in sensitive node sensitive amp signal xamp.lift signal xamp.cascode signal
     az switching arm switching inj switching trim? switching col switching
     xamp.inj_b switching xamp.plate switching
     xcomparator.armb switching xcomparator.azb switching xcomparator.plate switching
-    xcomparator.out switching xcomparator.first switching
+    out switching first switching
     xtrim.* switching xdriver.* switching
 }
 
@@ -112,9 +118,9 @@ proc read_spice {paths} {
     return $subcircuits
 }
 
-# Flatten pixel_core into the global arrays device (MOS) and capacitor, keyed by path
+# Flatten pixel_core into the global arrays device (MOS), resistor and capacitor, keyed by path
 proc flatten {subcircuits cell prefix netmap} {
-    global device capacitor
+    global device capacitor resistor
     foreach element [dict get $subcircuits $cell elements] {
         set path $prefix[dict get $element name]
         set nets {}
@@ -135,6 +141,12 @@ proc flatten {subcircuits cell prefix netmap} {
                 ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]]
             if {[dict exists $params m] && [dict get $params m] != 1} {error "$path: m is not drawn for transistors"}
             set device($path) $record
+        } elseif {$model eq "rppd"} {
+            if {[lindex $nets 2] ne "vss"} {error "$path: a resistor body must be the substrate, vss"}
+            set resistor($path) [dict create nets [dict create a [lindex $nets 0] b [lindex $nets 1]] \
+                w [expr {[spice_value [dict get $params w]] * 1e6}] \
+                l [expr {[spice_value [dict get $params l]] * 1e6}]]
+            if {[dict exists $params m] && [dict get $params m] != 1} {error "$path: m is not drawn for resistors"}
         } elseif {$model eq "cap_cmim"} {
             set capacitor($path) [dict create top [lindex $nets 0] bottom [lindex $nets 1] \
                 w [expr {[spice_value [dict get $params w]] * 1e6}] \
@@ -152,8 +164,9 @@ set subcircuits [read_spice $paths]
 set ports [dict get $subcircuits pixel_core ports]
 set portmap [dict create]
 foreach port $ports {dict set portmap $port $port}
+array set resistor {}
 flatten $subcircuits pixel_core "" $portmap
-puts "Read the schematic: [array size device] transistors, [array size capacitor] capacitors, [llength $ports] ports"
+puts "Read the schematic: [array size device] transistors, [array size resistor] resistors, [array size capacitor] capacitors, [llength $ports] ports"
 
 # Which devices each net touches
 foreach path [array names device] {
@@ -161,6 +174,9 @@ foreach path [array names device] {
     if {[dict get $device($path) kind] eq "nmos" && [dict get $device($path) nets b] ne "vss"} {
         error "$path: an NMOS body must be the substrate, vss"
     }
+}
+foreach path [array names resistor] {
+    dict for {end net} [dict get $resistor($path) nets] {lappend net_users($net) $path}
 }
 foreach path [array names capacitor] {
     lappend net_users([dict get $capacitor($path) top]) $path
@@ -295,7 +311,7 @@ set rows {}
 foreach row $floorplan {
     set specs {}
     foreach entry $row {
-        if {[lindex $entry 0] eq "at"} {
+        if {[lindex $entry 0] in {at tap}} {
             lappend specs $entry
         } elseif {[string index $entry 0] eq "@"} {
             lappend specs $use_item([string range $entry 1 end])
@@ -306,19 +322,19 @@ foreach row $floorplan {
     lappend rows $specs
 }
 
-# Every transistor must be placed once
+# Every transistor and resistor must be placed once
 set placed_paths {}
 foreach row $floorplan {
     foreach entry $row {
         if {[string index $entry 0] eq "@"} {
             set index [lsearch -exact $uses [string range $entry 1 end]]
             foreach {role path} [lindex $uses [expr {$index + 2}]] {lappend placed_paths $path}
-        } elseif {[lindex $entry 0] ne "at"} {
+        } elseif {[lindex $entry 0] ni {at tap}} {
             lappend placed_paths $entry
         }
     }
 }
-foreach path [array names device] {
+foreach path [concat [array names device] [array names resistor]] {
     if {[llength [lsearch -all -exact $placed_paths $path]] != 1} {
         error "$path is placed [llength [lsearch -all -exact $placed_paths $path]] times"
     }

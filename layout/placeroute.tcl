@@ -13,7 +13,7 @@ set rule(channel_margin) 0.30
 set rule(same_gap) 0.42      ;# diffusion to diffusion within one well class
 set rule(well_gap) 1.00      ;# NMOS diffusion to PMOS diffusion
 set rule(wells_gap) 2.60     ;# PMOS diffusions in wells of different nets (NW.b1)
-set rule(cell_gap) 2.00      ;# frame to frame next to a subcell
+set rule(cell_gap) 1.00      ;# frame to frame next to a subcell
 set rule(well_margin) 0.31   ;# NWell beyond P+ and N+ diffusion (NW.c)
 set rule(tap_every) 12.0     ;# substrate taps at least this often along a row (LU.b)
 set rule(sensitive_gap) 1.50 ;# trunk of a sensitive net to a switching or signal net's
@@ -152,6 +152,62 @@ proc device_cell {kind w l ng} {
     return $generated($key)
 }
 
+# A resistor drawn as strips of equal length from the kit's generator, lying along x and stacked
+# in y, joined end to end by Metal1. The first end leaves downwards and the last upwards, so that
+# neither stub crosses a joint.
+proc resistor_cell {path strips} {
+    global resistor generated
+    set key "resistor $path $strips"
+    if {[info exists generated($key)]} {return $generated($key)}
+    set record $resistor($path)
+    set w [dict get $record w]
+    set length [expr {[dict get $record l] / $strips}]
+    load generator_scratch
+    box values 0 0 0 0
+    # No bar contacts (CntB.h1) and no vias, so that the ends stay on Metal1
+    magic::gencell sg13g2::rppd generated_resistor w [um $w] l [um $length] \
+        guard 0 bar 0 vias 0 doports 0
+    set segment [instance list celldef generated_resistor]
+    select cell generated_resistor
+    delete
+    writeall force $segment
+    set mag [read_mag $segment.mag]
+    lassign [bounds [dict get $mag rects polycont]] - - - reach
+    set reach [expr {$reach - 0.08}]
+    lassign [bounds [dict get $mag rects poly]] - - - poly_end
+
+    # Strips, turned to lie along x, at the generator's own spacing
+    set name resistor_[string map {. _} $path]
+    set pitch [expr {$w + 0.48}]
+    load $name
+    for {set i 0} {$i < $strips} {incr i} {
+        getcell $segment 90 child 0 0 parent 0 [um [expr {$i * $pitch}]]
+    }
+
+    # Pads on every end and the joints between strips, alternately right and left
+    for {set i 0} {$i < $strips} {incr i} {
+        foreach x [list -$reach $reach] {
+            paint_centre m1 $x [expr {$i * $pitch}] 0.26 0.46
+        }
+        if {$i < $strips - 1} {
+            set x [expr {$i % 2 ? -$reach : $reach}]
+            paint_box m1 [expr {$x - 0.13}] [expr {$i * $pitch - 0.23}] [expr {$x + 0.13}] [expr {($i + 1) * $pitch + 0.23}]
+        }
+    }
+    set last [expr {$strips % 2 ? $reach : -$reach}]
+    set terminals [list \
+        [list [dict get $record nets a] -$reach 0 down m1] \
+        [list [dict get $record nets b] $last [expr {($strips - 1) * $pitch}] up m1]]
+    save $name
+    set margin 0.18
+    set frame [list [expr {-$poly_end - $margin}] [expr {-$w / 2 - $margin}] \
+        [expr {$poly_end + $margin}] [expr {($strips - 1) * $pitch + $w / 2 + $margin}]]
+    set generated($key) [dict create name $name frame $frame terminals $terminals]
+    puts [format "  resistor %s: %d strips of %.2f um, %.2f um by %.2f um" $path $strips $length \
+        [expr {[lindex $frame 2] - [lindex $frame 0]}] [expr {[lindex $frame 3] - [lindex $frame 1]}]]
+    return $generated($key)
+}
+
 proc tap_item {kind net} {
     # A 0.16 um by 0.52 um contact strip, two contacts high. The frame takes in the implant or NWell.
     set core {-0.15 0 0.15 0.66}
@@ -178,14 +234,21 @@ proc draw_tap {kind x y} {
 # Nets of the block come from the schematic's devices (global array device).
 
 proc item_of {spec} {
-    global device cells
+    global device resistor cells folds strips
     switch [lindex $spec 0] {
         device {
             set path [lindex $spec 1]
+            if {[info exists resistor($path)]} {
+                set record [resistor_cell $path [dict get $strips $path]]
+                return [dict create kind cell cell [dict get $record name] class cell \
+                    frame [dict get $record frame] core [dict get $record frame] \
+                    terminals [dict get $record terminals] obstacles {}]
+            }
             if {![info exists device($path)]} {error "the placement names $path, which the schematic lacks"}
             set record $device($path)
             set kind [dict get $record kind]
-            set generated [device_cell $kind [dict get $record w] [dict get $record l] [dict get $record ng]]
+            set fingers [expr {[dict exists $folds $path] ? [dict get $folds $path] : [dict get $record ng]}]
+            set generated [device_cell $kind [dict get $record w] [dict get $record l] $fingers]
             set nets [dict get $record nets]
             set terminals {}
             foreach terminal [dict get $generated terminals] {
@@ -235,29 +298,56 @@ proc gap_between {left right} {
     return [list core $rule(wells_gap)]
 }
 
-# Place the items of one row from x = 0, adding well and substrate taps, and give each its x
+# Place the items of one row from x = 0, adding well and substrate taps, and give each its x. A well
+# run is tied at its start, unless the row names a {tap} inside the run, which then ties it there.
 proc place_row {specs} {
     global rule
+    set entries {}
+    foreach spec $specs {
+        if {[lindex $spec 0] in {at tap}} {
+            lappend entries $spec
+        } else {
+            lappend entries [item_of $spec]
+        }
+    }
     set items {}
     set previous ""
     set last_ptap -1e9
     set floor 0
-    foreach spec $specs {
-        if {[lindex $spec 0] eq "at"} {
-            set floor [lindex $spec 1]
+    set tap_here 0
+    for {set index 0} {$index < [llength $entries]} {incr index} {
+        set entry [lindex $entries $index]
+        if {[lindex $entry 0] eq "at"} {
+            set floor [lindex $entry 1]
             continue
         }
-        set item [item_of $spec]
+        if {[lindex $entry 0] eq "tap"} {
+            set tap_here 1
+            continue
+        }
+        set item $entry
         set class [dict get $item class]
         set wanted {}
-        # Tie each well run at its start, and the substrate often enough
-        if {[string match p:* $class] && ($previous eq "" || [dict get $previous class] ne $class)} {
-            lappend wanted [tap_item ntap [string range $class 2 end]]
+        # Tie each well run once, and the substrate often enough
+        if {[string match p:* $class]} {
+            set starts [expr {$previous eq "" || [dict get $previous class] ne $class}]
+            set later 0
+            if {$starts && !$tap_here} {
+                foreach next [lrange $entries [expr {$index + 1}] end] {
+                    if {[lindex $next 0] eq "tap"} {set later 1; break}
+                    if {[lindex $next 0] eq "at"} continue
+                    if {[dict get $next class] ne $class} break
+                }
+            }
+            if {$tap_here || ($starts && !$later)} {
+                lappend wanted [tap_item ntap [string range $class 2 end]]
+            }
         }
-        if {$class eq "n" && ($previous eq "" || [dict get $previous class] ne "n")} {
+        if {$class eq "n" && ($tap_here || $previous eq "" || [dict get $previous class] ne "n")} {
             set here [expr {$previous eq "" ? 0 : [dict get $previous right]}]
-            if {$here - $last_ptap > $rule(tap_every)} {lappend wanted [tap_item ptap vss]}
+            if {$tap_here || $here - $last_ptap > $rule(tap_every)} {lappend wanted [tap_item ptap vss]}
         }
+        set tap_here 0
         lappend wanted $item
         foreach one $wanted {
             lassign [dict get $one frame] fx1 - fx2 -
@@ -495,6 +585,12 @@ proc route_block {name rows options} {
         lassign [lindex $row_base $r] base top
         set last [lindex $placed $r end]
         puts [format "  row %d: y %.2f to %.2f um, x 0 to %.2f um" $r $base $top [dict get $last right]]
+        foreach item [lindex $placed $r] {
+            if {[dict get $item kind] in {ptap ntap}} continue
+            lassign [dict get $item frame] fx1 - fx2 -
+            set label [expr {[dict exists $item path] ? [dict get $item path] : [dict get $item cell]}]
+            puts [format "    %-24s x %.2f to %.2f" $label [expr {[dict get $item x] + $fx1}] [expr {[dict get $item x] + $fx2}]]
+        }
     }
 
     # Draw the items and their wells

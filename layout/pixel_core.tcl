@@ -16,21 +16,22 @@ set schematic {pixel_core charge_amp follower comparator trim_array driver}
 # {at X} starts the next item at X um or further right, and {tap} ties the well or substrate there.
 set floorplan {
     {@bit4 @bit3 @bit2}
-    {@bit1 @bit0 @inj xamp.xcal xamp.xground xamp.xsourcelow}
+    {@bit1 @bit0 xamp.xsource xamp.xsourcelow}
     {xcomparator.xhold xcomparator.xazout xcomparator.xaznode xcomparator.xdummy xcomparator.xin1
      xcomparator.xin2a xcomparator.xin2b xcomparator.xin2c
      xcomparator.xload1 xcomparator.xload2 @arm @az xcomparator.xplatep xcomparator.xplaten
-     xamp.xcopy xamp.xcopylow}
-    {xfollower.xsource xamp.xshift xfollower.xdriver xamp.xsource}
+     @inj xamp.xcal xamp.xground}
+    {xfollower.xsource xdriver.xsource xamp.xshift xfollower.xdriver xamp.xcopy xamp.xcopylow}
     {xdriver.xarmp xdriver.xnorpa xdriver.xnorpb xdriver.xarmn xdriver.xdelay xdriver.xnorna
-     xdriver.xnornb xdriver.xswitch xdriver.xsource
+     xdriver.xnornb xdriver.xswitch
      xamp.xdiode xamp.xlift {tap} xamp.xcascode xamp.xinput xamp.xfeedback}
 }
 
-# Devices drawn with more fingers than the schematic gives them, to fit a row's height, and the
-# strips of each resistor
-set folds {xfollower.xsource 2 xdriver.xsource 2}
-set strips {xamp.xshift 9}
+# Devices drawn lying, with their finger along the row, and the strips of each resistor. A finger
+# is never split instead, because narrower fingers of the same total width conduct less at these
+# gate voltages than the schematic's device and its bias replica.
+set lying {xfollower.xsource xamp.xcopylow}
+set strips {xamp.xshift 10}
 
 # Subcells drawn once: name, the roles' rows, and each use with its devices
 set templates {

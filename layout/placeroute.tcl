@@ -13,7 +13,8 @@ set rule(channel_margin) 0.30
 set rule(same_gap) 0.42      ;# diffusion to diffusion within one well class
 set rule(well_gap) 1.00      ;# NMOS diffusion to PMOS diffusion
 set rule(wells_gap) 2.60     ;# PMOS diffusions in wells of different nets (NW.b1)
-set rule(cell_gap) 1.00      ;# frame to frame next to a subcell
+set rule(cell_gap) 0.70      ;# frame to frame next to a subcell
+set rule(well_apart) 1.80    ;# NWell to NWell of another net, frame to frame (NW.b1)
 set rule(well_margin) 0.31   ;# NWell beyond P+ and N+ diffusion (NW.c)
 set rule(tap_every) 12.0     ;# substrate taps at least this often along a row (LU.b)
 set rule(sensitive_gap) 1.50 ;# trunk of a sensitive net to a switching or signal net's
@@ -153,8 +154,8 @@ proc device_cell {kind w l ng} {
 }
 
 # A resistor drawn as strips of equal length from the kit's generator, lying along x and stacked
-# in y, joined end to end by Metal1. The first end leaves downwards and the last upwards, so that
-# neither stub crosses a joint.
+# in y, joined end to end by Metal1. The first end leaves the top strip upwards and the last end
+# the bottom strip downwards, so that neither stub crosses a joint.
 proc resistor_cell {path strips} {
     global resistor generated
     set key "resistor $path $strips"
@@ -176,35 +177,72 @@ proc resistor_cell {path strips} {
     set reach [expr {$reach - 0.08}]
     lassign [bounds [dict get $mag rects poly]] - - - poly_end
 
-    # Strips, turned to lie along x, at the generator's own spacing
+    # Strips, turned to lie along x, at the generator's own spacing, the first on top
     set name resistor_[string map {. _} $path]
     set pitch [expr {$w + 0.48}]
+    set top [expr {($strips - 1) * $pitch}]
     load $name
     for {set i 0} {$i < $strips} {incr i} {
-        getcell $segment 90 child 0 0 parent 0 [um [expr {$i * $pitch}]]
+        getcell $segment 90 child 0 0 parent 0 [um [expr {$top - $i * $pitch}]]
     }
 
     # Pads on every end and the joints between strips, alternately right and left
     for {set i 0} {$i < $strips} {incr i} {
-        foreach x [list -$reach $reach] {
-            paint_centre m1 $x [expr {$i * $pitch}] 0.26 0.46
-        }
+        set y [expr {$top - $i * $pitch}]
+        foreach x [list -$reach $reach] {paint_centre m1 $x $y 0.26 0.46}
         if {$i < $strips - 1} {
             set x [expr {$i % 2 ? -$reach : $reach}]
-            paint_box m1 [expr {$x - 0.13}] [expr {$i * $pitch - 0.23}] [expr {$x + 0.13}] [expr {($i + 1) * $pitch + 0.23}]
+            paint_box m1 [expr {$x - 0.13}] [expr {$y - $pitch - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
         }
     }
     set last [expr {$strips % 2 ? $reach : -$reach}]
     set terminals [list \
-        [list [dict get $record nets a] -$reach 0 down m1] \
-        [list [dict get $record nets b] $last [expr {($strips - 1) * $pitch}] up m1]]
+        [list [dict get $record nets a] -$reach $top up m1] \
+        [list [dict get $record nets b] $last 0 down m1]]
     save $name
+
+    # SalBlock, EXTBlock and pSD reach 0.18 um beyond the poly
     set margin 0.18
     set frame [list [expr {-$poly_end - $margin}] [expr {-$w / 2 - $margin}] \
-        [expr {$poly_end + $margin}] [expr {($strips - 1) * $pitch + $w / 2 + $margin}]]
+        [expr {$poly_end + $margin}] [expr {$top + $w / 2 + $margin}]]
     set generated($key) [dict create name $name frame $frame terminals $terminals]
     puts [format "  resistor %s: %d strips of %.2f um, %.2f um by %.2f um" $path $strips $length \
         [expr {[lindex $frame 2] - [lindex $frame 0]}] [expr {[lindex $frame 3] - [lindex $frame 1]}]]
+    return $generated($key)
+}
+
+# A single-finger transistor turned by 90 degrees, for a finger too wide for its row. Magic's turn
+# takes (x, y) to (y, -x), so the drain lies along the top, the source along the bottom and the gate
+# contact at the left end. A Metal1 jog brings the gate out beyond the diffusion, so that its stub
+# clears the source, and the jog counts as diffusion in the spacing to the left neighbour.
+proc lying_cell {kind w l} {
+    global generated
+    set key "lying $kind $w $l"
+    if {[info exists generated($key)]} {return $generated($key)}
+    set upright [device_cell $kind $w $l 1]
+    set name [dict get $upright name]_lying
+    load $name
+    getcell [dict get $upright name] 90 child 0 0 parent 0 0
+    set terminals {}
+    set gate_x 0
+    foreach terminal [dict get $upright terminals] {
+        lassign $terminal role x y
+        switch $role {
+            D {lappend terminals [list D $y [expr {-$x}] up m1]}
+            S {lappend terminals [list S $y [expr {-$x}] down m1]}
+            G {
+                set gate_x [expr {$y - 0.55}]
+                paint_box m1 [expr {$gate_x - 0.13}] [expr {-$x - 0.13}] [expr {$y + 0.08}] [expr {-$x + 0.13}]
+                lappend terminals [list G $gate_x [expr {-$x}] down m1]
+            }
+        }
+    }
+    save $name
+    lassign [dict get $upright frame] fx1 fy1 fx2 fy2
+    lassign [dict get $upright core] cx1 cy1 cx2 cy2
+    set frame [list [expr {min($fy1, $gate_x - 0.23)}] [expr {-$fx2}] $fy2 [expr {-$fx1}]]
+    set core [list [expr {min($cy1, $gate_x - 0.13)}] [expr {-$cx2}] $cy2 [expr {-$cx1}]]
+    set generated($key) [dict create name $name frame $frame core $core terminals $terminals]
     return $generated($key)
 }
 
@@ -234,7 +272,7 @@ proc draw_tap {kind x y} {
 # Nets of the block come from the schematic's devices (global array device).
 
 proc item_of {spec} {
-    global device resistor cells folds strips
+    global device resistor cells lying strips
     switch [lindex $spec 0] {
         device {
             set path [lindex $spec 1]
@@ -247,8 +285,12 @@ proc item_of {spec} {
             if {![info exists device($path)]} {error "the placement names $path, which the schematic lacks"}
             set record $device($path)
             set kind [dict get $record kind]
-            set fingers [expr {[dict exists $folds $path] ? [dict get $folds $path] : [dict get $record ng]}]
-            set generated [device_cell $kind [dict get $record w] [dict get $record l] $fingers]
+            if {$path in $lying} {
+                if {[dict get $record ng] != 1} {error "$path: only a single finger is drawn lying"}
+                set generated [lying_cell $kind [dict get $record w] [dict get $record l]]
+            } else {
+                set generated [device_cell $kind [dict get $record w] [dict get $record l] [dict get $record ng]]
+            }
             set nets [dict get $record nets]
             set terminals {}
             foreach terminal [dict get $generated terminals] {
@@ -278,18 +320,29 @@ proc item_of {spec} {
             set obstacles {}
             foreach x [dict get $record trunks] {lappend obstacles $x}
             return [dict create kind cell cell $name class cell frame [dict get $record frame] \
-                core [dict get $record frame] terminals $terminals obstacles $obstacles]
+                core [dict get $record frame] terminals $terminals obstacles $obstacles \
+                edges [dict get $record edges]]
         }
         default {error "unknown placement item $spec"}
     }
 }
 
+# Frames include the NWell, so next to a subcell the gap is counted from frame to frame, and wider
+# where the two sides hold wells of different nets (NW.b1).
 proc gap_between {left right} {
     global rule
     set a [dict get $left class]
     set b [dict get $right class]
     if {$a eq "cell" || $b eq "cell"} {
-        return [list frame $rule(cell_gap)]
+        set facing_left [expr {[dict exists $left edges] ? [lindex [dict get $left edges] 1] : [list $a]}]
+        set facing_right [expr {[dict exists $right edges] ? [lindex [dict get $right edges] 0] : [list $b]}]
+        set gap $rule(cell_gap)
+        foreach x $facing_left {
+            foreach y $facing_right {
+                if {[string match p:* $x] && [string match p:* $y] && $x ne $y} {set gap $rule(well_apart)}
+            }
+        }
+        return [list frame $gap]
     } elseif {$a eq $b} {
         return [list core $rule(same_gap)]
     } elseif {$a eq "n" || $b eq "n"} {
@@ -506,6 +559,7 @@ proc route_block {name rows options} {
             if {$found eq ""} {error "$name: no room for a trunk of $net within $x1 to $x2"}
             lappend obstacles [list $net $found $low $high]
             dict lappend trunks $net [list $found $low $high]
+            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "    trunk $net x $found positions $low to $high"}
         }
         if {$class eq "sensitive"} {
             # The tracks of a sensitive net run from its stubs to its trunks
@@ -638,6 +692,7 @@ proc route_block {name rows options} {
             paint_box m2 [dict get $track x1] [expr {$ty - $rule(track) / 2}] [dict get $track x2] [expr {$ty + $rule(track) / 2}]
             dict set track_y "$channel [dict get $track net]" $ty
             dict lappend track_runs [dict get $track net] [list [dict get $track x1] [dict get $track x2] $ty]
+            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "    track [dict get $track net] channel $channel level [dict get $track level] x [dict get $track x1] to [dict get $track x2] y $ty"}
         }
     }
     foreach stub $stubs {
@@ -695,9 +750,16 @@ proc route_block {name rows options} {
         set xmin [expr {min($xmin, [dict get $track x1])}]
         set xmax [expr {max($xmax, [dict get $track x2])}]
     }
+    set left_edge {}
+    set right_edge {}
+    foreach items $placed {
+        lappend left_edge [dict get [lindex $items 0] class]
+        lappend right_edge [dict get [lindex $items end] class]
+    }
     puts [format "  %s: %.2f um by %.2f um" $name [expr {$xmax - $xmin}] $block_top]
     return [dict create frame [list [snap $xmin] 0 [snap $xmax] $block_top] terminals $terminals \
-        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs]
+        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs \
+        edges [list [lsort -unique $left_edge] [lsort -unique $right_edge]]]
 }
 
 # Position of a channel among rows: channel 2r at 3r, row r at 3r+1, channel 2r+1 at 3r+2

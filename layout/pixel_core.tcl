@@ -58,7 +58,7 @@ set classes {
     az switching arm switching inj switching trim? switching col switching
     xamp.inj_b switching xamp.plate switching
     xcomparator.armb switching xcomparator.azb switching xcomparator.plate switching
-    out switching first switching
+    first sensitive out switching
     xtrim.* switching xdriver.* switching
 }
 

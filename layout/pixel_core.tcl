@@ -50,15 +50,16 @@ lappend uses arm inverter {p xcomparator.xarmp n xcomparator.xarmn}
 lappend uses az inverter {p xcomparator.xazp n xcomparator.xazn}
 lappend uses inj inverter {p xamp.xinvp n xamp.xinvn}
 
-# Nets by how they may couple: the charge amplifier input and the comparator node are sensitive,
-# strobes, trim plates, logic and the column are switching, and the amplifier output and the level
-# shift above it are signals that would add to CF
+# Nets by how they may couple. The charge amplifier input, the comparator node, stage 1's output
+# and the gate line of the level shift's mirror are sensitive. Strobes, trim plates, logic and the column are switching. The
+# amplifier output and the nodes that follow it are signals that would add to CF.
 set classes {
-    in sensitive node sensitive amp signal xamp.lift signal xamp.cascode signal
+    in sensitive node sensitive first sensitive xamp.mirror sensitive
+    amp signal xamp.lift signal xamp.cascode signal sf signal
     az switching arm switching inj switching trim? switching col switching
     xamp.inj_b switching xamp.plate switching
     xcomparator.armb switching xcomparator.azb switching xcomparator.plate switching
-    first sensitive out switching
+    out switching
     xtrim.* switching xdriver.* switching
 }
 

@@ -476,3 +476,73 @@ extracted net's name, but the rig placed the core inside a ``pixel`` subcircuit 
 probe through that level kept its schematic name. That level only held the estimated wire loads,
 which are gone, so the rig now places pixel_core directly and the probes are one level shorter. The
 drift bench then gave 6.8 e at fast_hot and the noise bench 184.2 e at slow_hot.
+
+Level-shift resistor without EXTBlock
+-------------------------------------
+
+The first build with the level-shift resistor failed LVS (``signoff run signoff/pixel_core.toml
+--only drc,lvs``): the resistor had no EXTBlock, so it was no device, and amp and lift were left
+unjoined. Magic writes the kit's ``rppd`` without that layer. ``make layout`` now adds it with
+``layout/extblock.py`` in KLayout's batch mode, 0.18 um around the resistor's poly (Rppd.d), and
+LVS then adds the 10 strips in series to the schematic's 160 um.
+
+Rule checks of the rearranged rows
+----------------------------------
+
+The same run gave LU.a at the right end of row 4, where the front end's five PMOS devices form one
+26 um well run tied only at its start. The run is now tied in its middle by ``{tap}`` in the
+floorplan. Closing the gap beside subcells from 2.0 um to 0.6 um then gave NW.b between the
+comparator's load well (vdda) and the arm inverter's well (vddd). Subcells now keep 0.7 um, and
+1.8 um where wells of different nets face each other (NW.b1).
+
+Split fingers conduct less
+--------------------------
+
+With the driver's sink (8 um by 2 um) and the follower's sink (12 um by 4 um) split into two
+fingers to fit their rows, ``signoff sim signoff/pixel_core.toml core_hits --corner typical`` on
+the extracted core gave 3.74 uA for a large hit against 4.78 uA on the schematic. LVS merges the
+fingers, but the kit's narrow NMOS conducts less: an ngspice .op at tt gave 2.59 uA for two 4 um
+fingers against 3.45 uA for one 8 um finger at Vgs = 0.3 V, so the sinks no longer matched their
+bias replicas. Both sinks now keep one finger, the driver's in the tall row 3 and the follower's
+drawn lying, and the same run gives 4.77 uA.
+
+Driver tail beside the input
+----------------------------
+
+In the first extraction of the rearranged rows (``signoff extract signoff/pixel_core.toml
+pixel_core``) the input had 505 aF to the driver's tail, and the amplifier output 2.5 fF. The
+driver's sink sat in row 3 next to the follower, so the tail's track ran above row 4 past the
+input's. A hit swings the tail by about 0.3 V, which would put about 0.15 fC on the input. The sink
+now sits at the left of row 3 under its switch, and the input has no coupling to the tail.
+
+False hit at arm rise at fast_cold
+----------------------------------
+
+``signoff sim signoff/pixel_core.toml core_hits --corner fast_cold`` on the extracted core counted
+one error, 3.5 uA on the column just after arm rose. When the T-switch opened, stage 1's output
+rose 38 mV, where the schematic has it fall 9 mV, and stage 2's output fell to 0.65 V, below half
+of vddd, as the driver came on. The extraction gave 2.9 fF from the inverse of az, which now also
+drives the T-switch dummy, to stage 1's output along row 2's channels. Stage 1's output is now a
+sensitive net, the coupling is 178 aF, and all five corners count no error.
+
+Front end kicked through the level shift's mirror
+-------------------------------------------------
+
+``signoff sim signoff/hitpixel.toml drift --corner typical`` on the extracted core gave 85.5 e at
+0 nA and 71.9 e at 1.2 nA, against 1.8 e and 1.4 e on the schematic. It was no leakage. The
+amplifier output settled by 0.9 mV during the first microsecond after arm rose, and the node
+followed through CAC. Removing the extracted wiring capacitance of one net at a time from the
+run's netlist left the drift between 75 and 86 e for every net tried but the mirror gate of the
+level shift, which brought it to 7 e. That gate had 1.5 fF to arm. Arm rising changed the level shift's current for a moment, and
+the feedback took microseconds to restore the output. The mirror gate is now a sensitive net, its
+coupling to arm is 74 aF, and the drift is 0.6 e and 1.8 e.
+
+Noise bench on the extracted core
+---------------------------------
+
+``signoff sim signoff/hitpixel.toml noise --corner typical --at ileak=1.2e-9`` stops on the
+extracted core with "no T-switch device in the auto-zero noise". ``model/noise.py`` picks the
+T-switch and the stage devices out of the noise listing by their schematic names
+(``xcomparator.xaznode`` and the like), and the extracted core names its devices by number. The
+schematic run gives 141.9 e. Until the script finds these devices by their nets, the noise row
+cannot be measured on the extracted core.

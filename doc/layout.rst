@@ -3,11 +3,11 @@ Pixel core layout
 
 The pixel core (``cells/pixel_core.spice``: charge amplifier, follower, comparator, trim array and
 driver) is drawn in Magic by ``layout/pixel_core.tcl`` from the kit's device generators. It is
-46.72 um wide and 38.71 um high (1808.5 um2). The capacitors sit on the MIM layer over the
+49.07 um wide and 47.92 um high (2351.4 um2). The capacitors sit on the MIM layer over the
 transistors, so the unit array and the front end's capacitors cover most of the core.
 
 .. image:: pixel_core.png
-   :alt: The drawn pixel core, transistors in four rows under the MIM capacitors
+   :alt: The drawn pixel core, transistors and the level-shift resistor in five rows under the MIM capacitors
 
 The picture is made by ``make picture`` (``layout/picture.py``) from the GDS of the last build.
 
@@ -17,8 +17,14 @@ Building it
 ``make layout`` runs Magic in batch and writes ``build/layout/pixel_core.gds`` and the ``.mag``
 files of every cell into ``build/layout``. Nothing is written into the source tree. The script
 reads the sizes, nets and ports from the schematic files in ``cells/``, so it prints what it read,
-the rows it placed, the common centroid of each capacitor group and the trunks it gave the
-capacitor nets.
+the rows it placed with each item's x, the common centroid of each capacitor group and the trunks
+it gave the capacitor nets.
+
+Magic writes the ``rppd`` resistor without its EXTBlock layer, and without that layer the poly is
+no resistor to the kit's rules or to LVS. ``make layout`` therefore runs ``layout/extblock.py`` in
+KLayout's batch mode on the GDS, which adds EXTBlock 0.18 um around every resistor that SalBlock
+touches (Rppd.d) and closes the gaps between its strips. You need the ``klayout`` program for
+``make layout``.
 
 You check the core with ``signoff run signoff/pixel_core.toml --only drc,lvs``, and
 ``signoff extract signoff/pixel_core.toml pixel_core`` writes its extracted netlist to
@@ -43,34 +49,40 @@ Coordinates are in um from the core's lower left corner.
      - 0 to 37.30
      - CAC, CTH and the five trim weights (78 units) inside a ring of 40 dummies
    * - CF and Cinj
-     - 37.51 to 44.56
-     - 35.06 to 38.71
+     - 37.51 to 45.17
+     - 44.19 to 47.92
      - side by side, bottom plates joined as the input
    * - Load
-     - 37.51 to 46.71
-     - 25.65 to 34.85
-     - amplifier output to vss, 8 um by 8 um
+     - 37.51 to 44.71
+     - 36.78 to 43.98
+     - amplifier output to vss, 6 um by 6 um
    * - Row 0
-     - 0 to 46.72
+     - 0 to 44.12
      - 0.30 to 6.56
      - trim bits 4, 3 and 2
    * - Row 1
-     - 0 to 43.22
+     - 0 to 49.07
      - 9.54 to 15.80
-     - trim bits 1 and 0, injection inverter and switches (x from 34)
+     - trim bits 1 and 0, the charge amplifier's composite source (x from 30.6)
    * - Row 2
-     - 0 to 45.95
-     - 20.04 to 23.59
-     - comparator with its two strobe inverters, charge amplifier sink and feedback (x from 34)
+     - 0 to 45.70
+     - 19.20 to 22.75
+     - comparator with its two strobe inverters, injection inverter and switches (x from 38.5)
    * - Row 3
-     - 0 to 45.73
-     - 27.83 to 36.38
-     - driver and follower sink, charge amplifier input, cascode and follower (x from 34)
+     - 0 to 45.28
+     - 27.41 to 37.09
+     - follower sink, driver sink, level-shift resistor (x 17.45 to 34.67), follower, source copy
+   * - Row 4
+     - 0 to 44.06
+     - 40.91 to 45.59
+     - driver logic and switch, level-shift mirror, cascode, input and feedback devices (x from 28)
 
-The charge amplifier's devices stay right of x = 34, under the dummy column and the front end's
-own capacitors, so no plate track of the array passes over them. Stage 1 of the comparator and its
-T-switch sit at x = 1 to 6 in row 2, right under the cell where the node comes down from the array.
-Each row is listed in the table ``floorplan`` of the script, bottom row first.
+The charge amplifier's input and feedback devices sit in row 4, above the unit array (which ends at
+y = 37.30) and partly under the load's vss plate, so no plate track of the array passes over them
+or over the input's tracks. Stage 1 of the comparator and its T-switch sit at x = 0.75 to 7.41 in
+row 2, right under the cell where the node comes down from the array. The driver's sink sits in
+row 3 below its switch in row 4, at the left, so that the tail between them stays far from the
+input. Each row is listed in the table ``floorplan`` of the script, bottom row first.
 
 Capacitor array
 ---------------
@@ -132,29 +144,57 @@ CF and Cinj are drawn as two squares side by side, 1.4 um apart so that their to
 The load hangs under them, and its top plate joins CF's. The amplifier output leaves below the
 load, and the input's trunk comes down under the load's vss plate, 1.5 um from the output's trunk.
 
-Transistors
------------
+Transistors and the resistor
+----------------------------
 
-The 82 transistors are drawn by ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with gate contacts at the
-bottom only and no vias, in four rows. Each row has a channel below it for the gates and a channel
+The 90 transistors are drawn by ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with gate contacts at the
+bottom only and no vias, in five rows. Each row has a channel below it for the gates and a channel
 above it for sources, drains, taps and the terminals of subcells. A terminal goes down or up on
 Metal1 to its net's Metal2 track in that channel, and a net that spans channels joins them with one
 vertical Metal3 trunk. Metal4 and up belong to the capacitors. The routines are in
 ``layout/placeroute.tcl``.
 
-Every run of PMOS devices on one body net gets one NWell and a well tap at its start. A run of
-NMOS devices starts with a substrate tap unless the last one lies less than 12 um back. The trim bit is drawn once
-as ``trim_bit_1`` and placed five times. The strobe inverters are ``inverter_1`` (arm and az in the
-comparator) and ``inverter_2`` (inj in the charge amplifier, with its smaller devices).
+Every run of PMOS devices on one body net gets one NWell and a well tap at its start, or where
+the row names ``{tap}`` inside the run (row 4 ties the front end's run of five PMOS devices in its
+middle, so that every device lies within 20 um of the tie, LU.a). A run of NMOS devices starts with
+a substrate tap unless the last one lies less than 12 um back. The trim bit is drawn once as
+``trim_bit_1`` and placed five times. The strobe inverters are ``inverter_1`` (arm and az in the
+comparator) and ``inverter_2`` (inj in the charge amplifier, with its smaller devices). A subcell
+keeps 0.7 um from its neighbours, frame to frame, and 1.8 um where the facing sides hold wells of
+different nets (NW.b1).
+
+A finger too wide for its row is drawn lying, turned by 90 degrees with its gate brought out at
+the left end. The follower's sink (12 um by 4 um) and the source copy's lower device (0.5 um by
+6 um) are drawn so, and both keep the schematic's single finger. Never split such a device into
+narrower fingers instead. LVS accepts the split, but at these gate voltages two 4 um fingers of the
+kit's NMOS conduct about a quarter less than one 8 um finger, so the device would no longer match
+the schematic or its bias replica.
+
+The level-shift resistor (``rppd``, 0.5 um by 160 um) is drawn as 10 strips of 16 um from the
+kit's generator, stacked 0.98 um apart and joined end to end by Metal1, a block of 17.22 um by
+9.68 um in row 3. The table ``strips`` of the script sets the count. LVS adds the strips in series
+and compares 160 um with the schematic. Each strip brings its own two contact heads, so the
+extracted resistor simulates 1.4 % above a single 160 um strip (82.5 kOhm against 81.4 kOhm at
+typical), which moves the level shift by about 1 mV. The resistor lies under the upper rows of the
+unit array, 12 um from the node's trunk and 6 um from the input's, with Metal5 plates and the Metal4
+shield lines between it and the node sheet.
 
 Shielding
 ---------
 
-The script sorts nets into classes. The charge amplifier input ``in`` and the comparator node are
-sensitive. The strobes, the trim and threshold plates, the logic nets and the column are switching,
-and the amplifier output is a signal, since its coupling to the input adds to CF. A sensitive net's
-track never runs on the level next to a switching or signal net's where the two overlap, its trunk
-keeps 1.5 um from theirs, and no switching trunk crosses a sensitive track.
+The script sorts nets into classes. The charge amplifier input ``in``, the comparator node, stage
+1's output and the gate line of the level shift's mirror are sensitive. The strobes, the trim and
+threshold plates, the logic nets and the column are switching. The amplifier output, the level
+shift above it, the input device's drain and the follower output are signals, since their coupling
+to the input adds to CF or moves the comparator. A sensitive net's track never runs on the level
+next to a switching or signal net's where the two overlap, its trunk keeps 1.5 um from theirs, and
+no switching trunk crosses a sensitive track.
+
+Stage 1's output and the mirror gate are sensitive because extraction showed what a strobe does to
+them. Stage 1's output is a high-impedance node when the T-switch opens, and 2.9 fF from the
+inverse of az lifted it past stage 2's trip point at fast_cold. A kick on the mirror gate changes
+the level shift's current for a moment, and the feedback then takes microseconds to put the
+amplifier output back. See the design notes.
 
 The couplings below come from ``signoff extract signoff/pixel_core.toml pixel_core`` on the
 extracted layout of this build.
@@ -167,34 +207,46 @@ extracted layout of this build.
      - Wiring capacitance
    * - node
      - trim and threshold plates
-     - 0.31 to 0.34 fF for each unit, from the sheet over each plate's edge
+     - 0.31 to 0.35 fF for each unit, from the sheet over each plate's edge
    * - node
      - vss
-     - 13.6 fF
+     - 14.1 fF
    * - node
-     - az, arm, vddd
-     - 225 aF, 112 aF, 83 aF
+     - stage 1 output, T-switch middle
+     - 1215 aF, 965 aF
    * - node
-     - stage 1 output
-     - 749 aF, mostly inside stage 1's own device
+     - inverse of az (the dummy's gate)
+     - 326 aF
    * - node
-     - column
-     - 3 aF
+     - arm, az, vddd
+     - 107 aF, 92 aF, 91 aF
+   * - node
+     - column, amplifier output, level shift
+     - 1 aF, 8 aF, none
+   * - stage 1 output
+     - inverse of az, az, arm
+     - 178 aF, 66 aF, 39 aF
    * - in
      - amplifier output
-     - 898 aF, of which about 200 aF is CF's own fringe
+     - 643 aF, of which about 200 aF is CF's own fringe
    * - in
      - Cinj's plate
-     - 497 aF
+     - 555 aF
    * - in
-     - inj
-     - 11 aF
+     - vfb, input device's drain, level shift
+     - 358 aF, 263 aF, 69 aF
    * - in
-     - column, arm, az
+     - inj, column, arm, az, vddd, driver tail
      - none
+   * - mirror gate
+     - arm, vddd
+     - 74 aF, 1454 aF
    * - sf
      - all plates
-     - 126 fF, from the plate tracks under the CAC units
+     - 122 fF, from the plate tracks under the CAC units
+   * - sf
+     - arm, threshold plate
+     - 1.5 fF, 6.5 fF
 
 The coupling to the plates grows with each weight's units, so the trim steps keep their ratio.
 
@@ -210,7 +262,7 @@ the driver's tail) by their schematic names. The row checks that the drawn core 
 close its threshold comes to 2000 e after trim is the trim bench's row.
 
 Results from ``signoff sim signoff/pixel_core.toml core_hits --corner CORNER`` on the extracted
-layout:
+layout of this build, the worst of 0 and 1.2 nA:
 
 .. list-table::
    :header-rows: 1
@@ -220,35 +272,46 @@ layout:
      - Least large-hit current
      - Stage 1 trip point
      - Driver tail in a hit
+     - Column current around the auto-zero
    * - typical
      - 0
-     - 4.78 uA
-     - 341 mV
-     - 2.6 mV
+     - 4.77 uA
+     - 328 mV
+     - 2.7 mV
+     - 46 nA
    * - slow_cold
      - 0
      - 4.45 uA
-     - 428 mV
+     - 405 mV
      - 2.9 mV
+     - 24 nA
    * - slow_hot
      - 0
      - 4.69 uA
-     - 358 mV
-     - 3.8 mV
+     - 345 mV
+     - 4.0 mV
+     - 24 nA
    * - fast_cold
      - 0
      - 4.79 uA
-     - 329 mV
-     - 1.9 mV
+     - 315 mV
+     - 2.1 mV
+     - 76 nA
    * - fast_hot
      - 0
      - 4.98 uA
-     - 259 mV
-     - 2.9 mV
+     - 254 mV
+     - 3.1 mV
+     - 71 nA
 
-The charges keep about 450 e from the threshold at code 16. A sweep of the small charge in the
-same bench (``--at small=...``) found that threshold between 1600 e and 1700 e at fast_cold and
-between 2400 e and 2500 e at slow_hot, so 1500 e and 2500 e would have left 100 e or less.
+The schematic gives 4.78 uA at typical for the large hits and 1.4 nA around the auto-zero. The
+extracted core draws up to 76 nA from the column for a few ns as arm rises, far below the 2.5 uA
+that counts as a hit.
+
+On the previous drawn core the charges kept about 450 e from the threshold at code 16. A sweep of
+the small charge in the same bench (``--at small=...``) then found that threshold between 1600 e
+and 1700 e at fast_cold and between 2400 e and 2500 e at slow_hot. That sweep was not rerun on
+this build.
 
 The channel on the extracted core
 ---------------------------------
@@ -263,48 +326,37 @@ below the core's instance, such as ``v(xpixel.xcomparator.first)``, to the extra
 it leaves a probe that passes through a subcircuit of the deck's own unchanged, and ngspice then
 finds no such vector. The rig therefore no longer wraps the core in a level of its own.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Leakage 0
-     - Leakage 1.2 nA
-   * - Hits counted wrong
-     - 0
-     - 0
-   * - Trim code found
-     - 17
-     - 17
-   * - Delay of a 25 ke hit
-     - 27.7 ns
-     - 27.7 ns
-   * - Time walk from 4 ke to 25 ke
-     - 13.2 ns
-     - 12.6 ns
-   * - Column swing
-     - 7.9 mV
-     - 7.9 mV
-
-These come from ``signoff sim signoff/hitpixel.toml channel --corner typical`` on this build. Two
-more rows were run once on the extracted core, at their worst corner of the schematic run.
+These rows were run on the extracted core of this build, at typical only.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Run
-     - Figure
+     - Extracted core
+     - Schematic, same run
      - Limit
-   * - Input noise at 1.2 nA (.noise estimate)
-     - ``noise --corner slow_hot``
-     - 184.2 e
-     - at most 200 e
    * - Threshold drift over a 10 us hold at 85 C
-     - ``drift --corner fast_hot``
-     - 2.7 e at 0 nA, 6.8 e at 1.2 nA
+     - ``drift --corner typical``
+     - 0.6 e at 0 nA, 1.8 e at 1.2 nA
+     - 1.8 e at 0 nA, 1.4 e at 1.2 nA
      - at most 100 e
+   * - Least Vds - Vdsat in the hold
+     - ``headroom --corner typical``
+     - 64.0 mV (charge amplifier)
+     - 64.0 mV
+     - at least 50 mV
+   * - Input noise at 1.2 nA (.noise estimate)
+     - ``noise --corner typical --at ileak=1.2e-9``
+     - not measured
+     - 141.9 e
+     - at most 200 e
 
-The other corners and the other rows on the extracted core were not run here.
+The noise bench stops on the extracted core with "no T-switch device in the auto-zero noise". Its
+script picks the T-switch (``xcomparator.xaznode``, ``xcomparator.xazout``) and stage 1 and 2's
+devices out of the noise listing by their schematic names, and the extracted core numbers its
+devices instead. The channel and trim benches, the other corners and the other rows were not run
+on this build. The channel figures of the previous drawn core no longer apply to it.
 
 The block benches front_step and comparator_step, and the stability and startup benches, place
 single blocks rather than the pixel. They include the blocks' schematics themselves, so they still
@@ -313,19 +365,32 @@ run, on the schematic blocks and not on the drawn core.
 Changing the design
 -------------------
 
-A new size of any transistor or capacitor needs no edit. The script reads every size from
-``cells/`` and places each row again from its left edge, so rows grow or shrink and the channels
-follow. The core was rebuilt this way with Cinj equal to CF (2.45 um squares), an input device of
-24 um in six fingers, and without the port ``vbn_cmp``, and it passed DRC and LVS at 48.09 um by
-38.71 um.
+A new size of any transistor, resistor or capacitor needs no edit, as long as each finger fits
+its row. The script reads every size from ``cells/`` and places each row again from its left edge,
+so rows grow or shrink and the channels follow. The core was rebuilt this way for the current
+front end (composite source, level shift, 16 um follower, three-device stage 2 and the T-switch
+dummy) and passed DRC and LVS at 49.07 um by 47.92 um, with the floorplan rearranged to fit the
+new devices and the resistor.
 
 A new port needs no edit either. The script labels each port on its trunk or track in the
 schematic's order, and a port that reaches no device gets a Metal4 pad of its own. A new
-transistor must be added to the table ``floorplan``, and the script stops with its name until it
-is. A device that should belong to a repeated subcell goes into the table ``templates``.
+transistor or resistor must be added to the table ``floorplan``, and the script stops with its name
+until it is. A device that should belong to a repeated subcell goes into the table ``templates``.
+A single finger taller than its row goes into the table ``lying``, and a resistor needs its strip
+count in ``strips``.
 
 Some changes do need work. The capacitor counts of the array are fixed by its 9 by 9 inner cells
 (78 units, the node's cell and two dummies), and a different count would need another grid. The
-charge amplifier's devices must fit right of x = 34 in their rows, and the front end's capacitors
-must fit beside the array, or the core grows to the right. A transistor with ``m`` above 1 is not
-drawn.
+rows are nearly full, so a larger device may push a row past 50 um. The front end's capacitors
+must fit beside the array, or the core grows to the right. A transistor with ``m`` above 1, or a
+multi-finger device that does not fit its row, is not drawn.
+
+Planted layout fault
+--------------------
+
+``tests/faults/centre_unit_to_cac.patch`` gives the array's centre cell to CAC instead of trim
+weight 0, as a slip in ``array_pattern`` of ``layout/capacitors.tcl`` would. The core still builds,
+with 46 CAC units and none for weight 0. The ``[[fault]]`` entry of ``signoff/pixel_core.toml``
+rebuilds the core with ``make layout`` in a copy of the project and expects LVS to fail.
+``signoff run signoff/pixel_core.toml --only faults`` shows that it does: LVS finds 9 capacitors
+in the layout against 10 in the schematic, and the node one top plate short.

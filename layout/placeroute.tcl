@@ -266,10 +266,12 @@ proc draw_tap {kind x y} {
 # Blocks
 
 # A block is a list of rows, bottom first, of items:
-#   {device PATH}        a transistor of the schematic, drawn by the kit's generator
+#   {device PATH}        a transistor or resistor of the schematic, drawn by the kit's generator,
+#                        lying if PATH is in the list lying, and a resistor in its number of strips
 #   {cell NAME NETMAP}   a subcell built before, NETMAP taking its nets to this block's
 #   {at X}               start the next item at X or further right
-# Nets of the block come from the schematic's devices (global array device).
+#   {tap}                tie the well or substrate of the next item here
+# Nets of the block come from the schematic's devices (global arrays device and resistor).
 
 proc item_of {spec} {
     global device resistor cells lying strips
@@ -559,7 +561,6 @@ proc route_block {name rows options} {
             if {$found eq ""} {error "$name: no room for a trunk of $net within $x1 to $x2"}
             lappend obstacles [list $net $found $low $high]
             dict lappend trunks $net [list $found $low $high]
-            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "    trunk $net x $found positions $low to $high"}
         }
         if {$class eq "sensitive"} {
             # The tracks of a sensitive net run from its stubs to its trunks
@@ -692,7 +693,6 @@ proc route_block {name rows options} {
             paint_box m2 [dict get $track x1] [expr {$ty - $rule(track) / 2}] [dict get $track x2] [expr {$ty + $rule(track) / 2}]
             dict set track_y "$channel [dict get $track net]" $ty
             dict lappend track_runs [dict get $track net] [list [dict get $track x1] [dict get $track x2] $ty]
-            if {[info exists ::env(LAYOUT_DEBUG)]} {puts "    track [dict get $track net] channel $channel level [dict get $track level] x [dict get $track x1] to [dict get $track x2] y $ty"}
         }
     }
     foreach stub $stubs {

@@ -49,8 +49,10 @@ The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim
 between 2315 e (fast_cold) and 3384 e (slow_hot), and the step between 52 and 68 e (59 e at typical),
 so every corner trims with the untrimmed sigma above. The column moves by 6.5 to 9.0 mV on a hit.
 The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's bench against
-the model and its flow and the planted faults are not built yet, and their rows stand in
-`signoff/pending`.
+the model and its flow and the planted faults other than the layout's are not built yet, and their
+rows stand in `signoff/pending`. The layout fault (`tests/faults/centre_unit_to_cac.patch`) gives
+the unit array's centre cell to CAC instead of trim weight 0, and `signoff/pixel_core.toml` holds
+that LVS catches it.
 
 ## Operation
 
@@ -80,9 +82,10 @@ deck, LVS against `cells/`, and one row on the core's own bench.
 ## Use
 
 You need ngspice 45 with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic 8.3,
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. The Python packages (numpy,
-scipy, pytest, matplotlib) are installed into `build/venv` by the Makefile. The layout picture needs
-KLayout's Python module, in the Python that `PYTHON_EXE` names.
+KLayout (the `klayout` program, which adds the resistor's EXTBlock layer to the drawn core and runs
+in `make test`), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. The Python
+packages (numpy, scipy, pytest, matplotlib) are installed into `build/venv` by the Makefile. The
+layout picture needs KLayout's Python module, in the Python that `PYTHON_EXE` names.
 
 Draw the pixel core (`build/layout/pixel_core.gds`) and check it:
 
@@ -109,7 +112,7 @@ Run the tests (Python measurement code and the trim logic's Icarus bench):
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
 | benches/ | ngspice decks and fixtures: detector, bias replicas, the channel rig and the sequencer |
 | rtl/, tb/ | trim logic and its Icarus bench |
-| layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, and the picture script |
+| layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
 | model/ | measurement code of the benches (noise integration, hit counting, trim bench) |
 | tests/ | pytest tests of model/ |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the list of open items |

@@ -13,7 +13,8 @@ set rule(channel_margin) 0.30
 set rule(same_gap) 0.42      ;# diffusion to diffusion within one well class
 set rule(well_gap) 1.00      ;# NMOS diffusion to PMOS diffusion
 set rule(wells_gap) 2.60     ;# PMOS diffusions in wells of different nets (NW.b1)
-set rule(cell_gap) 2.00      ;# frame to frame next to a subcell
+set rule(cell_gap) 0.70      ;# frame to frame next to a subcell
+set rule(well_apart) 1.80    ;# NWell to NWell of another net, frame to frame (NW.b1)
 set rule(well_margin) 0.31   ;# NWell beyond P+ and N+ diffusion (NW.c)
 set rule(tap_every) 12.0     ;# substrate taps at least this often along a row (LU.b)
 set rule(sensitive_gap) 1.50 ;# trunk of a sensitive net to a switching or signal net's
@@ -152,6 +153,99 @@ proc device_cell {kind w l ng} {
     return $generated($key)
 }
 
+# A resistor drawn as strips of equal length from the kit's generator, lying along x and stacked
+# in y, joined end to end by Metal1. The first end leaves the top strip upwards and the last end
+# the bottom strip downwards, so that neither stub crosses a joint.
+proc resistor_cell {path strips} {
+    global resistor generated
+    set key "resistor $path $strips"
+    if {[info exists generated($key)]} {return $generated($key)}
+    set record $resistor($path)
+    set w [dict get $record w]
+    set length [expr {[dict get $record l] / $strips}]
+    load generator_scratch
+    box values 0 0 0 0
+    # No bar contacts (CntB.h1) and no vias, so that the ends stay on Metal1
+    magic::gencell sg13g2::rppd generated_resistor w [um $w] l [um $length] \
+        guard 0 bar 0 vias 0 doports 0
+    set segment [instance list celldef generated_resistor]
+    select cell generated_resistor
+    delete
+    writeall force $segment
+    set mag [read_mag $segment.mag]
+    lassign [bounds [dict get $mag rects polycont]] - - - reach
+    set reach [expr {$reach - 0.08}]
+    lassign [bounds [dict get $mag rects poly]] - - - poly_end
+
+    # Strips, turned to lie along x, at the generator's own spacing, the first on top
+    set name resistor_[string map {. _} $path]
+    set pitch [expr {$w + 0.48}]
+    set top [expr {($strips - 1) * $pitch}]
+    load $name
+    for {set i 0} {$i < $strips} {incr i} {
+        getcell $segment 90 child 0 0 parent 0 [um [expr {$top - $i * $pitch}]]
+    }
+
+    # Pads on every end and the joints between strips, alternately right and left
+    for {set i 0} {$i < $strips} {incr i} {
+        set y [expr {$top - $i * $pitch}]
+        foreach x [list -$reach $reach] {paint_centre m1 $x $y 0.26 0.46}
+        if {$i < $strips - 1} {
+            set x [expr {$i % 2 ? -$reach : $reach}]
+            paint_box m1 [expr {$x - 0.13}] [expr {$y - $pitch - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+        }
+    }
+    set last [expr {$strips % 2 ? $reach : -$reach}]
+    set terminals [list \
+        [list [dict get $record nets a] -$reach $top up m1] \
+        [list [dict get $record nets b] $last 0 down m1]]
+    save $name
+
+    # SalBlock, EXTBlock and pSD reach 0.18 um beyond the poly
+    set margin 0.18
+    set frame [list [expr {-$poly_end - $margin}] [expr {-$w / 2 - $margin}] \
+        [expr {$poly_end + $margin}] [expr {$top + $w / 2 + $margin}]]
+    set generated($key) [dict create name $name frame $frame terminals $terminals]
+    puts [format "  resistor %s: %d strips of %.2f um, %.2f um by %.2f um" $path $strips $length \
+        [expr {[lindex $frame 2] - [lindex $frame 0]}] [expr {[lindex $frame 3] - [lindex $frame 1]}]]
+    return $generated($key)
+}
+
+# A single-finger transistor turned by 90 degrees, for a finger too wide for its row. Magic's turn
+# takes (x, y) to (y, -x), so the drain lies along the top, the source along the bottom and the gate
+# contact at the left end. A Metal1 jog brings the gate out beyond the diffusion, so that its stub
+# clears the source, and the jog counts as diffusion in the spacing to the left neighbour.
+proc lying_cell {kind w l} {
+    global generated
+    set key "lying $kind $w $l"
+    if {[info exists generated($key)]} {return $generated($key)}
+    set upright [device_cell $kind $w $l 1]
+    set name [dict get $upright name]_lying
+    load $name
+    getcell [dict get $upright name] 90 child 0 0 parent 0 0
+    set terminals {}
+    set gate_x 0
+    foreach terminal [dict get $upright terminals] {
+        lassign $terminal role x y
+        switch $role {
+            D {lappend terminals [list D $y [expr {-$x}] up m1]}
+            S {lappend terminals [list S $y [expr {-$x}] down m1]}
+            G {
+                set gate_x [expr {$y - 0.55}]
+                paint_box m1 [expr {$gate_x - 0.13}] [expr {-$x - 0.13}] [expr {$y + 0.08}] [expr {-$x + 0.13}]
+                lappend terminals [list G $gate_x [expr {-$x}] down m1]
+            }
+        }
+    }
+    save $name
+    lassign [dict get $upright frame] fx1 fy1 fx2 fy2
+    lassign [dict get $upright core] cx1 cy1 cx2 cy2
+    set frame [list [expr {min($fy1, $gate_x - 0.23)}] [expr {-$fx2}] $fy2 [expr {-$fx1}]]
+    set core [list [expr {min($cy1, $gate_x - 0.13)}] [expr {-$cx2}] $cy2 [expr {-$cx1}]]
+    set generated($key) [dict create name $name frame $frame core $core terminals $terminals]
+    return $generated($key)
+}
+
 proc tap_item {kind net} {
     # A 0.16 um by 0.52 um contact strip, two contacts high. The frame takes in the implant or NWell.
     set core {-0.15 0 0.15 0.66}
@@ -172,20 +266,33 @@ proc draw_tap {kind x y} {
 # Blocks
 
 # A block is a list of rows, bottom first, of items:
-#   {device PATH}        a transistor of the schematic, drawn by the kit's generator
+#   {device PATH}        a transistor or resistor of the schematic, drawn by the kit's generator,
+#                        lying if PATH is in the list lying, and a resistor in its number of strips
 #   {cell NAME NETMAP}   a subcell built before, NETMAP taking its nets to this block's
 #   {at X}               start the next item at X or further right
-# Nets of the block come from the schematic's devices (global array device).
+#   {tap}                tie the well or substrate of the next item here
+# Nets of the block come from the schematic's devices (global arrays device and resistor).
 
 proc item_of {spec} {
-    global device cells
+    global device resistor cells lying strips
     switch [lindex $spec 0] {
         device {
             set path [lindex $spec 1]
+            if {[info exists resistor($path)]} {
+                set record [resistor_cell $path [dict get $strips $path]]
+                return [dict create kind cell cell [dict get $record name] class cell \
+                    frame [dict get $record frame] core [dict get $record frame] \
+                    terminals [dict get $record terminals] obstacles {}]
+            }
             if {![info exists device($path)]} {error "the placement names $path, which the schematic lacks"}
             set record $device($path)
             set kind [dict get $record kind]
-            set generated [device_cell $kind [dict get $record w] [dict get $record l] [dict get $record ng]]
+            if {$path in $lying} {
+                if {[dict get $record ng] != 1} {error "$path: only a single finger is drawn lying"}
+                set generated [lying_cell $kind [dict get $record w] [dict get $record l]]
+            } else {
+                set generated [device_cell $kind [dict get $record w] [dict get $record l] [dict get $record ng]]
+            }
             set nets [dict get $record nets]
             set terminals {}
             foreach terminal [dict get $generated terminals] {
@@ -215,18 +322,29 @@ proc item_of {spec} {
             set obstacles {}
             foreach x [dict get $record trunks] {lappend obstacles $x}
             return [dict create kind cell cell $name class cell frame [dict get $record frame] \
-                core [dict get $record frame] terminals $terminals obstacles $obstacles]
+                core [dict get $record frame] terminals $terminals obstacles $obstacles \
+                edges [dict get $record edges]]
         }
         default {error "unknown placement item $spec"}
     }
 }
 
+# Frames include the NWell, so next to a subcell the gap is counted from frame to frame, and wider
+# where the two sides hold wells of different nets (NW.b1).
 proc gap_between {left right} {
     global rule
     set a [dict get $left class]
     set b [dict get $right class]
     if {$a eq "cell" || $b eq "cell"} {
-        return [list frame $rule(cell_gap)]
+        set facing_left [expr {[dict exists $left edges] ? [lindex [dict get $left edges] 1] : [list $a]}]
+        set facing_right [expr {[dict exists $right edges] ? [lindex [dict get $right edges] 0] : [list $b]}]
+        set gap $rule(cell_gap)
+        foreach x $facing_left {
+            foreach y $facing_right {
+                if {[string match p:* $x] && [string match p:* $y] && $x ne $y} {set gap $rule(well_apart)}
+            }
+        }
+        return [list frame $gap]
     } elseif {$a eq $b} {
         return [list core $rule(same_gap)]
     } elseif {$a eq "n" || $b eq "n"} {
@@ -235,29 +353,56 @@ proc gap_between {left right} {
     return [list core $rule(wells_gap)]
 }
 
-# Place the items of one row from x = 0, adding well and substrate taps, and give each its x
+# Place the items of one row from x = 0, adding well and substrate taps, and give each its x. A well
+# run is tied at its start, unless the row names a {tap} inside the run, which then ties it there.
 proc place_row {specs} {
     global rule
+    set entries {}
+    foreach spec $specs {
+        if {[lindex $spec 0] in {at tap}} {
+            lappend entries $spec
+        } else {
+            lappend entries [item_of $spec]
+        }
+    }
     set items {}
     set previous ""
     set last_ptap -1e9
     set floor 0
-    foreach spec $specs {
-        if {[lindex $spec 0] eq "at"} {
-            set floor [lindex $spec 1]
+    set tap_here 0
+    for {set index 0} {$index < [llength $entries]} {incr index} {
+        set entry [lindex $entries $index]
+        if {[lindex $entry 0] eq "at"} {
+            set floor [lindex $entry 1]
             continue
         }
-        set item [item_of $spec]
+        if {[lindex $entry 0] eq "tap"} {
+            set tap_here 1
+            continue
+        }
+        set item $entry
         set class [dict get $item class]
         set wanted {}
-        # Tie each well run at its start, and the substrate often enough
-        if {[string match p:* $class] && ($previous eq "" || [dict get $previous class] ne $class)} {
-            lappend wanted [tap_item ntap [string range $class 2 end]]
+        # Tie each well run once, and the substrate often enough
+        if {[string match p:* $class]} {
+            set starts [expr {$previous eq "" || [dict get $previous class] ne $class}]
+            set later 0
+            if {$starts && !$tap_here} {
+                foreach next [lrange $entries [expr {$index + 1}] end] {
+                    if {[lindex $next 0] eq "tap"} {set later 1; break}
+                    if {[lindex $next 0] eq "at"} continue
+                    if {[dict get $next class] ne $class} break
+                }
+            }
+            if {$tap_here || ($starts && !$later)} {
+                lappend wanted [tap_item ntap [string range $class 2 end]]
+            }
         }
-        if {$class eq "n" && ($previous eq "" || [dict get $previous class] ne "n")} {
+        if {$class eq "n" && ($tap_here || $previous eq "" || [dict get $previous class] ne "n")} {
             set here [expr {$previous eq "" ? 0 : [dict get $previous right]}]
-            if {$here - $last_ptap > $rule(tap_every)} {lappend wanted [tap_item ptap vss]}
+            if {$tap_here || $here - $last_ptap > $rule(tap_every)} {lappend wanted [tap_item ptap vss]}
         }
+        set tap_here 0
         lappend wanted $item
         foreach one $wanted {
             lassign [dict get $one frame] fx1 - fx2 -
@@ -495,6 +640,12 @@ proc route_block {name rows options} {
         lassign [lindex $row_base $r] base top
         set last [lindex $placed $r end]
         puts [format "  row %d: y %.2f to %.2f um, x 0 to %.2f um" $r $base $top [dict get $last right]]
+        foreach item [lindex $placed $r] {
+            if {[dict get $item kind] in {ptap ntap}} continue
+            lassign [dict get $item frame] fx1 - fx2 -
+            set label [expr {[dict exists $item path] ? [dict get $item path] : [dict get $item cell]}]
+            puts [format "    %-24s x %.2f to %.2f" $label [expr {[dict get $item x] + $fx1}] [expr {[dict get $item x] + $fx2}]]
+        }
     }
 
     # Draw the items and their wells
@@ -599,9 +750,16 @@ proc route_block {name rows options} {
         set xmin [expr {min($xmin, [dict get $track x1])}]
         set xmax [expr {max($xmax, [dict get $track x2])}]
     }
+    set left_edge {}
+    set right_edge {}
+    foreach items $placed {
+        lappend left_edge [dict get [lindex $items 0] class]
+        lappend right_edge [dict get [lindex $items end] class]
+    }
     puts [format "  %s: %.2f um by %.2f um" $name [expr {$xmax - $xmin}] $block_top]
     return [dict create frame [list [snap $xmin] 0 [snap $xmax] $block_top] terminals $terminals \
-        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs]
+        trunks [lsort -real -unique $m3] drawn $drawn track_y $track_y tracks $track_runs \
+        edges [list [lsort -unique $left_edge] [lsort -unique $right_edge]]]
 }
 
 # Position of a channel among rows: channel 2r at 3r, row r at 3r+1, channel 2r+1 at 3r+2

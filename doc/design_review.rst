@@ -101,9 +101,9 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - The noise row was met by 7 e at slow_hot, and the drawn core adds input capacitance.
      - Blocks noise on the extracted core
      - Front end resized, bias masters of 8 and 4 units at the periphery, input device shortened to
-       0.3 um. The corrected estimate went from 193 e to 160 e at slow_hot on the schematic. Six
-       attempts toward 150 e are recorded in the design notes (Noise at the worst corner); the floor
-       is the feedback PMOS with the leakage's shot noise.
+       0.3 um. The corrected estimate went from 193 e to 160 e at slow_hot on the schematic and is
+       163 e on the extracted core. Six attempts toward 150 e are recorded in the design notes
+       (Noise at the worst corner); the floor is the feedback PMOS with the leakage's shot noise.
      - noise bench on the extracted core at every corner, ``noise.enc_e`` (row noise)
    * - D3
      - The cascode PMOS was out of saturation at fast_hot, because the feedback held the output at

@@ -326,43 +326,17 @@ below the core's instance, such as ``v(xpixel.xcomparator.first)``, to the extra
 it leaves a probe that passes through a subcircuit of the deck's own unchanged, and ngspice then
 finds no such vector. The rig therefore no longer wraps the core in a level of its own.
 
-These rows were run on the extracted core of this build, at typical only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Run
-     - Extracted core
-     - Schematic, same run
-     - Limit
-   * - Threshold drift over a 10 us hold at 85 C
-     - ``drift --corner typical``
-     - 0.6 e at 0 nA, 1.8 e at 1.2 nA
-     - 1.8 e at 0 nA, 1.4 e at 1.2 nA
-     - at most 100 e
-   * - Least Vds - Vdsat in the hold
-     - ``headroom --corner typical``
-     - 64.0 mV (charge amplifier)
-     - 64.0 mV
-     - at least 50 mV
-   * - Input noise at 1.2 nA (.noise estimate)
-     - ``noise --corner typical --at ileak=1.2e-9``
-     - not measured
-     - 141.9 e
-     - at most 200 e
-
-The noise bench stops on the extracted core with "no T-switch device in the auto-zero noise". Its
-script picks the T-switch (``xcomparator.xaznode``, ``xcomparator.xazout``) and stage 1 and 2's
-devices out of the noise listing by their schematic names, and the extracted core numbers its
-devices instead. The channel and trim benches, the other corners and the other rows were not run
-on this build. The channel figures of the previous drawn core no longer apply to it.
+Every row of ``signoff/hitpixel.toml`` now runs on the extracted core at every corner, and the
+README gives the worst figures of the CI run. Against the schematic runs in the design notes, the
+extracted core raised the noise at slow_hot and 1.2 nA from 159.8 e to 163.3 e, and Q(0) by 13 to
+16 % at typical, fast_cold and slow_hot (the trim bench's ``q0_e``). The cause of the Q(0) shift was
+not isolated. The trim takes it up, and the trimmed thresholds lie between 1962 and 2067 e.
 
 The stability and startup benches place the whole pixel core, so they simulate the drawn core like
 the channel benches. The stability bench finds the charge amplifier's input device by its nets and
-breaks the loop at its gate, which works on the extracted core's renamed devices too. Both were run
-once, at typical, on an extracted core, and the design notes give the figures. The block benches
-front_step and comparator_step place single blocks rather than the pixel. They include the blocks'
+breaks the loop at its gate, which works on the extracted core's renamed devices too. The noise
+bench finds the T-switch and the comparator's stage devices by their nets in the same way. The
+block benches front_step and comparator_step place single blocks rather than the pixel. They include the blocks'
 schematics themselves, so they still run, on the schematic blocks and not on the drawn core.
 
 Changing the design

@@ -11,62 +11,97 @@ end turns it into a logic hit. The trim logic (SystemVerilog) sequences the auto
 charge and binary-searches the trim code.
 
 ```
-            vcal  inj                          vth arm  vtrim trim[4:0]
-              |    |                             |   |     |     |
-           [inject]                           [threshold + trim array]
-              | Cinj                             | CTH      | 31 Cu
-  detector ---+--- in --[charge_amp]-- amp --[follower]-- sf -- CAC --+-- node --[stage 1]--[stage 2]--[NOR, arm]--[driver]== col ==> [column_converter] --> hit
-  100 fF, ileak        |  CF 10 fF   |                                |  T-switch az (node to stage 1, middle held at vaz)       4 pF
-                       +-[feedback]--+
-  pixel_core: charge_amp, follower, comparator, trim_array, driver          column end: column_converter
+            vcal  inj                             vth arm  vtrim trim[4:0]
+              |    |                                |   |     |     |
+           [inject]                              [threshold + trim array]
+              | Cinj 10 fF                          | CTH      | 31 Cu
+  detector ---+--- in --[charge_amp]-- amp --[follower]-- sf -- CAC --+-- node --[stage 1]-- first --[stage 2]--[NOR, arm]--[driver]== col ==> [column_converter] --> hit
+  100 fF, ileak    |    CF 10 fF     |                                |  T-switch az: node - middle - first, middle held at vaz              4 pF
+                   +--[feedback]-- lift --[83 kOhm]-- amp                 lift sits 0.1 V above amp
+  pixel_core, drawn: charge_amp, follower, comparator, trim_array, driver              column end: column_converter, schematic
 ```
+
+The feedback returns from a node 0.1 V above the amplifier output, fed by a copy of the source
+current through an rppd resistor, so that the input device and its cascode share the input's Vsg
+plus 0.1 V. The pixel core is drawn in Magic (49.07 um by 47.92 um), with CAC, CTH and the trim
+weights as one common-centroid array of unit capacitors under one node plate.
+
+![pixel core](doc/pixel_core.png)
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| in | in | detector electrode (bump) |
+| col | out | column line, sinks 5 uA while hit |
+| az, arm, inj | in | auto-zero strobe, threshold step and output enable, test injection strobe (vddd levels) |
+| trim4 to trim0 | in | trim code, static (vddd levels) |
+| vcal, vth, vtrim, vaz | in | injection level, threshold step level, trim step level, T-switch hold level |
+| vfb, vcasp, vbn_csa, vbn_sf, vbp_cmp, vbn_out | in | bias lines from the periphery |
+| vdda, vddd, vss | supply | analog and switching supplies, ground |
+| amp, sf, node, first, middle | test | amplifier output, follower output, comparator node, stage 1 output, T-switch middle |
+
+The column converter has col, hit, vcg, vbn_col, vbp_col, vddc and vss.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it, on the
-schematic (estimated wire loads, junction areas from the kit) at the corners typical, slow_cold,
-slow_hot, fast_cold and fast_hot, at a detector leakage of 0 and 1.2 nA where the row asks for it.
-That run came before the pixel core was drawn. The configuration now simulates the extracted core,
-and the runs made on it so far are listed in `doc/layout.rst`. The worst figure and its corner are
-given.
+Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it on a clean
+clone, at the corners typical, slow_cold, slow_hot, fast_cold and fast_hot, at a detector leakage of
+0 and 1.2 nA where the row asks for it. The pixel core is simulated from its extracted layout
+(capacitance only) and the column converter from its schematic. The worst figure and its corner
+are given.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 193 e | slow_hot |
-| Threshold after trim | 1850 to 2150 e | 1945 e (range 1945 to 2006 e) | fast_cold, 0 nA |
-| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1950 e (range 1950 to 2006 e) | typical |
-| Untrimmed threshold sigma, 10 samples | reported | 67 e | typical |
-| Time walk from 4 ke to 25 ke | at most 100 ns | 10.1 ns | slow_hot |
-| Delay from a 25 ke hit to the column hit | at most 100 ns | 28.1 ns | slow_hot |
-| Threshold drift over a 10 us hold at 85 C | at most 100 e | 3.3 e | fast_hot |
-| Pixel power | at most 32 uW | 22.4 uW | typical |
-| Column converter power | reported | 42 to 53 uW | all corners |
-| Hits counted wrong, whole channel | 0 | 0 | all corners |
-| Charge amplifier phase margin | at least 60 deg | 87.5 deg | fast_cold |
-| Start-up to a baseline settled within 1 mV | at most 20 us | 14.1 us | slow_cold |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 163.3 e | slow_hot | extracted core |
+| Threshold after trim | 1850 to 2150 e | 2067 e (range 1962 to 2067 e) | slow_hot, 0 nA | extracted core |
+| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1962 e (range 1962 to 2006 e) | typical, 1.2 nA | extracted core |
+| Untrimmed threshold sigma, 10 samples | reported | 36 e | typical, 1.2 nA | extracted core |
+| Time walk from 4 ke to 25 ke | at most 100 ns | 25.8 ns | slow_hot, 0 nA | extracted core |
+| Delay from a 25 ke hit to the column hit | at most 100 ns | 44.2 ns | slow_hot, 1.2 nA | extracted core |
+| Threshold drift over a 10 us hold at 85 C | at most 100 e | 19.2 e | fast_hot, 1.2 nA | extracted core |
+| Pixel power | at most 32 uW | 23.4 uW | typical | extracted core |
+| Column converter power | reported | 45 to 58 uW | all corners | schematic |
+| Hits counted wrong, whole channel | 0 | 0 | all corners | extracted core |
+| Charge amplifier phase margin | at least 60 deg | 71.0 deg | fast_cold, 0 nA | extracted core |
+| Start-up to a baseline settled within 1 mV | at most 20 us | 7.1 us | slow_cold, 1.2 nA | extracted core |
+| Least Vds - Vdsat of the saturated devices (own row) | at least 50 mV | 55.2 mV (input device) | fast_cold, 0 nA | extracted core |
+| Column current at arm rise, 10 samples (own row) | at most 250 nA | 129 nA | fast_cold, 1.08 V | extracted core |
+| Stage 2 trip margin at arm rise, 10 samples (own row) | at least 10 mV | 19.3 mV | fast_cold, 1.08 V | extracted core |
+| Pixel core alone, hits counted wrong (pixel_core configuration) | 0 | 0 | all corners | extracted core |
 
-The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim step. Q(0) lies
-between 2315 e (fast_cold) and 3384 e (slow_hot), and the step between 52 and 68 e (59 e at typical),
-so every corner trims with the untrimmed sigma above. The column moves by 6.5 to 9.0 mV on a hit.
-The noise goal of 100 e is not met (stretch row). The Python model, the trim logic's bench against
-the model and its flow and the planted faults other than the layout's are not built yet, and their
-rows stand in `signoff/pending`. The layout fault (`tests/faults/centre_unit_to_cac.patch`) gives
-the unit array's centre cell to CAC instead of trim weight 0, and `signoff/pixel_core.toml` holds
-that LVS catches it.
+`signoff run signoff/pixel_core.toml` in the same CI run gives zero DRC errors and an LVS match for
+the drawn core (2351 um2), and its planted layout fault is caught by LVS. The planted circuit fault
+(the T-switch's middle held at vss) is caught by the drift row.
+
+The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim step. On the
+extracted core Q(0) lies between 2805 e (fast_cold, 1.2 nA) and 3785 e (slow_hot, 0 nA), and the
+step between 58 and 75 e (65 e at typical, 1.2 nA). With the untrimmed sigma above, every corner
+still trims: Q(0) less 4 sigma stays above 2000 e, and Q(31) plus 4 sigma below it. The column moves
+by 6.1 to 8.4 mV on a hit.
+
+The noise row is met with 37 e to spare. A design target of 150 e at its worst corner was not
+reached: six attempts are recorded in the design notes (Noise at the worst corner), and the floor
+is the feedback PMOS with the leakage's own shot noise. The noise goal of 100 e (stretch row) is
+not met. The Python model, the trim logic's bench against the model and its flow, the datasheet, and
+the planted faults of the model and of the logic are not built yet, and their rows stand in
+`signoff/pending`.
 
 ## Operation
 
 Every hold starts with an auto-zero. arm falls first and disables the driver, az is high for 100 ns
 10 ns later, and arm rises 10 ns after az falls. The pixel is then live for one hold (10 us
 nominal). The trim logic defers an auto-zero until the hit line has been idle for 1 us, because an
-auto-zero taken while the charge amplifier still recovers from a large hit (about 3 us for 25 ke at
-1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
+auto-zero taken while the charge amplifier still recovers from a large hit (2.3 to 3.6 us for 25 ke
+at 1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
 later, the logic drops arm for 3 us and auto-zeroes regardless, so a hit line stuck high clears.
 
-The benches run with vth = 0.75 V and vtrim = 31 mV through 2 kOhm sources, and each bias line from
-a diode-connected replica of the device that it biases (`benches/bias_*.spice`). Before a search,
-vcal is scaled so that one injection equals a 2000 e detector charge, as a tester does with a known
-source line.
+The benches run with vth = 0.69 V, vtrim = 32 mV and a nominal vcal of 32 mV, set once in
+`benches/references.spice` and fed through 2 kOhm sources. Each bias line comes from a
+diode-connected replica of the device that it biases (`benches/bias_*.spice`); the lines of the
+amplifier's source, the follower and the feedback device are masters of several units, as at a
+column periphery. Before a search, vcal is scaled so that one injection equals a 2000 e detector
+charge, as a tester does with a known source line.
 
 ## Sign-off
 
@@ -102,8 +137,13 @@ Run the tests (Python measurement code and the trim logic's Icarus bench):
 
     make test
 
-`make signoff` runs the whole sign-off, which takes about 10 minutes on 8 cores. CI runs
-`.ci/run`, which installs its packages, builds, runs `make test` and `signoff run`.
+`make signoff` runs the whole sign-off of both configurations, which took 17 minutes on 8 cores in
+CI. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
+`make test` and `signoff run` on every configuration in `signoff/`.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(fast and hot at low supply, passives against transistors), outside CI; `doc/crossings.rst` records
+the results.
 
 ## Files
 
@@ -113,7 +153,8 @@ Run the tests (Python measurement code and the trim logic's Icarus bench):
 | benches/ | ngspice decks and fixtures: detector, bias replicas, the channel rig and the sequencer |
 | rtl/, tb/ | trim logic and its Icarus bench |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
-| model/ | measurement code of the benches (noise integration, hit counting, trim bench) |
-| tests/ | pytest tests of model/ |
+| model/ | measurement code of the benches (noise estimate, hit counting, trim bench, loop gain, headroom) |
+| tests/ | pytest tests of model/ and of the layout's EXTBlock step; tests/faults holds the planted faults |
+| crossings/ | the crossing corners and the script behind `make crossings` |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the list of open items |
-| doc/ | design review, design notes, layout guide and its picture |
+| doc/ | design review, design notes, layout guide and its picture, crossings |

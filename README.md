@@ -47,9 +47,10 @@ The column converter has col, hit, vcg, vbn_col, vbp_col, vddc and vss.
 
 Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it on a clean
 clone, at the corners typical, slow_cold, slow_hot, fast_cold and fast_hot, at a detector leakage of
-0 and 1.2 nA where the row asks for it. The pixel core is simulated from its extracted layout
-(capacitance only) and the column converter from its schematic. The worst figure and its corner
-are given.
+0 and 1.2 nA where the row asks for it. Benches that place the whole pixel core simulate it from its
+extracted layout (capacitance only), with the column converter from its schematic. The comparator
+bench behind the two arm-rise rows places the comparator, trim array and driver schematics on their
+own. The worst figure and its corner are given.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -66,8 +67,8 @@ are given.
 | Charge amplifier phase margin | at least 60 deg | 71.0 deg | fast_cold, 0 nA | extracted core |
 | Start-up to a baseline settled within 1 mV | at most 20 us | 7.1 us | slow_cold, 1.2 nA | extracted core |
 | Least Vds - Vdsat of the saturated devices (own row) | at least 50 mV | 55.2 mV (input device) | fast_cold, 0 nA | extracted core |
-| Column current at arm rise, 10 samples (own row) | at most 250 nA | 129 nA | fast_cold, 1.08 V | extracted core |
-| Stage 2 trip margin at arm rise, 10 samples (own row) | at least 10 mV | 19.3 mV | fast_cold, 1.08 V | extracted core |
+| Column current at arm rise, 10 samples (own row) | at most 250 nA | 129 nA | fast_cold, 1.08 V | schematic (comparator, trim array, driver) |
+| Stage 2 trip margin at arm rise, 10 samples (own row) | at least 10 mV | 19.3 mV | fast_cold, 1.08 V | schematic (comparator, trim array, driver) |
 | Pixel core alone, hits counted wrong (pixel_core configuration) | 0 | 0 | all corners | extracted core |
 
 `signoff run signoff/pixel_core.toml` in the same CI run gives zero DRC errors and an LVS match for

@@ -1,7 +1,6 @@
 """Tests of the ngspice readers"""
 
 import math
-import subprocess
 
 import numpy as np
 import pytest
@@ -58,11 +57,8 @@ write rc_noise.raw
 
 
 @pytest.fixture(scope="module")
-def rc_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rc")
-    (folder / "rc.sp").write_text(RC_DECK)
-    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True, capture_output=True)
-    return folder
+def rc_run(run_deck):
+    return run_deck("rc", RC_DECK)
 
 
 def test_raw_noise_of_an_rc_is_kt_over_c(rc_run):

@@ -55,11 +55,8 @@ FREQUENCY = np.logspace(1, 9, 401)
 
 
 @pytest.fixture(scope="module")
-def loop_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("loop")
-    (folder / "loop.sp").write_text(LOOP_DECK)
-    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, check=True, capture_output=True)
-    return folder
+def loop_run(run_deck):
+    return run_deck("loop", LOOP_DECK)
 
 
 # Arithmetic

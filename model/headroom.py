@@ -51,6 +51,7 @@ ROLES = (
     role("column_converter", "cascode", "nmos", "vcg", "xconverter.compare", "xconverter.reference", states=("hit",)),
 )
 
+
 def assign(roles, found):
     """Each role with the devices that fill it. A role that no device fills is an error."""
     assigned = {}
@@ -79,13 +80,8 @@ def least(margins):
 
 def listing_run(channel, elements):
     """Write the expanded listing, and find stage 1's trip point with the auto-zero loop closed."""
-    control = ["listing expand > listing.txt", "op", "let trip_v = v(node)", "print trip_v"]
-    found, _ = channel.run("listing", {}, elements(vaz=channel.vddd, varm=0.0), control)
-    path = channel.folder / "listing.txt"
-    if not path.is_file():
-        raise rig.SimulationError("ngspice wrote no listing")
-    text = path.read_text(errors="replace")
-    path.unlink()
+    text, found = channel.listing("listing", elements(vaz=channel.vddd, varm=0.0),
+                                  ["op", "let trip_v = v(node)", "print trip_v"])
     return text, spice_io.figure(found, "trip_v")
 
 
@@ -94,7 +90,7 @@ def hold_run(channel, elements, assigned, trip):
     names = {}
     prints = []
     for each, matches in assigned.items():
-        for index, device in enumerate(matches):
+        for device in matches:
             key = f"d{len(names)}"
             names[key] = (each, device)
             probe = f"@{device.instance}"

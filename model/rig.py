@@ -89,6 +89,17 @@ class Rig:
         tables = {file: spice_io.table(self.folder / file, columns) for file, columns in saved}
         return spice_io.figures(log), tables
 
+    def listing(self, name, elements, control=()):
+        """Simulate once as run does, with ngspice's expanded listing written first. Returns the
+        listing's text and the figures printed."""
+        found, _ = self.run(name, {}, elements, ["listing expand > listing.txt", *control])
+        path = self.folder / "listing.txt"
+        if not path.is_file():
+            raise SimulationError("ngspice wrote no listing")
+        text = path.read_text(errors="replace")
+        path.unlink()
+        return text, found
+
 
 def digital(level, vddd):
     """A logic level read from a node voltage. A level between the thresholds is an error."""

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from model import headroom, rig, spice_io
+from model.listing import devices
 
 # The loop is broken at the gate of the charge amplifier's input device, which moves to this net
 BREAK = "loop_gate"
@@ -27,7 +28,7 @@ class LoopError(ValueError):
 
 def input_devices(listing):
     """The PMOS devices of an expanded listing with their gate on in and their channel on vdda."""
-    found = [device for device in headroom.devices(listing)
+    found = [device for device in devices(listing)
              if device.kind == "pmos" and device.gate == RETURN and "vdda" in (device.drain, device.source)]
     if not found:
         raise LoopError("the listing holds no PMOS with its gate on in and its channel on vdda")
@@ -278,12 +279,8 @@ def main():
 
     # Find the input device
     print("stability: listing the devices", file=sys.stderr, flush=True)
-    channel.run("listing", {}, elements(), ["listing expand > listing.txt", "op"])
-    listing_file = channel.folder / "listing.txt"
-    if not listing_file.is_file():
-        raise rig.SimulationError("ngspice wrote no listing")
-    found = input_devices(listing_file.read_text(errors="replace"))
-    listing_file.unlink()
+    text, _ = channel.listing("listing", elements(), ["op"])
+    found = input_devices(text)
     for device in found:
         print(f"stability: input device {device.instance}", file=sys.stderr, flush=True)
 

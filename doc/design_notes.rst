@@ -91,7 +91,7 @@ on the node moved to ``benches/rig.spice``, because an ``.ic`` on a node that th
 stage 1 leaves a current in the inductor at the start of the transient.
 
 The decision sees n(t) - G n(0) for every source n that acts in both states, where G is the part of
-n that the auto-zero stored, as seen at stage 1's output. ``model/noise.py`` takes G from four
+n that the auto-zero stored, as seen at stage 1's output. ``benches/noise.py`` takes G from four
 ``.ac`` runs of the hold and auto-zero states. For sources that reach the decision through the
 node, G is the closed loop's response H times A(0) / A(f), where A is stage 1's gain in the hold,
 because the stored sample acts as an offset at stage 1's DC gain while the live noise passes
@@ -484,7 +484,7 @@ Loop gain on the drawn core
 The stability bench placed charge_amp and the follower from their schematics and broke the loop with
 a second copy of charge_amp, whose output was forced to the first one's. An extracted pixel core is
 one flat subcircuit with renamed devices, so neither the blocks nor a copy exist there, and the row
-could not be judged on the drawn core. ``model/stability.py`` now breaks the loop inside the pixel
+could not be judged on the drawn core. ``benches/stability.py`` now breaks the loop inside the pixel
 core. It finds the charge amplifier's input device in ngspice's expanded listing by its nets (a PMOS
 with its gate on ``in`` and its channel on vdda), moves that device's gate to a new net in a copy of
 the netlist, passing the net up through every level above, and measures the loop gain across the
@@ -660,7 +660,7 @@ Noise bench on the extracted core
 ---------------------------------
 
 ``signoff sim signoff/hitpixel.toml noise --corner typical --at ileak=1.2e-9`` stops on the
-extracted core with "no T-switch device in the auto-zero noise". ``model/noise.py`` picks the
+extracted core with "no T-switch device in the auto-zero noise". ``benches/noise.py`` picks the
 T-switch and the stage devices out of the noise listing by their schematic names
 (``xcomparator.xaznode`` and the like), and the extracted core names its devices by number. The
 schematic run gives 141.9 e. Until the script finds these devices by their nets, the noise row

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import channel
+from benches import channel
 
 
 def pulses(starts, width=50e-9, step=1e-9, end=10e-6):

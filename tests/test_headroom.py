@@ -2,8 +2,8 @@
 
 import pytest
 
-from model import headroom
-from model.listing import devices, net
+from benches import headroom
+from benches.listing import devices, net
 
 SCHEMATIC = """
 Circuit: * listing

@@ -6,8 +6,8 @@ import struct
 import numpy as np
 import pytest
 
-from model import noise
-from model.listing import devices
+from benches import noise
+from benches.listing import devices
 
 LEVEL = 1e-16
 CORNER = 1e5

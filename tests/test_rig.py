@@ -2,7 +2,7 @@
 
 import pytest
 
-from model import rig
+from benches import rig
 
 
 def test_includes_are_written_in(tmp_path):

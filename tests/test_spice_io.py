@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model import spice_io
+from benches import spice_io
 
 
 def test_figures_take_the_last_value(tmp_path):

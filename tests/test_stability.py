@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import stability
+from benches import stability
 
 # Two-pole loop with loading on both sides of the break
 # The return side is a Thevenin source of H v(loop_gate) behind r2 + rn, and the forward side loads

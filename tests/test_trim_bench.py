@@ -2,7 +2,7 @@
 
 import pytest
 
-from model import trim_bench
+from benches import trim_bench
 
 
 def step_at(threshold):

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from model import rig, spice_io
+from benches import rig, spice_io
 
 REFERENCE_CHARGE = 2000.0
 DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6

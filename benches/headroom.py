@@ -4,8 +4,8 @@ import os
 import sys
 from dataclasses import dataclass
 
-from model import rig, spice_io
-from model.listing import devices
+from benches import rig, spice_io
+from benches.listing import devices
 
 # Force the comparator node this far from stage 1's trip point to make the hold quiet or a hit
 OFFSET = 0.1

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import spice_io
+from benches import spice_io
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import rig, spice_io, trim_bench
+from benches import rig, spice_io, trim_bench
 
 WINDOW = 600e-9
 EDGE = 0.5e-9

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model import listing, spice_io
+from benches import listing, spice_io
 
 # Approximations of this estimate, each of which the design notes repeat:
 # - ngspice has no periodic noise analysis, so each state is analysed at its own operating point and

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from model import headroom, rig, spice_io
-from model.listing import devices
+from benches import headroom, rig, spice_io
+from benches.listing import devices
 
 # The loop is broken at the gate of the charge amplifier's input device, which moves to this net
 BREAK = "loop_gate"

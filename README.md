@@ -151,11 +151,10 @@ the results.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
-| benches/ | ngspice decks and fixtures: detector, bias replicas, the channel rig and the sequencer |
+| benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rig and the sequencer), and the bench scripts that drive them (noise estimate, hit counting, trim bench, loop gain, headroom) |
 | rtl/, tb/ | trim logic and its Icarus bench |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
-| model/ | measurement code of the benches (noise estimate, hit counting, trim bench, loop gain, headroom) |
-| tests/ | pytest tests of model/ and of the layout's EXTBlock step; tests/faults holds the planted faults |
+| tests/ | pytest tests of the bench scripts and of the layout's EXTBlock step; tests/faults holds the planted faults |
 | crossings/ | the crossing corners and the script behind `make crossings` |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the list of open items |
 | doc/ | design review, design notes, layout guide and its picture, crossings |

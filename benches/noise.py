@@ -189,16 +189,11 @@ def _noise(folder, name):
     return np.asarray(plot["frequency"], float), devices(plot)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--hold", type=float, default=10e-6, help="seconds from auto-zero to the decision")
-    parser.add_argument("--split", type=int, default=12, help="devices to list, largest first")
-    args = parser.parse_args()
-
-    # Read the gains and check that stage 1 stayed linear
+def analyse(folder, log="run.log", hold=10e-6):
+    """The estimate from the files that the noise deck wrote in folder. Returns the figures and each
+    device's share in electrons."""
     print("noise: reading the gains", file=sys.stderr)
-    found = spice_io.figures(os.path.join(args.folder, "run.log"))
+    found = spice_io.figures(os.path.join(folder, log))
     az, arm = spice_io.figure(found, "hold_az_v"), spice_io.figure(found, "hold_arm_v")
     if not arm > 0.5 or not az < 0.1 * arm:
         raise EstimateError(f"the gains were not taken in the hold state (az {az:.3g} V, arm {arm:.3g} V)")
@@ -211,15 +206,15 @@ def main():
 
     # Read the responses and the spectra on one grid
     print("noise: reading the responses and spectra", file=sys.stderr)
-    responses = {name: _responses(args.folder, f"ac_{name}.raw") for name in ("hold_input", "az_input", "hold_first", "az_first")}
-    frequency, hold_devices = _noise(args.folder, "noise_hold.raw")
-    az_frequency, az_devices = _noise(args.folder, "noise_az.raw")
+    responses = {name: _responses(folder, f"ac_{name}.raw") for name in ("hold_input", "az_input", "hold_first", "az_first")}
+    frequency, hold_devices = _noise(folder, "noise_hold.raw")
+    az_frequency, az_devices = _noise(folder, "noise_az.raw")
     for grid in [az_frequency] + [response["frequency"] for response in responses.values()]:
         if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
             raise EstimateError("the runs do not share one frequency grid")
 
     # Find the T-switch and the stage devices by their nets
-    path = os.path.join(args.folder, "listing.txt")
+    path = os.path.join(folder, "listing.txt")
     if not os.path.isfile(path):
         raise EstimateError(f"{path} is missing")
     with open(path, errors="replace") as text:
@@ -228,21 +223,33 @@ def main():
     # Weight each device and sum
     print("noise: weighting the hold noise by the auto-zero", file=sys.stderr)
     through_node, through_stage, dc_gain = stored_fractions(*responses.values())
-    parts = estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, args.hold, switches, stages)
+    parts = estimate(frequency, hold_devices, az_devices, through_node, through_stage, dc_gain, hold, switches, stages)
     electrons = {name: math.sqrt(value) / gain for name, value in parts.items()}
-    total = math.sqrt(sum(parts.values())) / gain
+    stage_gain = responses["hold_input"]["first"] / responses["hold_input"]["node"]
+    figures = {
+        "stage1_gain": abs(dc_gain),
+        "stage1_peaking": np.max(np.abs(stage_gain)) / abs(dc_gain),
+        "hold_bandwidth_mhz": bandwidth(frequency, stage_gain) / 1e6,
+        "az_bandwidth_mhz": bandwidth(frequency, through_node * stage_gain / dc_gain) / 1e6,
+        "enc_stages_e": math.sqrt(sum(parts[name] for name in parts if name in stages)) / gain,
+        "enc_switch_e": math.sqrt(sum(parts[name] for name in parts if name in switches)) / gain,
+        "enc_e": math.sqrt(sum(parts.values())) / gain,
+    }
+    return figures, electrons
 
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--hold", type=float, default=10e-6, help="seconds from auto-zero to the decision")
+    parser.add_argument("--split", type=int, default=12, help="devices to list, largest first")
+    args = parser.parse_args()
+
+    figures, electrons = analyse(args.folder, "run.log", args.hold)
     for name, value in sorted(electrons.items(), key=lambda item: -item[1])[:args.split]:
         print(f"split: {group(name):40s} {value:7.1f} e")
-    stage_gain = responses["hold_input"]["first"] / responses["hold_input"]["node"]
-    sampled = math.sqrt(sum(parts[name] for name in parts if name in switches)) / gain
-    print(f"stage1_gain = {abs(dc_gain):.4g}")
-    print(f"stage1_peaking = {np.max(np.abs(stage_gain)) / abs(dc_gain):.4g}")
-    print(f"hold_bandwidth_mhz = {bandwidth(frequency, stage_gain) / 1e6:.4g}")
-    print(f"az_bandwidth_mhz = {bandwidth(frequency, through_node * stage_gain / dc_gain) / 1e6:.4g}")
-    print(f"enc_stages_e = {math.sqrt(sum(parts[name] for name in parts if name in stages)) / gain:.4g}")
-    print(f"enc_switch_e = {sampled:.4g}")
-    print(f"enc_e = {total:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

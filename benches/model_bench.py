@@ -1,0 +1,379 @@
+"""Model bench: block simulations that give the model its parameters, the model's trim of a population,
+and the transistor trim of the same netlist beside it"""
+
+import os
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+
+from benches import listing, noise, rig, spice_io, trim_bench
+from model import pixel
+
+POPULATION = 10_000
+SEED = 1
+INJECTIONS = 32
+GAIN_CHARGE = 2000.0
+GAIN_AT = 1.5e-6
+TEST_CAPACITANCE = 10e-15
+RAMP_AT = 0.6e-6
+STEP_SLOPE = 10e3
+TRIP_SLOPE = 5e3
+RAMP_CODES = (0, 31)
+PULSE_AT = 0.6e-6
+PULSE_LENGTH = 1.2e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Capacitors of the core, by the nets of their plates
+
+def capacitor_groups(capacitors):
+    """Unit counts and unit sizes of CF, Cinj, CAC, CTH and each trim weight, found by their nets."""
+    groups = {}
+    for capacitor in capacitors:
+        plates = {capacitor.top, capacitor.bottom}
+        if plates == {"amp", "in"}:
+            name = "cf"
+        elif "in" in plates:
+            name = "cinj"
+        elif plates == {"node", "sf"}:
+            name = "cac"
+        elif "node" in plates and (match := re.search(r"trim_plate(\d)$", (plates - {"node"}).pop())):
+            name = f"trim{match[1]}"
+        elif "node" in plates and (plates - {"node"}).pop().endswith("comparator_plate"):
+            name = "cth"
+        else:
+            continue
+        groups.setdefault(name, []).append((capacitor.width_um, capacitor.length_um))
+    wanted = ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]
+    if missing := [name for name in wanted if name not in groups]:
+        raise BenchError(f"no capacitor found for {', '.join(missing)}")
+    result = {}
+    for name in wanted:
+        sizes = Counter(groups[name])
+        if len(sizes) != 1:
+            raise BenchError(f"{name} is drawn from units of more than one size")
+        (width, length), units = sizes.most_common(1)[0]
+        result[name] = (units, width, length)
+    for bit in range(5):
+        if result[f"trim{bit}"][0] != 2**bit:
+            raise BenchError(f"trim weight {bit} has {result[f'trim{bit}'][0]} units, not {2**bit}")
+    return result
+
+
+def capacitance(units, width_um, length_um, density):
+    area, perimeter = density
+    return units * (area * width_um * length_um + perimeter * 2 * (width_um + length_um))
+
+
+# Comparator devices whose threshold mismatch moves the pixel's threshold
+
+def comparator_devices(devices):
+    """The node-side switch and its dummy, stage 1's input and load, stage 2's stack and load."""
+    core = [device for device in devices if device.instance.lower().startswith("n." + listing.CORE)]
+    found = {}
+    for device in core:
+        channel = {device.drain, device.source}
+        if device.kind == "nmos" and device.gate == "az" and channel == {"node", "middle"}:
+            found.setdefault("switch", []).append(device)
+        elif device.kind == "nmos" and channel == {"node"}:
+            found.setdefault("dummy", []).append(device)
+        elif device.kind == "nmos" and device.gate == "node" and "first" in channel:
+            found.setdefault("stage1_input", []).append(device)
+        elif device.kind == "pmos" and device.gate == "vbp_cmp" and "first" in channel:
+            found.setdefault("stage1_load", []).append(device)
+        elif device.kind == "nmos" and device.gate == "first":
+            found.setdefault("stage2_stack", []).append(device)
+        elif device.kind == "pmos" and device.gate == "vbp_cmp":
+            found.setdefault("stage2_load", []).append(device)
+    expected = {"switch": 1, "dummy": 1, "stage1_input": 1, "stage1_load": 1, "stage2_stack": 3, "stage2_load": 1}
+    for name, count in expected.items():
+        if len(found.get(name, [])) != count:
+            raise BenchError(f"found {len(found.get(name, []))} {name} devices, not {count}")
+    named = {}
+    for name, members in found.items():
+        for index, device in enumerate(sorted(members, key=lambda device: device.instance)):
+            named[name if len(members) == 1 else f"{name}{index}"] = device
+    return named
+
+
+# Threshold from a ramp on a test capacitor at the node
+
+def ramp_threshold(ramp, test_capacitance, coupling):
+    """The node charges that a ramp of the test source gave, referred to the follower through CAC.
+    ramp holds the ramp's drop when the node crossed its auto-zero level, its hold level, and when
+    the hit fired, and the node's level at the fire less its auto-zero level (volts). Returns the
+    threshold step to the auto-zero level, the arm step alone, and the whole threshold."""
+    scale = test_capacitance / coupling
+    step = scale * ramp["drop_az"]
+    arm = scale * ramp["drop_hold"]
+    whole = scale * (ramp["drop_fire"] + ramp["fire_above_az"])
+    return step, arm, whole
+
+
+def pulse_shape(time, level, start, base, points=120):
+    """The follower's pulse from a charge at start, as (time from start, drop over peak drop), on a
+    grid fine at the edge and coarse in the tail."""
+    time, level = np.asarray(time, float), np.asarray(level, float)
+    after = time >= start
+    if after.sum() < 10:
+        raise BenchError("the follower's pulse has too few points")
+    drop = base - level[after]
+    peak = drop.max()
+    if not peak > 0:
+        raise BenchError("the follower's pulse has no drop")
+    elapsed = time[after] - start
+    grid = np.unique(np.concatenate([np.linspace(0, 60e-9, 31), np.geomspace(61e-9, elapsed[-1], points - 31)]))
+    return grid, np.interp(grid, elapsed, drop / peak)
+
+
+def bisect_pulse(fires, low, high, resolution, limit=20):
+    """The smallest pulse amplitude that fires, to within resolution, given that low doesn't and high
+    does. Returns the amplitude and the result of the last firing run."""
+    if not 0 <= low < high or resolution <= 0:
+        raise BenchError("the pulse bisection needs 0 <= low < high and a positive resolution")
+    fired, _ = fires(low)
+    if fired:
+        raise BenchError(f"a pulse of {low:.4g} V already fires")
+    fired, last = fires(high)
+    if not fired:
+        raise BenchError(f"a pulse of {high:.4g} V does not fire")
+    for _ in range(limit):
+        if high - low <= resolution:
+            return (low + high) / 2, last
+        middle = (low + high) / 2
+        fired, result = fires(middle)
+        if fired:
+            high, last = middle, result
+        else:
+            low = middle
+    raise BenchError(f"the pulse bisection did not close in {limit} runs")
+
+
+class ModelBench:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.channel = rig.Rig(self.folder, "benches/rig.spice")
+        self.strobed = rig.Rig(self.folder, "benches/rig_strobed.spice")
+
+    def gain(self):
+        """Charge gains from a detector charge below the code-0 threshold, in the hold, and the
+        follower's pulse shape, normalised to a peak of 1."""
+        end = GAIN_AT + PULSE_LENGTH
+        control = ["save v(amp) v(sf) v(node) v(hit)", f"tran 1n {end} 0 5n"]
+        for name in ("amp", "sf", "node"):
+            control += [f"meas tran {name}_base find v({name}) at={GAIN_AT - 20e-9}",
+                        f"meas tran {name}_low min v({name}) from={GAIN_AT} to={end}"]
+        control += [f"meas tran hit_peak max v(hit) from={GAIN_AT} to={end}",
+                    "linearize v(sf)", "wrdata sf_pulse.txt v(sf)"]
+        elements = [f"xgain in 0 charge q={GAIN_CHARGE} t0={GAIN_AT}"]
+        text, found = self.strobed.listing("gain", elements, control)
+        if spice_io.figure(found, "hit_peak") > self.channel.vddd / 2:
+            raise BenchError(f"{GAIN_CHARGE:g} e fired at code 0, so the gain run is not linear")
+        steps = {name: spice_io.figure(found, f"{name}_base") - spice_io.figure(found, f"{name}_low")
+                 for name in ("amp", "sf", "node")}
+        if min(steps.values()) <= 0:
+            raise BenchError("a charge gave no step in the gain run")
+        data = spice_io.table(self.folder / "sf_pulse.txt", 1)
+        shape = pulse_shape(data[:, 0], data[:, 1], GAIN_AT, spice_io.figure(found, "sf_base"))
+        return text, {name: step / GAIN_CHARGE for name, step in steps.items()}, shape
+
+    def ramp(self, name, code, source_slope, duration, alter=(), fire=True):
+        """Auto-zero, arm at a code, then lower the node through the test capacitor past its auto-zero
+        level, and on until the hit fires where fire is set."""
+        swing = source_slope * duration
+        elements = [f"ctest node ramp {TEST_CAPACITANCE}",
+                    f"vramp ramp 0 pwl(0 0 {RAMP_AT} 0 {RAMP_AT + duration} {-swing})"]
+        half = self.channel.vddd / 2
+        end = RAMP_AT + duration
+        control = ["save v(node) v(ramp) v(hit) v(az) v(arm)", *alter, f"tran 1n {end} 0 5n",
+                   f"meas tran az_fall when v(az)={half} fall=1",
+                   f"meas tran arm_rise when v(arm)={half} rise=1",
+                   "let az_end = az_fall - 1n", "let arm_before = arm_rise - 2n",
+                   "meas tran node_az find v(node) at=$&az_end",
+                   "meas tran node_hold find v(node) at=$&arm_before",
+                   f"meas tran node_armed find v(node) at={RAMP_AT - 10e-9}",
+                   f"meas tran hit_idle max v(hit) from=$&arm_rise to={RAMP_AT}",
+                   f"meas tran cross_az when v(node)=$&node_az fall=1 td={RAMP_AT}",
+                   f"meas tran cross_hold when v(node)=$&node_hold fall=1 td={RAMP_AT}",
+                   "meas tran ramp_az find v(ramp) at=$&cross_az",
+                   "meas tran ramp_hold find v(ramp) at=$&cross_hold"]
+        if fire:
+            control += [f"meas tran fire when v(hit)={half} rise=1 td={RAMP_AT}",
+                        "meas tran ramp_fire find v(ramp) at=$&fire",
+                        "meas tran node_fire find v(node) at=$&fire"]
+        found, _ = self.strobed.run(name, {"code": code}, elements, control)
+        if spice_io.figure(found, "hit_idle") > half:
+            raise BenchError(f"{name}: the hit line rose before the ramp")
+        node_az = spice_io.figure(found, "node_az")
+        result = {"drop_az": -spice_io.figure(found, "ramp_az"),
+                  "drop_hold": -spice_io.figure(found, "ramp_hold"),
+                  "hold_below_az": node_az - spice_io.figure(found, "node_hold"),
+                  "armed_above_az": spice_io.figure(found, "node_armed") - node_az}
+        if fire:
+            result["drop_fire"] = -spice_io.figure(found, "ramp_fire")
+            result["fire_above_az"] = spice_io.figure(found, "node_fire") - node_az
+        return result
+
+    def pulse(self, name, code, amplitude, shape):
+        """Auto-zero, arm at a code, then lower the node through the test capacitor by the follower's
+        own pulse shape. Returns whether the hit fired and the node's lowest level less its auto-zero
+        level."""
+        times, values = shape
+        points = " ".join(f"{PULSE_AT + time:.4e} {-amplitude * value:.5g}" for time, value in zip(times, values))
+        elements = [f"ctest node ramp {TEST_CAPACITANCE}", f"vramp ramp 0 pwl(0 0 {points})"]
+        half = self.channel.vddd / 2
+        end = PULSE_AT + PULSE_LENGTH
+        control = ["save v(node) v(hit) v(az)", f"tran 1n {end} 0 5n",
+                   f"meas tran az_fall when v(az)={half} fall=1",
+                   "let az_end = az_fall - 1n",
+                   "meas tran node_az find v(node) at=$&az_end",
+                   f"meas tran hit_idle max v(hit) from=0.2u to={PULSE_AT}",
+                   f"meas tran hit_peak max v(hit) from={PULSE_AT} to={end}",
+                   f"meas tran node_low min v(node) from={PULSE_AT} to={end}"]
+        found, _ = self.strobed.run(name, {"code": code}, elements, control)
+        if spice_io.figure(found, "hit_idle") > half:
+            raise BenchError(f"{name}: the hit line rose before the pulse")
+        low = spice_io.figure(found, "node_low") - spice_io.figure(found, "node_az")
+        return spice_io.figure(found, "hit_peak") > half, low
+
+    def noise(self):
+        """The noise deck's runs in a folder of their own, and the estimate from them."""
+        folder = self.folder / "noise"
+        folder.mkdir(exist_ok=True)
+        run = rig.Rig(folder, "benches/noise.sp")
+        lines = run.circuit.split("\n")[1:]
+        run.circuit = "\n".join(line for line in lines if not re.match(r"^\.end\s*$", line.strip(), re.I))
+        run.run("run", {}, [], [])
+        figures, _ = noise.analyse(folder, "run.log")
+        return figures["enc_e"]
+
+
+def sensitivities(bench, devices, reference, source_slope, duration, gain_sf, coupling_scale):
+    """Electrons that each device's threshold, shifted by one sigma of the kit's mismatch, adds to the
+    pixel's threshold at code 31."""
+    result = {}
+    for name, device in devices.items():
+        sigma = pixel.threshold_sigma(device.kind, device.width * 1e6, device.length * 1e6, device.multiplier)
+        alter = [f"alter {device.instance} delvto={sigma:.6g}"]
+        shifted = bench.ramp(f"sensitivity_{name}", RAMP_CODES[1], source_slope, duration, alter)
+        moved = coupling_scale * ((shifted["drop_fire"] + shifted["fire_above_az"])
+                                  - (reference["drop_fire"] + reference["fire_above_az"]))
+        result[name] = (moved / gain_sf, sigma)
+        print(f"sensitivity_{name}_e = {moved / gain_sf:.4g}")
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    bench = ModelBench(folder)
+
+    # Charge gains, the follower's pulse and the capacitors of the core
+    print("model: gain run", file=sys.stderr)
+    text, gains, shape = bench.gain()
+    groups = capacitor_groups(listing.capacitors(text))
+    coupling = capacitance(*groups["cac"], listing.mim_density(text))
+    node_capacitance = coupling * gains["sf"] / gains["node"]
+    scale = TEST_CAPACITANCE / coupling
+
+    def source_slope(node_slope):
+        return node_slope * (node_capacitance + TEST_CAPACITANCE) / TEST_CAPACITANCE
+
+    # Threshold steps at both ends of the code, from ramps past the auto-zero level
+    print("model: ramp runs", file=sys.stderr)
+    steps = {}
+    for code, travel in zip(RAMP_CODES, (60e-3, 30e-3)):
+        ramp = bench.ramp(f"ramp_code{code}", code, source_slope(STEP_SLOPE), travel / STEP_SLOPE, fire=False)
+        step, arm, _ = ramp_threshold({**ramp, "drop_fire": 0.0, "fire_above_az": 0.0}, TEST_CAPACITANCE, coupling)
+        steps[code] = (step, arm, ramp)
+
+    # Comparator trip point after auto-zero, for a pulse of the follower's own shape at code 31
+    print("model: pulse runs", file=sys.stderr)
+    estimate = steps[31][2]["drop_az"]
+    resolution = 4.0 * gains["sf"] / scale
+    runs = iter(range(1000))
+    amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_{next(runs)}", 31, value, shape),
+                                  0.5 * estimate, 3.0 * estimate, resolution)
+    whole31 = scale * (amplitude + low)
+    trip = whole31 - steps[31][0]
+
+    # Device sensitivities at code 31, on a slow ramp
+    print("model: sensitivity runs", file=sys.stderr)
+    devices = comparator_devices(listing.devices(text))
+    slope, duration = source_slope(TRIP_SLOPE), 25e-3 / TRIP_SLOPE
+    reference = bench.ramp("sensitivity_reference", RAMP_CODES[1], slope, duration)
+    found = sensitivities(bench, devices, reference, slope, duration, gains["sf"], scale)
+
+    # Noise for the s-curve width
+    print("model: noise runs", file=sys.stderr)
+    width = bench.noise()
+
+    step0, arm0, ramp0 = steps[0]
+    step31, arm31, _ = steps[31]
+    run = "the model bench's runs at this corner"
+    parameters = pixel.Parameters(
+        corner=corner,
+        gain_amp=pixel.Parameter(gains["amp"], "V/e", f"gain run: amplifier output step for {GAIN_CHARGE:g} e, code 0"),
+        gain_sf=pixel.Parameter(gains["sf"], "V/e", f"gain run: follower output step for {GAIN_CHARGE:g} e, code 0"),
+        gain_node=pixel.Parameter(gains["node"], "V/e", f"gain run: comparator node step for {GAIN_CHARGE:g} e, code 0"),
+        step_arm=pixel.Parameter(arm0, "V", "ramp run at code 0: test charge that returns the node to its hold level, over CAC"),
+        step_az=pixel.Parameter(step0 - arm0, "V", "ramp run at code 0: test charge between the hold and auto-zero levels, over CAC"),
+        unit_step=pixel.Parameter((arm0 - arm31) / 31, "V", "ramp runs at codes 0 and 31: arm steps over 31 units, over CAC"),
+        trip=pixel.Parameter(trip, "V", "pulse runs at code 31: test pulse of the follower's shape that fires, over CAC, less the step to the auto-zero level"),
+        noise=pixel.Parameter(width, "e", "noise runs: the noise deck's estimate at this corner"),
+        capacitors={name: pixel.Parameter(pixel.relative_sigma(*sizes), "relative sigma",
+                                          f"kit cap_cmim mismatch, {sizes[0]} units of {sizes[1]:g} x {sizes[2]:g} um in the listing")
+                    for name, sizes in groups.items()},
+        sensitivities={name: pixel.Parameter(value, "e per sigma",
+                                             f"ramp run at code 31 with delvto +{sigma * 1e3:.3g} mV (kit sg13_lv mismatch)")
+                       for name, (value, sigma) in found.items()},
+    )
+    parameters.check()
+    parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
+
+    # The model at this corner
+    print("model: population", file=sys.stderr)
+    q0 = pixel.threshold_before_trim(parameters)
+    print(f"gain_amp_uv = {gains['amp'] * 1e6:.4g}")
+    print(f"gain_sf_uv = {gains['sf'] * 1e6:.4g}")
+    print(f"gain_node_uv = {gains['node'] * 1e6:.4g}")
+    print(f"node_ff = {node_capacitance * 1e15:.4g}")
+    print(f"hold_below_az_mv = {ramp0['hold_below_az'] * 1e3:.4g}")
+    print(f"q0_e = {q0:.1f}")
+    print(f"step_e = {pixel.trim_step(parameters):.2f}")
+    print(f"q31_e = {pixel.threshold(parameters, 31):.1f}")
+    print(f"trip_e = {trip / gains['sf']:.1f}")
+    print(f"width_e = {width:.1f}")
+
+    rng = np.random.default_rng(SEED)
+    nominal = pixel.threshold(parameters, np.arange(pixel.CODES))
+    codes, _, _ = pixel.search(nominal, pixel.TARGET, width, INJECTIONS, rng)
+    model_code = int(codes[0])
+    model_threshold = float(nominal[model_code])
+    print(f"model_code = {model_code}")
+    print(f"model_threshold_e = {model_threshold:.1f}")
+
+    pop = pixel.population(parameters, POPULATION, SEED)
+    _, trimmed, outside = pixel.trim(pop, width, INJECTIONS, SEED)
+    print(f"untrimmed_sigma_e = {np.std(pop.thresholds[:, 16]):.2f}")
+    print(f"trimmed_sigma_e = {np.std(trimmed):.2f}")
+    print(f"trimmed_mean_e = {np.mean(trimmed):.1f}")
+    print(f"untrimmable = {int(outside.sum())}")
+
+    # The transistor trim on the same netlist
+    print("model: transistor trim", file=sys.stderr)
+    vcal = trim_bench.calibrate(bench.channel)
+    code, _ = trim_bench.search(bench.channel, vcal)
+    measured = trim_bench.threshold(bench.channel, code, 10.0)
+    print(f"transistor_threshold_e = {measured:.1f}")
+    print(f"agreement_e = {abs(model_threshold - measured):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,199 @@
+"""Threshold model of the pixel"""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr
+
+CODES = 32
+WEIGHTS = 2 ** np.arange(5)
+TARGET = 2000.0
+
+# cap_cmim's mismatch in the kit's statistical models: 1 % of the capacitance over the root of one
+# instance's area in um2 (capacitors_mod_mismatch.lib, agauss of cap_carea_mm)
+CMIM_MISMATCH_UM = 0.01
+
+# sg13_lv threshold mismatch in the kit: delvto sigma over the root of the gate area in um2
+# (sg13g2_moslv_mismatch.lib)
+DELVTO_MISMATCH_UM = {"nmos": 3.9e-3, "pmos": 2.2e-3}
+
+
+@dataclass(frozen=True)
+class Parameter:
+    value: float
+    unit: str
+    source: str
+
+
+@dataclass
+class Parameters:
+    """One corner's parameters, each with the simulation or document that gave it."""
+
+    corner: str
+    gain_amp: Parameter
+    gain_sf: Parameter
+    gain_node: Parameter
+    step_arm: Parameter
+    step_az: Parameter
+    unit_step: Parameter
+    trip: Parameter
+    noise: Parameter
+    capacitors: dict = field(default_factory=dict)
+    sensitivities: dict = field(default_factory=dict)
+
+    def save(self, path, generator):
+        data = {"generator": generator, **asdict(self)}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data.pop("generator", None)
+        for name, value in list(data.items()):
+            if isinstance(value, dict) and set(value) == {"value", "unit", "source"}:
+                data[name] = Parameter(**value)
+        for group in ("capacitors", "sensitivities"):
+            data[group] = {name: Parameter(**value) for name, value in data.get(group, {}).items()}
+        parameters = cls(**data)
+        parameters.check()
+        return parameters
+
+    def check(self):
+        """Refuse parameters that no working pixel has."""
+        for name in ("gain_amp", "gain_sf", "gain_node", "unit_step", "noise"):
+            value = getattr(self, name).value
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{self.corner}: {name} must be positive, not {value}")
+        for name in ("step_arm", "step_az", "trip"):
+            if not math.isfinite(getattr(self, name).value):
+                raise ValueError(f"{self.corner}: {name} is not a number")
+        if not self.step_arm.value > 0:
+            raise ValueError(f"{self.corner}: the threshold step must raise the threshold")
+
+
+# Equations of the nominal pixel, in detector electrons. The threshold step, the auto-zero's charge
+# injection and the trip point are referred to the follower's output, where the signal is gain_sf
+# volts per electron.
+
+def threshold_before_trim(p):
+    """Q(0): the threshold step and the comparator's trip point after auto-zero, over the gain."""
+    return (p.step_arm.value + p.step_az.value + p.trip.value) / p.gain_sf.value
+
+
+def trim_step(p):
+    return p.unit_step.value / p.gain_sf.value
+
+
+def threshold(p, code):
+    """Q(code) = Q(0) - code x step."""
+    return threshold_before_trim(p) - np.asarray(code) * trim_step(p)
+
+
+def fire_probability(charge, threshold_e, width_e):
+    """The s-curve: the chance that a charge fires a pixel of this threshold and noise."""
+    return ndtr((np.asarray(charge) - threshold_e) / width_e)
+
+
+def half_code(thresholds, charge):
+    """The lowest code that fires at least half the time at this charge, given each pixel's threshold
+    at every code (a row a pixel). 31 where none does."""
+    thresholds = np.atleast_2d(thresholds)
+    fires = thresholds <= np.asarray(charge).reshape(-1, 1)
+    return np.where(fires.any(axis=1), np.argmax(fires, axis=1), CODES - 1)
+
+
+# Mismatch sources
+
+def relative_sigma(units, width_um, length_um):
+    """Relative sigma of a capacitor drawn as units separate cap_cmim instances of one size."""
+    if units < 1 or width_um <= 0 or length_um <= 0:
+        raise ValueError("a capacitor needs one or more units of positive size")
+    return CMIM_MISMATCH_UM / math.sqrt(width_um * length_um) / math.sqrt(units)
+
+
+def threshold_sigma(kind, width_um, length_um, multiplier=1):
+    """delvto sigma of one device, in volts."""
+    if kind not in DELVTO_MISMATCH_UM:
+        raise ValueError(f"no mismatch figure for {kind}")
+    return DELVTO_MISMATCH_UM[kind] / math.sqrt(multiplier * width_um * length_um)
+
+
+@dataclass
+class Population:
+    """Pixels of one corner, each with its own draw of every mismatch source."""
+
+    thresholds: np.ndarray
+    injection: np.ndarray
+    sources: dict
+
+
+def population(p, count, seed):
+    """Draw count pixels. Each capacitor scales the terms it carries; device sensitivities add the
+    charge-injection and trip-point spread. vth and vtrim are common lines that carry no current in
+    the hold, so they move every pixel alike and add no spread."""
+    rng = np.random.default_rng(seed)
+    caps = p.capacitors
+
+    def draw(name):
+        sigma = caps[name].value
+        return rng.normal(0.0, sigma, count)
+
+    feedback, injection, coupling, step = draw("cf"), draw("cinj"), draw("cac"), draw("cth")
+    weights = np.stack([draw(f"trim{bit}") for bit in range(5)], axis=1)
+    device_shift = np.zeros(count)
+    for name, sensitivity in p.sensitivities.items():
+        device_shift += rng.normal(0.0, 1.0, count) * sensitivity.value
+
+    gain = p.gain_sf.value
+    bits = (np.arange(CODES)[:, None] >> np.arange(5)[None, :]) & 1
+    trim = (bits[None, :, :] * (WEIGHTS * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
+    fixed = p.step_arm.value * (1 + step) + p.step_az.value + p.trip.value
+    thresholds = ((fixed[:, None] - trim) / gain * (1 + feedback)[:, None] / (1 + coupling)[:, None]
+                  + device_shift[:, None])
+    sources = {"cf": feedback, "cinj": injection, "cac": coupling, "cth": step, "devices": device_shift}
+    return Population(thresholds, TARGET * (1 + injection), sources)
+
+
+def search(thresholds, charge, width_e, injections, rng):
+    """The trim logic's binary search: at each step the code in the middle of the range is set, the
+    charge is injected injections times with noise, and the step fires if at least half of them hit.
+    Returns the codes found, and the low (code 0 fired) and high (no code fired) flags."""
+    thresholds = np.atleast_2d(thresholds)
+    count = thresholds.shape[0]
+    charge = np.broadcast_to(np.asarray(charge, float), (count,))
+    if injections < 1:
+        raise ValueError("the search needs one or more injections a step")
+    lower = np.zeros(count, int)
+    upper = np.full(count, CODES)
+    done = np.zeros(count, bool)
+    low = np.zeros(count, bool)
+    high = np.zeros(count, bool)
+    for _ in range(CODES):
+        if done.all():
+            break
+        middle = (lower + upper) // 2
+        probability = fire_probability(charge, thresholds[np.arange(count), np.minimum(middle, CODES - 1)], width_e)
+        fires = 2 * rng.binomial(injections, probability) >= injections
+        active = ~done
+        finish_low = active & fires & (lower == middle)
+        finish_high = active & ~fires & (middle + 1 == upper)
+        upper = np.where(active & fires, middle, upper)
+        lower = np.where(active & ~fires, middle + 1, lower)
+        low |= finish_low & (middle == 0)
+        high |= finish_high & (upper == CODES)
+        done |= finish_low | finish_high
+    if not done.all():
+        raise RuntimeError("the search did not finish")
+    return np.minimum(upper, CODES - 1), low, high
+
+
+def trim(pop, width_e, injections, seed):
+    """Trim every pixel of a population. Returns the codes, the trimmed thresholds and the flags
+    of the pixels that the range can't reach."""
+    rng = np.random.default_rng(seed)
+    codes, low, high = search(pop.thresholds, pop.injection, width_e, injections, rng)
+    trimmed = pop.thresholds[np.arange(codes.size), codes]
+    return codes, trimmed, low | high

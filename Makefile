@@ -10,7 +10,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel layout picture signoff crossings clean
+.PHONY: all rtl tb test channel layout picture signoff crossings model-parameters model-records plots clean
 
 all: rtl layout
 
@@ -60,6 +60,24 @@ channel: $(VENV)/ready rtl layout
 signoff: $(VENV)/ready rtl layout
 	signoff run signoff/pixel_core.toml
 	signoff run signoff/hitpixel.toml
+
+# Model parameters from the model bench at every corner, committed as generated files
+model-parameters: $(VENV)/ready rtl layout
+	signoff sim signoff/hitpixel.toml model -j 5 --out $(BUILD)/model_parameters
+	for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
+		cp $(BUILD)/model_parameters/spec/model/$$corner/parameters.json model/parameters/$$corner.json || exit 1; \
+	done
+
+# Records of the model too long for CI
+model-records: $(VENV)/ready
+	python3 -m model.records
+
+# Plots of the datasheet: the model's from the committed parameters, the rest from simulation
+plots: $(VENV)/ready rtl layout picture
+	python3 -m model.plots
+	signoff sim signoff/hitpixel.toml noise --corner typical --at ileak=1.2e-9 --out $(BUILD)/plots/noise
+	signoff sim signoff/hitpixel.toml sweep -j 5 --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --out $(BUILD)/plots/sweep
+	python3 -m benches.plots $(BUILD)/plots doc
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: $(VENV)/ready rtl layout

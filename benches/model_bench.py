@@ -16,13 +16,13 @@ POPULATION = 10_000
 SEED = 1
 INJECTIONS = 32
 GAIN_CHARGE = 2000.0
-GAIN_AT = 1.5e-6
+GAIN_AT = 2.0e-6
 TEST_CAPACITANCE = 10e-15
-RAMP_AT = 0.6e-6
+RAMP_AT = 1.5e-6
 STEP_SLOPE = 10e3
 TRIP_SLOPE = 5e3
 RAMP_CODES = (0, 31)
-PULSE_AT = 0.6e-6
+PULSE_AT = 1.5e-6
 PULSE_LENGTH = 1.2e-6
 
 
@@ -33,37 +33,44 @@ class BenchError(RuntimeError):
 # Capacitors of the core, by the nets of their plates
 
 def capacitor_groups(capacitors):
-    """Unit counts and unit sizes of CF, Cinj, CAC, CTH and each trim weight, found by their nets."""
+    """Unit counts and unit sizes of CF, Cinj, CAC, CTH and each trim weight, found by their nets.
+    A trim weight with no unit on its plate counts zero units."""
     groups = {}
     for capacitor in capacitors:
         plates = {capacitor.top, capacitor.bottom}
+        other = (plates - {"node"}).pop() if "node" in plates and len(plates) == 2 else ""
         if plates == {"amp", "in"}:
             name = "cf"
         elif "in" in plates:
             name = "cinj"
         elif plates == {"node", "sf"}:
             name = "cac"
-        elif "node" in plates and (match := re.search(r"trim_plate(\d)$", (plates - {"node"}).pop())):
+        elif match := re.search(r"trim_plate(\d)$", other):
             name = f"trim{match[1]}"
-        elif "node" in plates and (plates - {"node"}).pop().endswith("comparator_plate"):
+        elif other.endswith("comparator_plate"):
             name = "cth"
         else:
             continue
         groups.setdefault(name, []).append((capacitor.width_um, capacitor.length_um))
-    wanted = ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]
-    if missing := [name for name in wanted if name not in groups]:
+    if missing := [name for name in ("cf", "cinj", "cac", "cth") if name not in groups]:
         raise BenchError(f"no capacitor found for {', '.join(missing)}")
     result = {}
-    for name in wanted:
-        sizes = Counter(groups[name])
-        if len(sizes) != 1:
+    for name, sizes in groups.items():
+        counted = Counter(sizes)
+        if len(counted) != 1:
             raise BenchError(f"{name} is drawn from units of more than one size")
-        (width, length), units = sizes.most_common(1)[0]
+        (width, length), units = counted.most_common(1)[0]
         result[name] = (units, width, length)
     for bit in range(5):
-        if result[f"trim{bit}"][0] != 2**bit:
-            raise BenchError(f"trim weight {bit} has {result[f'trim{bit}'][0]} units, not {2**bit}")
+        result.setdefault(f"trim{bit}", (0, 0.0, 0.0))
     return result
+
+
+def capacitor_sigma(units, width_um, length_um):
+    if units == 0:
+        return pixel.Parameter(0.0, "relative sigma", "no unit on this plate in the listing")
+    return pixel.Parameter(pixel.relative_sigma(units, width_um, length_um), "relative sigma",
+                           f"kit cap_cmim mismatch, {units} units of {width_um:g} x {length_um:g} um in the listing")
 
 
 def capacitance(units, width_um, length_um, density):
@@ -183,6 +190,22 @@ class ModelBench:
         shape = pulse_shape(data[:, 0], data[:, 1], GAIN_AT, spice_io.figure(found, "sf_base"))
         return text, {name: step / GAIN_CHARGE for name, step in steps.items()}, shape
 
+    def injection_shape(self, vcal):
+        """The follower's pulse for the calibrated injection at code 0, normalised to a peak of 1, and
+        its drop over the detector charge's drop."""
+        end = GAIN_AT + PULSE_LENGTH
+        control = ["save v(sf) v(hit)", f"tran 1n {end} 0 5n",
+                   f"meas tran sf_base find v(sf) at={GAIN_AT - 20e-9}",
+                   f"meas tran sf_low min v(sf) from={GAIN_AT} to={end}",
+                   f"meas tran hit_peak max v(hit) from={GAIN_AT} to={end}",
+                   "linearize v(sf)", "wrdata sf_injection.txt v(sf)"]
+        found, _ = self.strobed.run("injection", {"code": 0, "vcal": vcal, "inject_at": GAIN_AT}, [], control)
+        if spice_io.figure(found, "hit_peak") > self.channel.vddd / 2:
+            raise BenchError("the calibrated injection fired at code 0")
+        data = spice_io.table(self.folder / "sf_injection.txt", 1)
+        base = spice_io.figure(found, "sf_base")
+        return pulse_shape(data[:, 0], data[:, 1], GAIN_AT, base), base - spice_io.figure(found, "sf_low")
+
     def ramp(self, name, code, source_slope, duration, alter=(), fire=True):
         """Auto-zero, arm at a code, then lower the node through the test capacitor past its auto-zero
         level, and on until the hit fires where fire is set."""
@@ -192,8 +215,8 @@ class ModelBench:
         half = self.channel.vddd / 2
         end = RAMP_AT + duration
         control = ["save v(node) v(ramp) v(hit) v(az) v(arm)", *alter, f"tran 1n {end} 0 5n",
-                   f"meas tran az_fall when v(az)={half} fall=1",
-                   f"meas tran arm_rise when v(arm)={half} rise=1",
+                   f"meas tran az_fall when v(az)={half} fall=2",
+                   f"meas tran arm_rise when v(arm)={half} rise=2",
                    "let az_end = az_fall - 1n", "let arm_before = arm_rise - 2n",
                    "meas tran node_az find v(node) at=$&az_end",
                    "meas tran node_hold find v(node) at=$&arm_before",
@@ -230,10 +253,10 @@ class ModelBench:
         half = self.channel.vddd / 2
         end = PULSE_AT + PULSE_LENGTH
         control = ["save v(node) v(hit) v(az)", f"tran 1n {end} 0 5n",
-                   f"meas tran az_fall when v(az)={half} fall=1",
+                   f"meas tran az_fall when v(az)={half} fall=2",
                    "let az_end = az_fall - 1n",
                    "meas tran node_az find v(node) at=$&az_end",
-                   f"meas tran hit_idle max v(hit) from=0.2u to={PULSE_AT}",
+                   f"meas tran hit_idle max v(hit) from=1.2u to={PULSE_AT}",
                    f"meas tran hit_peak max v(hit) from={PULSE_AT} to={end}",
                    f"meas tran node_low min v(node) from={PULSE_AT} to={end}"]
         found, _ = self.strobed.run(name, {"code": code}, elements, control)
@@ -293,15 +316,23 @@ def main():
         step, arm, _ = ramp_threshold({**ramp, "drop_fire": 0.0, "fire_above_az": 0.0}, TEST_CAPACITANCE, coupling)
         steps[code] = (step, arm, ramp)
 
-    # Comparator trip point after auto-zero, for a pulse of the follower's own shape at code 31
+    # Injection calibrated against the detector, as a tester does with a source line
+    print("model: injection calibration", file=sys.stderr)
+    vcal = trim_bench.calibrate(bench.channel)
+    injection_shape, injection_drop = bench.injection_shape(vcal)
+    print(f"injection_ratio = {injection_drop / (gains['sf'] * GAIN_CHARGE):.4f}")
+
+    # Comparator trip point after auto-zero, for pulses of the follower's own shapes at code 31
     print("model: pulse runs", file=sys.stderr)
     estimate = steps[31][2]["drop_az"]
     resolution = 4.0 * gains["sf"] / scale
-    runs = iter(range(1000))
-    amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_{next(runs)}", 31, value, shape),
-                                  0.5 * estimate, 3.0 * estimate, resolution)
-    whole31 = scale * (amplitude + low)
-    trip = whole31 - steps[31][0]
+    trips = {}
+    for label, form in (("detector", shape), ("injection", injection_shape)):
+        runs = iter(range(1000))
+        amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_{label}_{next(runs)}", 31, value, form),
+                                      0.5 * estimate, 3.0 * estimate, resolution)
+        trips[label] = scale * (amplitude + low) - steps[31][0]
+    trip = trips["detector"]
 
     # Device sensitivities at code 31, on a slow ramp
     print("model: sensitivity runs", file=sys.stderr)
@@ -325,11 +356,10 @@ def main():
         step_arm=pixel.Parameter(arm0, "V", "ramp run at code 0: test charge that returns the node to its hold level, over CAC"),
         step_az=pixel.Parameter(step0 - arm0, "V", "ramp run at code 0: test charge between the hold and auto-zero levels, over CAC"),
         unit_step=pixel.Parameter((arm0 - arm31) / 31, "V", "ramp runs at codes 0 and 31: arm steps over 31 units, over CAC"),
-        trip=pixel.Parameter(trip, "V", "pulse runs at code 31: test pulse of the follower's shape that fires, over CAC, less the step to the auto-zero level"),
+        trip=pixel.Parameter(trip, "V", "pulse runs at code 31: test pulse of the follower's shape for a detector charge that fires, over CAC, less the step to the auto-zero level"),
+        trip_injection=pixel.Parameter(trips["injection"], "V", "pulse runs at code 31: the same for the follower's shape for the calibrated injection"),
         noise=pixel.Parameter(width, "e", "noise runs: the noise deck's estimate at this corner"),
-        capacitors={name: pixel.Parameter(pixel.relative_sigma(*sizes), "relative sigma",
-                                          f"kit cap_cmim mismatch, {sizes[0]} units of {sizes[1]:g} x {sizes[2]:g} um in the listing")
-                    for name, sizes in groups.items()},
+        capacitors={name: capacitor_sigma(*sizes) for name, sizes in groups.items()},
         sensitivities={name: pixel.Parameter(value, "e per sigma",
                                              f"ramp run at code 31 with delvto +{sigma * 1e3:.3g} mV (kit sg13_lv mismatch)")
                        for name, (value, sigma) in found.items()},
@@ -344,17 +374,20 @@ def main():
     print(f"gain_sf_uv = {gains['sf'] * 1e6:.4g}")
     print(f"gain_node_uv = {gains['node'] * 1e6:.4g}")
     print(f"node_ff = {node_capacitance * 1e15:.4g}")
+    for bit in range(5):
+        print(f"trim{bit}_units = {groups[f'trim{bit}'][0]}")
     print(f"hold_below_az_mv = {ramp0['hold_below_az'] * 1e3:.4g}")
     print(f"q0_e = {q0:.1f}")
     print(f"step_e = {pixel.trim_step(parameters):.2f}")
     print(f"q31_e = {pixel.threshold(parameters, 31):.1f}")
     print(f"trip_e = {trip / gains['sf']:.1f}")
+    print(f"injection_offset_e = {pixel.injection_offset(parameters):.1f}")
     print(f"width_e = {width:.1f}")
 
-    rng = np.random.default_rng(SEED)
+    # The nominal pixel's code is the one that fires half the time, the limit of the search as its
+    # injections grow, because the transistors' search is free of noise
     nominal = pixel.threshold(parameters, np.arange(pixel.CODES))
-    codes, _, _ = pixel.search(nominal, pixel.TARGET, width, INJECTIONS, rng)
-    model_code = int(codes[0])
+    model_code = int(pixel.half_code(nominal - pixel.injection_offset(parameters), pixel.TARGET)[0])
     model_threshold = float(nominal[model_code])
     print(f"model_code = {model_code}")
     print(f"model_threshold_e = {model_threshold:.1f}")
@@ -368,10 +401,12 @@ def main():
 
     # The transistor trim on the same netlist
     print("model: transistor trim", file=sys.stderr)
-    vcal = trim_bench.calibrate(bench.channel)
     code, _ = trim_bench.search(bench.channel, vcal)
     measured = trim_bench.threshold(bench.channel, code, 10.0)
     print(f"transistor_threshold_e = {measured:.1f}")
+    parameters.transistors = {"code": code, "threshold_e": measured, "vcal_v": vcal,
+                              "source": "the transistor trim of the model bench: calibration, search and bisection"}
+    parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
     print(f"agreement_e = {abs(model_threshold - measured):.1f}")
 
 

@@ -11,6 +11,12 @@ SEARCH_TIME = 16e-6
 HIT_AT = 1.5e-6
 WINDOW = 0.6e-6
 
+# Hits are measured in the second hold. The first auto-zero starts from the operating point's node
+# level, 50 mV from the trip point, and leaves a residual that periodic operation doesn't have (70 e
+# at slow_hot). With a hold of 80 cycles the second auto-zero ends 0.33 us before HIT_AT, and arm
+# falls again 0.48 us after it.
+SETTLED_HOLD = 80
+
 
 def bisect(fires, low, high, resolution):
     """The smallest charge that fires, to within resolution, given that low does not fire and high does.
@@ -78,12 +84,12 @@ def search(channel, vcal):
 
 
 def fires(channel, code, electrons):
-    """Whether a charge fires the channel at this code, after an auto-zero in load mode."""
+    """Whether a charge fires the channel at this code, in the second hold of load mode."""
     control = ["save v(hit)", f"tran 1n {HIT_AT + WINDOW} 0 5n",
                f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}",
                f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}"]
     elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
-    found, _ = channel.run(f"code{code}_{electrons:.0f}e", {"code": code}, elements, control)
+    found, _ = channel.run(f"code{code}_{electrons:.0f}e", {"code": code, "hold": SETTLED_HOLD}, elements, control)
     if spice_io.figure(found, "hit_idle") > channel.vddd / 2:
         raise rig.SimulationError(f"the hit line is high before the charge arrives (code {code})")
     return spice_io.figure(found, "hit_peak") > channel.vddd / 2

@@ -40,9 +40,11 @@ class Parameters:
     step_az: Parameter
     unit_step: Parameter
     trip: Parameter
+    trip_injection: Parameter
     noise: Parameter
     capacitors: dict = field(default_factory=dict)
     sensitivities: dict = field(default_factory=dict)
+    transistors: dict = field(default_factory=dict)
 
     def save(self, path, generator):
         data = {"generator": generator, **asdict(self)}
@@ -67,7 +69,7 @@ class Parameters:
             value = getattr(self, name).value
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{self.corner}: {name} must be positive, not {value}")
-        for name in ("step_arm", "step_az", "trip"):
+        for name in ("step_arm", "step_az", "trip", "trip_injection"):
             if not math.isfinite(getattr(self, name).value):
                 raise ValueError(f"{self.corner}: {name} is not a number")
         if not self.step_arm.value > 0:
@@ -90,6 +92,13 @@ def trim_step(p):
 def threshold(p, code):
     """Q(code) = Q(0) - code x step."""
     return threshold_before_trim(p) - np.asarray(code) * trim_step(p)
+
+
+def injection_offset(p):
+    """How much less calibrated injected charge than detector charge fires the pixel. The injection
+    is calibrated on the amplifier's peak, but its faster edge meets the comparator's dynamic trip
+    point differently from the detector's 10 ns pulse."""
+    return (p.trip.value - p.trip_injection.value) / p.gain_sf.value
 
 
 def fire_probability(charge, threshold_e, width_e):
@@ -126,6 +135,7 @@ class Population:
     """Pixels of one corner, each with its own draw of every mismatch source."""
 
     thresholds: np.ndarray
+    injection_thresholds: np.ndarray
     injection: np.ndarray
     sources: dict
 
@@ -151,10 +161,10 @@ def population(p, count, seed):
     bits = (np.arange(CODES)[:, None] >> np.arange(5)[None, :]) & 1
     trim = (bits[None, :, :] * (WEIGHTS * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
     fixed = p.step_arm.value * (1 + step) + p.step_az.value + p.trip.value
-    thresholds = ((fixed[:, None] - trim) / gain * (1 + feedback)[:, None] / (1 + coupling)[:, None]
-                  + device_shift[:, None])
+    scale = (1 + feedback)[:, None] / (1 + coupling)[:, None]
+    thresholds = (fixed[:, None] - trim) / gain * scale + device_shift[:, None]
     sources = {"cf": feedback, "cinj": injection, "cac": coupling, "cth": step, "devices": device_shift}
-    return Population(thresholds, TARGET * (1 + injection), sources)
+    return Population(thresholds, thresholds - injection_offset(p) * scale, TARGET * (1 + injection), sources)
 
 
 def search(thresholds, charge, width_e, injections, rng):
@@ -191,9 +201,9 @@ def search(thresholds, charge, width_e, injections, rng):
 
 
 def trim(pop, width_e, injections, seed):
-    """Trim every pixel of a population. Returns the codes, the trimmed thresholds and the flags
-    of the pixels that the range can't reach."""
+    """Trim every pixel of a population with its calibrated injection. Returns the codes, the
+    trimmed thresholds for detector charge and the flags of the pixels that the range can't reach."""
     rng = np.random.default_rng(seed)
-    codes, low, high = search(pop.thresholds, pop.injection, width_e, injections, rng)
+    codes, low, high = search(pop.injection_thresholds, pop.injection, width_e, injections, rng)
     trimmed = pop.thresholds[np.arange(codes.size), codes]
     return codes, trimmed, low | high

@@ -14,7 +14,8 @@ def parameters(**changes):
                   gain_amp=Parameter(16e-6, "V/e", "test"), gain_sf=Parameter(14e-6, "V/e", "test"),
                   gain_node=Parameter(7e-6, "V/e", "test"), step_arm=Parameter(40e-3, "V", "test"),
                   step_az=Parameter(-2e-3, "V", "test"), unit_step=Parameter(0.84e-3, "V", "test"),
-                  trip=Parameter(-1e-3, "V", "test"), noise=Parameter(150.0, "e", "test"),
+                  trip=Parameter(-1e-3, "V", "test"), trip_injection=Parameter(-1e-3, "V", "test"),
+                  noise=Parameter(150.0, "e", "test"),
                   capacitors={name: Parameter(0.0, "relative sigma", "test")
                               for name in ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]},
                   sensitivities={})
@@ -150,3 +151,12 @@ def test_damaged_parameters_fail(tmp_path, damage):
     (tmp_path / "p.json").write_text(json.dumps(data))
     with pytest.raises((TypeError, ValueError)):
         Parameters.load(tmp_path / "p.json")
+
+
+def test_a_later_trip_for_the_detector_makes_the_injection_fire_earlier():
+    p = parameters(trip=Parameter(2.0e-3, "V", "test"), trip_injection=Parameter(1.3e-3, "V", "test"))
+    assert pixel.injection_offset(p) == pytest.approx(50.0)
+    pop = pixel.population(p, 10, 1)
+    assert np.allclose(pop.thresholds - pop.injection_thresholds, 50.0)
+    codes, trimmed, _ = pixel.trim(pop, 1e-3, 1, 1)
+    assert np.all(trimmed > 2000.0) and np.all(trimmed - 50.0 <= 2000.0)

@@ -10,7 +10,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel layout picture signoff crossings clean
+.PHONY: all rtl tb test channel layout picture flow signoff crossings clean
 
 all: rtl layout
 
@@ -56,6 +56,10 @@ test: $(VENV)/ready tb
 # Whole channel at the typical corner
 channel: $(VENV)/ready rtl layout
 	signoff sim signoff/hitpixel.toml channel --corner typical
+
+# Trim logic through the stock OpenROAD flow, timed at slow and fast corners
+flow: $(VENV)/ready
+	python3 -m flow.run
 
 signoff: $(VENV)/ready rtl layout
 	signoff run signoff/pixel_core.toml

@@ -665,3 +665,15 @@ T-switch and the stage devices out of the noise listing by their schematic names
 (``xcomparator.xaznode`` and the like), and the extracted core names its devices by number. The
 schematic run gives 141.9 e. Until the script finds these devices by their nets, the noise row
 cannot be measured on the extracted core.
+
+Hit line left out of the trim logic's timing
+--------------------------------------------
+
+The first timing of the routed trim logic at the slow corner (``flow/corner.tcl`` on the flow's
+first layout) reported the hit line's path to the synchroniser, bounded by ``set_max_delay``, but
+``check_setup`` named the hit port as an input without a delay and the synchroniser's first stage
+as an unconstrained endpoint. A port with no input delay has no clock, so the bound on it depends on
+how the timer treats unclocked starts. The hit port now has a zero input delay that only clocks it,
+the bound of 2 ns is set with ``-ignore_clock_latency``, and its hold check is a false path.
+``flow/run.py`` fails when ``check_setup`` reports anything, so a path that the constraints leave
+out can't pass unseen.

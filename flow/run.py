@@ -66,6 +66,18 @@ def drc_violations(text):
     return count
 
 
+def electrical_violations(text):
+    """The pins that break a slew, capacitance or fanout limit, from report_check_types -violators."""
+    count = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if re.fullmatch(r"\S+\s+[-\d.]+\s+[-\d.]+\s+(?:[-\d.]+\s+)?\(VIOLATED\)", line):
+            count += 1
+        elif line and not re.fullmatch(r"max (slew|capacitance|fanout)|Pin\s+Limit\s+\w+\s+Slack|-+", line):
+            raise FlowError(f"electrical report: unexpected line '{line[:80]}'")
+    return count
+
+
 def antenna_violations(text):
     """The nets that break the antenna rule, from the log of check_antennas."""
     found = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text)
@@ -141,15 +153,19 @@ def openroad(script, log, environment):
     return text
 
 
-def flow(cores):
-    """The stock flow from RTL to the final layout, stage by stage."""
+def tools():
+    """OpenROAD-flow-scripts' flow folder, once it and the tools are found."""
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
     if not os.environ.get("FLOW_HOME") or not (flow_home / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name OpenROAD-flow-scripts' flow folder")
     for tool in ("make", "yosys", "openroad", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
+    return flow_home
 
+
+def flow(flow_home, cores):
+    """The stock flow from RTL to the final layout, stage by stage."""
     make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
             f"NUM_CORES={cores}"]
     for target, name in STAGES:
@@ -165,11 +181,12 @@ def layout():
     log = openroad("layout.tcl", reports / "openroad.log",
                    {"TRIM_ODB": str(RESULTS / "6_final.odb"), "TRIM_REPORTS": str(reports)})
     figures = layout_figures(read(reports / "layout.rpt"))
-    figures["route_violations"] = drc_violations(read(reports / "drc.rpt")) + antenna_violations(log)
+    figures["drc_violations"] = drc_violations(read(reports / "drc.rpt"))
+    figures["antenna_violations"] = antenna_violations(log)
     return figures
 
 
-def corner(name):
+def corner(flow_home, name):
     """Worst setup and hold slack at one corner with a 5 % derate."""
     liberty, scale = CORNERS[name]
     reports = WORK / f"timing_{name}"
@@ -179,7 +196,7 @@ def corner(name):
     spef.write_text(scaled_spef(read(RESULTS / "6_final.spef"), scale))
     openroad("corner.tcl", reports / "openroad.log", {
         "TRIM_ODB": str(RESULTS / "6_final.odb"),
-        "TRIM_LIBERTY": str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / liberty),
+        "TRIM_LIBERTY": str(flow_home / "platforms" / "ihp-sg13g2" / "lib" / liberty),
         "TRIM_SDC": str(FLOW / "constraint.sdc"),
         "TRIM_SPEF": str(spef),
         "TRIM_REPORTS": str(reports)})
@@ -187,6 +204,7 @@ def corner(name):
     if warnings:
         raise FlowError(f"{name} corner: the constraints leave paths out: " + " ".join(warnings))
     return {"period": clock_period(read(reports / "period.rpt")),
+            "electrical": electrical_violations(read(reports / "electrical.rpt")),
             "setup": worst_slack(read(reports / "worst_setup.rpt"), "max"),
             "hold": worst_slack(read(reports / "worst_hold.rpt"), "min")}
 
@@ -195,14 +213,15 @@ def main():
     cores = int(os.environ.get("NUM_CORES") or min(4, os.cpu_count() or 1))
     start = time.monotonic()
     try:
+        flow_home = tools()
         if WORK.exists():
             shutil.rmtree(WORK)
         WORK.mkdir(parents=True)
-        flow(cores)
-        for name in ("6_final.odb", "6_final.spef"):
-            read(RESULTS / name)
+        flow(flow_home, cores)
+        if not (RESULTS / "6_final.odb").is_file():
+            raise FlowError("the flow wrote no final layout, 6_final.odb")
         figures = layout()
-        timing = {name: corner(name) for name in CORNERS}
+        timing = {name: corner(flow_home, name) for name in CORNERS}
         periods = {times["period"] for times in timing.values()}
         if len(periods) != 1:
             raise FlowError(f"the corners read different clock periods: {sorted(periods)}")
@@ -215,7 +234,13 @@ def main():
     print(f"core_area_um2 = {figures['core_area_um2']:.1f}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
     print(f"cell_count = {figures['cell_count']:.0f}")
-    print(f"route_violations = {figures['route_violations']}")
+    print(f"drc_violations = {figures['drc_violations']}")
+    print(f"antenna_violations = {figures['antenna_violations']}")
+    for name, times in timing.items():
+        print(f"electrical_violations_{name} = {times['electrical']}")
+    # Rule, antenna, slew, capacitance and fanout violations of the routed layout together
+    total = figures["drc_violations"] + figures["antenna_violations"] + sum(times["electrical"] for times in timing.values())
+    print(f"route_violations = {total}")
     for check in ("setup", "hold"):
         for name, times in timing.items():
             print(f"{check}_slack_{name}_ns = {times[check]:.3f}")

@@ -57,6 +57,20 @@ def test_cut_or_garbled_rule_check_fails(name):
         run.drc_violations(case(name))
 
 
+# Slew, capacitance and fanout limits
+def test_electrical_violations_count_each_pin():
+    assert run.electrical_violations(case("electrical.rpt")) == 5
+
+
+def test_no_electrical_violators_is_empty():
+    assert run.electrical_violations("") == 0
+
+
+def test_garbled_electrical_report_fails():
+    with pytest.raises(FlowError):
+        run.electrical_violations(case("electrical_garbled.rpt"))
+
+
 # Antenna rule
 def test_antenna_count_is_the_nets():
     assert run.antenna_violations(case("antennas.log")) == 3
@@ -116,7 +130,10 @@ def test_parasitics_without_unit_or_nets_fail():
 
 
 # The flow's own tools
-def test_flow_without_its_folder_fails(monkeypatch):
+def test_flow_without_its_folder_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(FlowError):
-        run.flow(2)
+        run.tools()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(FlowError):
+        run.tools()

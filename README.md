@@ -84,9 +84,30 @@ by 6.1 to 8.4 mV on a hit.
 The noise row is met with 37 e to spare. A design target of 150 e at its worst corner was not
 reached: six attempts are recorded in the design notes (Noise at the worst corner), and the floor
 is the feedback PMOS with the leakage's own shot noise. The noise goal of 100 e (stretch row) is
-not met. The Python model, the trim logic's bench against the model and its flow, the datasheet, and
-the planted faults of the model and of the logic are not built yet, and their rows stand in
-`signoff/pending`.
+not met. The Python model, the trim logic's bench against the model, the datasheet, and the planted
+faults of the model and of the logic are not built yet, and their rows stand in `signoff/pending`.
+
+### Trim logic layout
+
+The trim logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 with a 10 ns clock, and
+the routed layout is timed at the slow and fast corners of the standard cells, one at a time, with
+derates of 5 % early and late. The figures below come from one run of
+`signoff sim signoff/hitpixel.toml trim_flow` on 2 cores, which took 4.0 minutes.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Violations of the routed layout (rules, antennas, slew, capacitance, fanout) | 0 | 0 |
+| Setup slack, slow corner (1.08 V, 125 C) | at least 0 ns | 1.708 ns |
+| Setup slack, fast corner (1.32 V, -40 C) | at least 0 ns | 1.884 ns |
+| Hold slack, slow corner | at least 0 ns | 0.302 ns |
+| Hold slack, fast corner | at least 0 ns | 0.091 ns |
+| Cells, fill cells aside | reported | 1146 |
+| Cell area | reported | 14853 um2 |
+| Core area | reported | 39343 um2 |
+
+The least setup slack is the 2 ns bound on the hit line's wire to its synchroniser, and the least
+hold slack is the 0.5 ns that the tester holds done, low and high after the edge. At the slow
+corner, paths between registers have 5.3 ns of setup slack, and paths from the tester's pins 3.5 ns.
 
 ## Operation
 
@@ -134,6 +155,14 @@ Run the whole channel at the typical corner (trim search, hits, timing and colum
 
     make channel
 
+Run the trim logic through the stock OpenROAD flow and time it at the slow and fast corners:
+
+    make flow
+
+This needs OpenROAD, Yosys and OpenROAD-flow-scripts, whose flow folder `FLOW_HOME` names. The work
+folder is `build/flow`, emptied at every run. `NUM_CORES` sets the cores that the flow uses (four
+at most by default).
+
 Run the tests (Python measurement code and the trim logic's Icarus bench):
 
     make test
@@ -153,6 +182,7 @@ the results.
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
 | benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rig and the sequencer), and the bench scripts that drive them (noise estimate, hit counting, trim bench, loop gain, headroom) |
 | rtl/, tb/ | trim logic and its Icarus bench |
+| flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
 | tests/ | pytest tests of the bench scripts and of the layout's EXTBlock step; tests/faults holds the planted faults |
 | crossings/ | the crossing corners and the script behind `make crossings` |

@@ -91,8 +91,9 @@ faults of the model and of the logic are not built yet, and their rows stand in 
 
 The trim logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 with a 10 ns clock, and
 the routed layout is timed at the slow and fast corners of the standard cells, one at a time, with
-derates of 5 % early and late. The figures below come from one run of
-`signoff sim signoff/hitpixel.toml trim_flow` on 2 cores, which took 4.0 minutes.
+derates of 5 % early and late. The figures below come from `python3 -m flow.run`, the command of
+the bench trim_flow and of `make flow`, on 2 cores, which took 3.9 minutes. One run of
+`signoff sim signoff/hitpixel.toml trim_flow` gave the same figures and met all five rows.
 
 | Figure | Limit | Result |
 |---|---|---|

@@ -23,6 +23,8 @@ STEP_SLOPE = 10e3
 TRIP_SLOPE = 5e3
 RAMP_CODES = (0, 31)
 PULSE_AT = 1.5e-6
+COUPLING_STEP = 0.2
+COUPLING_CHARGE = 500.0
 PULSE_LENGTH = 1.2e-6
 
 
@@ -123,6 +125,14 @@ def ramp_threshold(ramp, test_capacitance, coupling):
     return step, arm, whole
 
 
+def effective_coupling(test_step, node_drop, sf_drop):
+    """CAC from the node's steps: TEST_CAPACITANCE moved by COUPLING_STEP, and the follower's drop
+    through CAC. Both divide by the same node capacitance."""
+    if not (test_step > 0 and node_drop > 0 and sf_drop > 0):
+        raise BenchError("the coupling run gave a step of the wrong sign or none")
+    return TEST_CAPACITANCE * (node_drop / sf_drop) * (COUPLING_STEP / test_step)
+
+
 def pulse_shape(time, level, start, base, points=120):
     """The follower's pulse from a charge at start, as (time from start, drop over peak drop), on a
     grid fine at the edge and coarse in the tail."""
@@ -190,21 +200,36 @@ class ModelBench:
         shape = pulse_shape(data[:, 0], data[:, 1], GAIN_AT, spice_io.figure(found, "sf_base"))
         return text, {name: step / GAIN_CHARGE for name, step in steps.items()}, shape
 
-    def injection_shape(self, vcal):
-        """The follower's pulse for the calibrated injection at code 0, normalised to a peak of 1, and
-        its drop over the detector charge's drop."""
+    def coupling(self):
+        """CAC as the node sees it, wiring included: a step of the test source and then a small
+        detector charge at code 0, where stage 1 stays off. Returns farads."""
+        step_at, charge_at, end = 1.5e-6, 2.0e-6, 2.0e-6 + 0.4e-6
+        elements = [f"ctest node ramp {TEST_CAPACITANCE}",
+                    f"vramp ramp 0 pwl(0 0 {step_at} 0 {step_at + 1e-9} {COUPLING_STEP})",
+                    f"xcoupling in 0 charge q={COUPLING_CHARGE} t0={charge_at}"]
+        control = ["save v(node) v(sf)", f"tran 1n {end} 0 5n",
+                   f"meas tran node_before find v(node) at={step_at - 10e-9}",
+                   f"meas tran node_stepped find v(node) at={charge_at - 10e-9}",
+                   f"meas tran sf_before find v(sf) at={charge_at - 10e-9}",
+                   f"meas tran node_low min v(node) from={charge_at} to={end}",
+                   f"meas tran sf_low min v(sf) from={charge_at} to={end}"]
+        found, _ = self.strobed.run("coupling", {"code": 0}, elements, control)
+        test_step = spice_io.figure(found, "node_stepped") - spice_io.figure(found, "node_before")
+        node_drop = spice_io.figure(found, "node_stepped") - spice_io.figure(found, "node_low")
+        sf_drop = spice_io.figure(found, "sf_before") - spice_io.figure(found, "sf_low")
+        return effective_coupling(test_step, node_drop, sf_drop)
+
+    def injection_drop(self, vcal):
+        """The follower's drop for the calibrated injection at code 0."""
         end = GAIN_AT + PULSE_LENGTH
         control = ["save v(sf) v(hit)", f"tran 1n {end} 0 5n",
                    f"meas tran sf_base find v(sf) at={GAIN_AT - 20e-9}",
                    f"meas tran sf_low min v(sf) from={GAIN_AT} to={end}",
-                   f"meas tran hit_peak max v(hit) from={GAIN_AT} to={end}",
-                   "linearize v(sf)", "wrdata sf_injection.txt v(sf)"]
+                   f"meas tran hit_peak max v(hit) from={GAIN_AT} to={end}"]
         found, _ = self.strobed.run("injection", {"code": 0, "vcal": vcal, "inject_at": GAIN_AT}, [], control)
         if spice_io.figure(found, "hit_peak") > self.channel.vddd / 2:
             raise BenchError("the calibrated injection fired at code 0")
-        data = spice_io.table(self.folder / "sf_injection.txt", 1)
-        base = spice_io.figure(found, "sf_base")
-        return pulse_shape(data[:, 0], data[:, 1], GAIN_AT, base), base - spice_io.figure(found, "sf_low")
+        return spice_io.figure(found, "sf_base") - spice_io.figure(found, "sf_low")
 
     def ramp(self, name, code, source_slope, duration, alter=(), fire=True):
         """Auto-zero, arm at a code, then lower the node through the test capacitor past its auto-zero
@@ -301,7 +326,8 @@ def main():
     print("model: gain run", file=sys.stderr)
     text, gains, shape = bench.gain()
     groups = capacitor_groups(listing.capacitors(text))
-    coupling = capacitance(*groups["cac"], listing.mim_density(text))
+    drawn = capacitance(*groups["cac"], listing.mim_density(text))
+    coupling = bench.coupling()
     node_capacitance = coupling * gains["sf"] / gains["node"]
     scale = TEST_CAPACITANCE / coupling
 
@@ -319,20 +345,22 @@ def main():
     # Injection calibrated against the detector, as a tester does with a source line
     print("model: injection calibration", file=sys.stderr)
     vcal = trim_bench.calibrate(bench.channel)
-    injection_shape, injection_drop = bench.injection_shape(vcal)
-    print(f"injection_ratio = {injection_drop / (gains['sf'] * GAIN_CHARGE):.4f}")
+    injection_drop = bench.injection_drop(vcal)
+    injection_scale = injection_drop / (gains["sf"] * GAIN_CHARGE)
 
-    # Comparator trip point after auto-zero, for pulses of the follower's own shapes at code 31
+    # Comparator trip point after auto-zero, for a pulse of the follower's own shape at both ends of
+    # the code
     print("model: pulse runs", file=sys.stderr)
-    estimate = steps[31][2]["drop_az"]
     resolution = 4.0 * gains["sf"] / scale
     trips = {}
-    for label, form in (("detector", shape), ("injection", injection_shape)):
+    for code in RAMP_CODES:
+        estimate = steps[code][2]["drop_az"]
         runs = iter(range(1000))
-        amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_{label}_{next(runs)}", 31, value, form),
+        amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_code{code}_{next(runs)}", code, value, shape),
                                       0.5 * estimate, 3.0 * estimate, resolution)
-        trips[label] = scale * (amplitude + low) - steps[31][0]
-    trip = trips["detector"]
+        trips[code] = scale * (amplitude + low) - steps[code][0]
+    trip = trips[0]
+    trip_step = (trips[0] - trips[31]) / 31
 
     # Device sensitivities at code 31, on a slow ramp
     print("model: sensitivity runs", file=sys.stderr)
@@ -356,8 +384,9 @@ def main():
         step_arm=pixel.Parameter(arm0, "V", "ramp run at code 0: test charge that returns the node to its hold level, over CAC"),
         step_az=pixel.Parameter(step0 - arm0, "V", "ramp run at code 0: test charge between the hold and auto-zero levels, over CAC"),
         unit_step=pixel.Parameter((arm0 - arm31) / 31, "V", "ramp runs at codes 0 and 31: arm steps over 31 units, over CAC"),
-        trip=pixel.Parameter(trip, "V", "pulse runs at code 31: test pulse of the follower's shape for a detector charge that fires, over CAC, less the step to the auto-zero level"),
-        trip_injection=pixel.Parameter(trips["injection"], "V", "pulse runs at code 31: the same for the follower's shape for the calibrated injection"),
+        trip=pixel.Parameter(trip, "V", "pulse runs at code 0: test pulse of the follower's shape for a detector charge that fires, over CAC, less the step to the auto-zero level"),
+        trip_step=pixel.Parameter(trip_step, "V", "pulse runs at codes 0 and 31: the trip point's change over 31 codes"),
+        injection_scale=pixel.Parameter(injection_scale, "", "injection run at code 0: the follower's drop for the calibrated injection over that for 2000 e of detector charge"),
         noise=pixel.Parameter(width, "e", "noise runs: the noise deck's estimate at this corner"),
         capacitors={name: capacitor_sigma(*sizes) for name, sizes in groups.items()},
         sensitivities={name: pixel.Parameter(value, "e per sigma",
@@ -374,6 +403,8 @@ def main():
     print(f"gain_sf_uv = {gains['sf'] * 1e6:.4g}")
     print(f"gain_node_uv = {gains['node'] * 1e6:.4g}")
     print(f"node_ff = {node_capacitance * 1e15:.4g}")
+    print(f"coupling_ff = {coupling * 1e15:.4g}")
+    print(f"coupling_drawn_ff = {drawn * 1e15:.4g}")
     for bit in range(5):
         print(f"trim{bit}_units = {groups[f'trim{bit}'][0]}")
     print(f"hold_below_az_mv = {ramp0['hold_below_az'] * 1e3:.4g}")
@@ -381,13 +412,14 @@ def main():
     print(f"step_e = {pixel.trim_step(parameters):.2f}")
     print(f"q31_e = {pixel.threshold(parameters, 31):.1f}")
     print(f"trip_e = {trip / gains['sf']:.1f}")
-    print(f"injection_offset_e = {pixel.injection_offset(parameters):.1f}")
+    print(f"trip_step_e = {trip_step / gains['sf']:.2f}")
+    print(f"injection_scale = {injection_scale:.4f}")
     print(f"width_e = {width:.1f}")
 
     # The nominal pixel's code is the one that fires half the time, the limit of the search as its
     # injections grow, because the transistors' search is free of noise
     nominal = pixel.threshold(parameters, np.arange(pixel.CODES))
-    model_code = int(pixel.half_code(nominal - pixel.injection_offset(parameters), pixel.TARGET)[0])
+    model_code = int(pixel.half_code(nominal, pixel.pixel_injection(parameters))[0])
     model_threshold = float(nominal[model_code])
     print(f"model_code = {model_code}")
     print(f"model_threshold_e = {model_threshold:.1f}")

@@ -677,3 +677,55 @@ how the timer treats unclocked starts. The hit port now has a zero input delay t
 the bound of 2 ns is set with ``-ignore_clock_latency``, and its hold check is a false path.
 ``flow/run.py`` fails when ``check_setup`` reports anything, so a path that the constraints leave
 out can't pass unseen.
+
+Co-simulation time reversal in the model's device runs
+------------------------------------------------------
+
+The first model bench ran its block simulations on the sequencer rig. A run with one comparator
+device's threshold shifted (``signoff sim signoff/hitpixel.toml model --corner typical``, device
+stage 1's input) stopped with "time reversal (1.5e-07 to 1.489e-07) in Icarus Shim VPI", a step
+rejected by 1.04 ns, beyond the logic's 1 ns precision. The model's block runs need no logic, so
+they now run on ``benches/rig_strobed.spice``, which drives az, arm, inj and the trim code from
+bench strobes. Only the calibration and the transistor trim still run the logic.
+
+Model trip point from a slow ramp
+---------------------------------
+
+The first model took the comparator's trip point after auto-zero from a slow ramp on a test
+capacitor at the node, with the comparator's delay removed by a second ramp at half the slope. At
+typical it put the threshold at code 20 at 1818 e, where the transistor trim's bisection gave
+1989 e (``signoff sim signoff/hitpixel.toml model --corner typical``). A detector pulse at the node
+decays within a few hundred nanoseconds, so the comparator needs more overdrive than a ramp
+gives it. The trip point now comes from a bisection of a test pulse that has the follower's own
+pulse shape, taken from the gain run.
+
+First auto-zero from the operating point
+----------------------------------------
+
+At slow_hot the trim search chose code 23, where the trim bench's bisection then put the threshold
+at 2067 e, although the search had seen a 2000 e injection fire at that code. The search runs
+several auto-zeros, and the bisection measured its hit in the first hold. The first auto-zero
+starts from the operating point's node level (the rig's ``.ic`` of 0.3 V, about 50 mV from the
+trip point) and leaves a residual after 100 ns. In a deck with a second auto-zero, 2000 e fired at
+code 23 and 1950 e did not. The trim bench and the delay sweep now measure their hits in the second
+hold (a hold of 80 cycles in load mode), and the model's strobed rig starts with one auto-zero
+before the one it measures. The threshold row's figures at slow_hot fell by about 70 e with this
+change.
+
+Coupling capacitance with its wiring
+------------------------------------
+
+The model refers the test charges at the node to the follower through CAC. Taken from the kit's
+cap_cmim figures alone, CAC was 311.4 fF at slow_hot, but the extracted core adds 13.9 fF between
+the node and the follower's net (the node sheet over the bottom plates). The model bench now
+measures the coupling from a test step and a small detector charge at code 0 (325.5 fF at slow_hot,
+the drawn value plus that wiring) and prints both.
+
+Trip point that grows with the code
+-----------------------------------
+
+With the coupling measured, the model at slow_hot put code 23 at 1929 e and code 31 at 1350 e,
+against 1989 e and 1366 e from the transistors in the second hold. The transistors' step was 77.9 e,
+the model's 72.4 e. A lower code needs a larger pulse, which passes the trip point faster, so the
+comparator needs more overdrive. The model bench now bisects the test pulse at codes 0 and 31, and
+the model adds the trip point's change per code to the trim step.

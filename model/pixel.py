@@ -40,7 +40,8 @@ class Parameters:
     step_az: Parameter
     unit_step: Parameter
     trip: Parameter
-    trip_injection: Parameter
+    trip_step: Parameter
+    injection_scale: Parameter
     noise: Parameter
     capacitors: dict = field(default_factory=dict)
     sensitivities: dict = field(default_factory=dict)
@@ -65,11 +66,11 @@ class Parameters:
 
     def check(self):
         """Refuse parameters that no working pixel has."""
-        for name in ("gain_amp", "gain_sf", "gain_node", "unit_step", "noise"):
+        for name in ("gain_amp", "gain_sf", "gain_node", "unit_step", "noise", "injection_scale"):
             value = getattr(self, name).value
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{self.corner}: {name} must be positive, not {value}")
-        for name in ("step_arm", "step_az", "trip", "trip_injection"):
+        for name in ("step_arm", "step_az", "trip", "trip_step"):
             if not math.isfinite(getattr(self, name).value):
                 raise ValueError(f"{self.corner}: {name} is not a number")
         if not self.step_arm.value > 0:
@@ -78,7 +79,8 @@ class Parameters:
 
 # Equations of the nominal pixel, in detector electrons. The threshold step, the auto-zero's charge
 # injection and the trip point are referred to the follower's output, where the signal is gain_sf
-# volts per electron.
+# volts per electron. The trip point for a pulse grows with the distance that the pulse must cover,
+# because a larger pulse passes the trip point faster, so each code moves it by trip_step.
 
 def threshold_before_trim(p):
     """Q(0): the threshold step and the comparator's trip point after auto-zero, over the gain."""
@@ -86,7 +88,7 @@ def threshold_before_trim(p):
 
 
 def trim_step(p):
-    return p.unit_step.value / p.gain_sf.value
+    return (p.unit_step.value + p.trip_step.value) / p.gain_sf.value
 
 
 def threshold(p, code):
@@ -94,11 +96,9 @@ def threshold(p, code):
     return threshold_before_trim(p) - np.asarray(code) * trim_step(p)
 
 
-def injection_offset(p):
-    """How much less calibrated injected charge than detector charge fires the pixel. The injection
-    is calibrated on the amplifier's peak, but its faster edge meets the comparator's dynamic trip
-    point differently from the detector's 10 ns pulse."""
-    return (p.trip.value - p.trip_injection.value) / p.gain_sf.value
+def pixel_injection(p):
+    """The detector charge that the injection calibrated for 2000 e gives the nominal pixel."""
+    return TARGET * p.injection_scale.value
 
 
 def fire_probability(charge, threshold_e, width_e):
@@ -135,7 +135,6 @@ class Population:
     """Pixels of one corner, each with its own draw of every mismatch source."""
 
     thresholds: np.ndarray
-    injection_thresholds: np.ndarray
     injection: np.ndarray
     sources: dict
 
@@ -159,12 +158,13 @@ def population(p, count, seed):
 
     gain = p.gain_sf.value
     bits = (np.arange(CODES)[:, None] >> np.arange(5)[None, :]) & 1
-    trim = (bits[None, :, :] * (WEIGHTS * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
+    trim = ((bits[None, :, :] * (WEIGHTS * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
+            + np.arange(CODES)[None, :] * p.trip_step.value)
     fixed = p.step_arm.value * (1 + step) + p.step_az.value + p.trip.value
     scale = (1 + feedback)[:, None] / (1 + coupling)[:, None]
     thresholds = (fixed[:, None] - trim) / gain * scale + device_shift[:, None]
     sources = {"cf": feedback, "cinj": injection, "cac": coupling, "cth": step, "devices": device_shift}
-    return Population(thresholds, thresholds - injection_offset(p) * scale, TARGET * (1 + injection), sources)
+    return Population(thresholds, pixel_injection(p) * (1 + injection), sources)
 
 
 def search(thresholds, charge, width_e, injections, rng):
@@ -204,6 +204,6 @@ def trim(pop, width_e, injections, seed):
     """Trim every pixel of a population with its calibrated injection. Returns the codes, the
     trimmed thresholds for detector charge and the flags of the pixels that the range can't reach."""
     rng = np.random.default_rng(seed)
-    codes, low, high = search(pop.injection_thresholds, pop.injection, width_e, injections, rng)
+    codes, low, high = search(pop.thresholds, pop.injection, width_e, injections, rng)
     trimmed = pop.thresholds[np.arange(codes.size), codes]
     return codes, trimmed, low | high

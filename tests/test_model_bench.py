@@ -131,3 +131,15 @@ def test_comparator_devices_are_found_by_their_nets():
 def test_a_missing_comparator_device_fails():
     with pytest.raises(BenchError):
         model_bench.comparator_devices(listing.devices(comparator_listing(drop="xpixel.x2")))
+
+
+def test_effective_coupling_from_two_steps():
+    # 10 fF moved by 0.2 V lifts a 500 fF node by 4 mV; a 260 fF CAC passes 0.52 of the follower
+    coupling = model_bench.effective_coupling(0.2 * 10e-15 / 500e-15, 0.52 * 5e-3, 5e-3)
+    assert coupling == pytest.approx(260e-15)
+
+
+@pytest.mark.parametrize("steps", [(-4e-3, 2.6e-3, 5e-3), (4e-3, -2.6e-3, 5e-3), (4e-3, 2.6e-3, 0.0)])
+def test_effective_coupling_refuses_wrong_signs(steps):
+    with pytest.raises(BenchError):
+        model_bench.effective_coupling(*steps)

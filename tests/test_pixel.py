@@ -14,7 +14,7 @@ def parameters(**changes):
                   gain_amp=Parameter(16e-6, "V/e", "test"), gain_sf=Parameter(14e-6, "V/e", "test"),
                   gain_node=Parameter(7e-6, "V/e", "test"), step_arm=Parameter(40e-3, "V", "test"),
                   step_az=Parameter(-2e-3, "V", "test"), unit_step=Parameter(0.84e-3, "V", "test"),
-                  trip=Parameter(-1e-3, "V", "test"), trip_injection=Parameter(-1e-3, "V", "test"),
+                  trip=Parameter(-1e-3, "V", "test"), trip_step=Parameter(0.0, "V", "test"), injection_scale=Parameter(1.0, "", "test"),
                   noise=Parameter(150.0, "e", "test"),
                   capacitors={name: Parameter(0.0, "relative sigma", "test")
                               for name in ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]},
@@ -28,6 +28,13 @@ def test_threshold_equations():
     assert pixel.threshold_before_trim(p) == pytest.approx((40e-3 - 2e-3 - 1e-3) / 14e-6)
     assert pixel.trim_step(p) == pytest.approx(60.0)
     assert pixel.threshold(p, 31) == pytest.approx(pixel.threshold_before_trim(p) - 31 * 60.0)
+
+
+def test_the_dynamic_trip_adds_to_the_step():
+    p = parameters(trip_step=Parameter(0.07e-3, "V", "test"))
+    assert pixel.trim_step(p) == pytest.approx(65.0)
+    pop = pixel.population(p, 5, 1)
+    assert np.allclose(pop.thresholds, pixel.threshold(p, np.arange(32)))
 
 
 def test_threshold_falls_as_the_code_rises():
@@ -153,10 +160,10 @@ def test_damaged_parameters_fail(tmp_path, damage):
         Parameters.load(tmp_path / "p.json")
 
 
-def test_a_later_trip_for_the_detector_makes_the_injection_fire_earlier():
-    p = parameters(trip=Parameter(2.0e-3, "V", "test"), trip_injection=Parameter(1.3e-3, "V", "test"))
-    assert pixel.injection_offset(p) == pytest.approx(50.0)
+def test_a_stronger_injection_trims_to_a_higher_detector_threshold():
+    p = parameters(injection_scale=Parameter(1.025, "", "test"))
+    assert pixel.pixel_injection(p) == pytest.approx(2050.0)
     pop = pixel.population(p, 10, 1)
-    assert np.allclose(pop.thresholds - pop.injection_thresholds, 50.0)
+    assert np.allclose(pop.injection, 2050.0)
     codes, trimmed, _ = pixel.trim(pop, 1e-3, 1, 1)
-    assert np.all(trimmed > 2000.0) and np.all(trimmed - 50.0 <= 2000.0)
+    assert np.all(trimmed <= 2050.0) and np.all(trimmed > 2050.0 - 60.0)

@@ -10,7 +10,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb test channel layout picture signoff crossings clean
+.PHONY: all rtl tb logic test channel layout picture signoff crossings clean
 
 all: rtl layout
 
@@ -25,6 +25,15 @@ $(BUILD)/trim_search_tb.vvp: tb/trim_search_tb.sv rtl/trim_search.sv | $(BUILD)
 
 tb: $(BUILD)/trim_search_tb.vvp
 	$(VVP) -n $<
+
+# Trim logic benches around the model, and its reset test
+logic: $(BUILD)/trim_logic_tb.vvp $(BUILD)/trim_reset_tb.vvp
+
+$(BUILD)/trim_logic_tb.vvp: tb/trim_logic_tb.sv rtl/trim_search.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s trim_logic_tb -o $@ $^
+
+$(BUILD)/trim_reset_tb.vvp: tb/trim_reset_tb.sv rtl/trim_search.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s trim_reset_tb -o $@ $^
 
 # Pixel core drawn in Magic from the kit's generators
 layout: $(BUILD)/layout/pixel_core.gds
@@ -50,7 +59,7 @@ $(VENV)/ready: requirements.txt | $(BUILD)
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-test: $(VENV)/ready tb
+test: $(VENV)/ready tb logic
 	python3 -m pytest -q tests
 
 # Whole channel at the typical corner

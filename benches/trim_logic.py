@@ -25,6 +25,8 @@ PIXELS = 20
 POPULATION_SEED = 3
 NOISE_SEED = 4
 INJECTIONS = 128
+FEW_INJECTIONS = (1, 2, 3, 4)
+FEW_PIXELS = 2
 MOST_STEPS = 6
 EDGE_SIGMAS = 6.0
 PARTS = 2
@@ -54,6 +56,7 @@ class Pixel:
     corner: str
     charge: float
     width: float
+    injections: int
     thresholds: np.ndarray
     noise: np.ndarray
 
@@ -83,23 +86,29 @@ def edge_pixels(source, width):
     charge, thresholds = source.charge, source.thresholds
     low = thresholds - (thresholds[0] - (charge - EDGE_SIGMAS * width))
     high = thresholds + (charge + EDGE_SIGMAS * width - thresholds[-1])
-    return [Pixel(source.corner, charge, width, low, None), Pixel(source.corner, charge, width, high, None)]
+    return [Pixel(source.corner, charge, width, INJECTIONS, low, None),
+            Pixel(source.corner, charge, width, INJECTIONS, high, None)]
 
 
 def draw(parameters):
-    """PIXELS pixels of each corner's population, the two edge pixels, and each pixel's noise samples
-    in electrons, enough for the longest search."""
-    pixels = []
+    """The pixels of the search, each with its noise samples in electrons for the longest search.
+    PIXELS pixels of each corner's population and the two edge pixels are searched with INJECTIONS a
+    step and judged by the half code. FEW_PIXELS more of each corner's population are searched with
+    each of FEW_INJECTIONS, where the majority rule is often decided by one hit, and judged by the
+    replay alone."""
+    pixels, few = [], []
     for index, corner in enumerate(CORNERS):
         p = parameters[corner]
-        population = pixel.population(p, PIXELS, POPULATION_SEED + index)
-        for number in range(PIXELS):
-            pixels.append(Pixel(corner, float(population.injection[number]), p.noise.value,
-                                population.thresholds[number].astype(float), None))
-    pixels += edge_pixels(pixels[0], pixels[0].width)
+        population = pixel.population(p, PIXELS + FEW_PIXELS * len(FEW_INJECTIONS), POPULATION_SEED + index)
+        counts = [INJECTIONS] * PIXELS + [count for count in FEW_INJECTIONS for _ in range(FEW_PIXELS)]
+        for number, count in enumerate(counts):
+            item = Pixel(corner, float(population.injection[number]), p.noise.value, count,
+                         population.thresholds[number].astype(float), None)
+            (pixels if count == INJECTIONS else few).append(item)
+    pixels += edge_pixels(pixels[0], pixels[0].width) + few
     rng = np.random.default_rng(NOISE_SEED)
     for item in pixels:
-        item.noise = rng.standard_normal(MOST_STEPS * INJECTIONS) * item.width
+        item.noise = rng.standard_normal(MOST_STEPS * item.injections) * item.width
     return pixels
 
 
@@ -109,6 +118,8 @@ def stuck_cases(pixels):
     cases = []
     for corner in HOT_CORNERS:
         members = [item for item in pixels[:len(CORNERS) * PIXELS] if item.corner == corner]
+        if len(members) != PIXELS:
+            raise BenchError(f"{corner}: {len(members)} pixels for the stuck cases, not {PIXELS}")
         trimmed = []
         for item in members:
             code = int(pixel.half_code(item.thresholds, item.charge)[0])
@@ -136,16 +147,16 @@ def _numbers(values, per_line=8):
     return [" ".join(text[start:start + per_line]) for start in range(0, len(text), per_line)]
 
 
-def write_table(path, injections, pixels, cases):
+def write_table(path, pixels, cases):
     """Write the pixels and stuck cases in the plain token format that the Icarus bench reads. Numbers
     are written with every digit, so both sides read the same binary values."""
-    if not 1 <= injections <= 255:
-        raise TableError(f"{injections} injections a step do not fit the logic's count")
-    lines = ["trim_logic_table", f"injections {injections}", f"pixels {len(pixels)}", f"stuck {len(cases)}"]
+    lines = ["trim_logic_table", f"pixels {len(pixels)}", f"stuck {len(cases)}"]
     for index, item in enumerate(pixels):
+        if not 1 <= item.injections <= 255:
+            raise TableError(f"pixel {index}: {item.injections} injections a step do not fit the logic's count")
         if len(item.thresholds) != pixel.CODES:
             raise TableError(f"pixel {index} has {len(item.thresholds)} thresholds")
-        lines.append(f"pixel {index} {item.corner} {float(item.charge)!r} {len(item.noise)}")
+        lines.append(f"pixel {index} {item.corner} {float(item.charge)!r} {item.injections} {len(item.noise)}")
         lines += _numbers(item.thresholds) + _numbers(item.noise)
     for index, case in enumerate(cases):
         if len(case.thresholds) != pixel.CODES:
@@ -157,8 +168,7 @@ def write_table(path, injections, pixels, cases):
 
 
 def read_table(path, widths):
-    """Read a table back, given the noise width of each corner. Returns the injections a step, the
-    pixels and the stuck cases."""
+    """Read a table back, given the noise width of each corner. Returns the pixels and the stuck cases."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -197,8 +207,6 @@ def read_table(path, widths):
         return name
 
     expect("trim_logic_table")
-    expect("injections")
-    injections = integer()
     expect("pixels")
     pixel_count = integer()
     expect("stuck")
@@ -208,10 +216,10 @@ def read_table(path, widths):
         if entry == "pixel":
             if integer() != len(pixels):
                 raise TableError(f"{path}: pixels out of order")
-            name, charge, shots = corner(), number(), integer()
+            name, charge, injections, shots = corner(), number(), integer(), integer()
             thresholds = np.array([number() for _ in range(pixel.CODES)])
             noise = np.array([number() for _ in range(shots)])
-            pixels.append(Pixel(name, charge, widths[name], thresholds, noise))
+            pixels.append(Pixel(name, charge, widths[name], injections, thresholds, noise))
         elif entry == "stuck":
             if integer() != len(cases):
                 raise TableError(f"{path}: stuck cases out of order")
@@ -224,7 +232,7 @@ def read_table(path, widths):
     if len(pixels) != pixel_count or len(cases) != case_count:
         raise TableError(f"{path} holds {len(pixels)} pixels and {len(cases)} stuck cases, not "
                          f"{pixel_count} and {case_count}")
-    return injections, pixels, cases
+    return pixels, cases
 
 
 # Icarus output
@@ -368,15 +376,14 @@ class Replay:
     samples of that step that fire at the code tried. pixel.search passes only each pixel's fire
     probability, so the code is the one whose probability is exactly that value."""
 
-    def __init__(self, pixels, injections):
+    def __init__(self, pixels):
         self.charge = np.array([item.charge for item in pixels])
         self.thresholds = np.stack([item.thresholds for item in pixels])
-        widths = {item.width for item in pixels}
-        if len(widths) != 1:
-            raise BenchError("a replay needs pixels of one noise width")
-        self.width = widths.pop()
+        kinds = {(item.width, item.injections) for item in pixels}
+        if len(kinds) != 1:
+            raise BenchError("a replay needs pixels of one noise width and one count of injections")
+        self.width, self.injections = kinds.pop()
         self.noise = np.stack([item.noise for item in pixels])
-        self.injections = injections
         self.step = 0
 
     def binomial(self, count, probability):
@@ -397,27 +404,30 @@ class Replay:
         return counts
 
 
-def replay(pixels, injections):
-    """pixel.search on the same noise samples, corner by corner. Returns codes, low and high flags."""
+def replay(pixels):
+    """pixel.search on the same noise samples, for each corner and count of injections. Returns codes,
+    low and high flags."""
     codes = np.empty(len(pixels), int)
     low = np.empty(len(pixels), bool)
     high = np.empty(len(pixels), bool)
-    for width in sorted({item.width for item in pixels}):
-        members = [index for index, item in enumerate(pixels) if item.width == width]
+    for width, injections in sorted({(item.width, item.injections) for item in pixels}):
+        members = [index for index, item in enumerate(pixels) if (item.width, item.injections) == (width, injections)]
         group = [pixels[index] for index in members]
         found = pixel.search(np.stack([item.thresholds for item in group]), np.array([item.charge for item in group]),
-                             width, injections, Replay(group, injections))
+                             width, injections, Replay(group))
         codes[members], low[members], high[members] = found
     return codes, low, high
 
 
-def judge_pixels(pixels, results, injections):
-    """Each pixel's verdict against the replay and the half-code rule: a list of (verdict, reason),
-    where the verdict is 'exact', 'ambiguous' or None for a failure."""
-    codes, low, high = replay(pixels, injections)
+def judge_pixels(pixels, results, ruled):
+    """Each pixel's verdict against the replay, and against the half-code rule where its count of
+    injections is ruled: a list of (verdict, reason), where the verdict is 'exact', 'ambiguous',
+    'replayed' for a pixel held to the replay alone, or None for a failure."""
+    codes, low, high = replay(pixels)
     verdicts = []
     for index, item in enumerate(pixels):
         result = results[index]
+        injections = item.injections
         half = int(pixel.half_code(item.thresholds, item.charge)[0])
         chances = step_fire_chances(item.thresholds, item.charge, item.width, injections)
         if result is None:
@@ -431,8 +441,11 @@ def judge_pixels(pixels, results, injections):
             verdicts.append((None, f"{result.shots} injections, not {injections} in each of "
                                    f"{search_steps(result.code, result.high)} steps"))
             continue
-        verdict = judge_code(result.code, half, chances)
         reason = f"code {result.code}, half code {half}"
+        if injections != ruled:
+            verdicts.append(("replayed", reason))
+            continue
+        verdict = judge_code(result.code, half, chances)
         verdicts.append((verdict, reason if verdict else reason + ", not ambiguous"))
     return verdicts
 
@@ -512,21 +525,24 @@ def main():
     shares = [list(range(part, len(drawn), PARTS)) for part in range(PARTS)]
     tables = [folder / f"trim_logic_table{part}.txt" for part in range(PARTS)]
     for part, (share, table) in enumerate(zip(shares, tables)):
-        write_table(table, INJECTIONS, [drawn[index] for index in share], drawn_cases if part == PARTS - 1 else [])
+        write_table(table, [drawn[index] for index in share], drawn_cases if part == PARTS - 1 else [])
     pixels, cases = [None] * len(drawn), []
     for share, table in zip(shares, tables):
-        injections, read, read_cases = read_table(table, widths)
+        read, read_cases = read_table(table, widths)
         for index, item in zip(share, read):
             pixels[index] = item
         cases += read_cases
     for item, read in zip(drawn, pixels):
         if not (np.array_equal(item.thresholds, read.thresholds) and np.array_equal(item.noise, read.noise)
-                and item.charge == read.charge):
+                and (item.charge, item.injections) == (read.charge, read.injections)):
             raise BenchError("the tables do not read back to the pixels drawn")
-    progress(f"{len(pixels)} pixels at {len(CORNERS)} corners and {len(cases)} stuck cases in {folder}")
+    ruled = [item for item in pixels if item.injections == INJECTIONS]
+    progress(f"{len(ruled)} pixels with {INJECTIONS} injections a step, {len(pixels) - len(ruled)} with "
+             f"{', '.join(map(str, FEW_INJECTIONS))}, at {len(CORNERS)} corners, and {len(cases)} stuck cases "
+             f"in {folder}")
 
     # Search and stuck cases in Icarus
-    progress(f"searching with {injections} injections a step, {PARTS} runs at once")
+    progress(f"searching, {PARTS} runs at once")
     texts = run([(LOGIC_BENCH, [f"+table={table}"], folder / f"trim_logic_tb{part}.log")
                  for part, table in enumerate(tables)])
     results, stuck_times, sequence_errors = {}, {}, 0
@@ -536,35 +552,36 @@ def main():
         stuck_times.update(times)
         sequence_errors += errors
 
-    verdicts = judge_pixels(pixels, results, injections)
-    failed_pixels = 0
+    # Judge the codes found
+    verdicts = judge_pixels(pixels, results, INJECTIONS)
     for index, (verdict, reason) in enumerate(verdicts):
         if verdict is None:
-            failed_pixels += 1
-            progress(f"FAIL pixel {index} ({pixels[index].corner}): {reason}")
+            progress(f"FAIL pixel {index} ({pixels[index].corner}, {pixels[index].injections} injections): {reason}")
     for corner in CORNERS:
         members = [verdict for item, (verdict, _) in zip(pixels, verdicts) if item.corner == corner]
         progress(f"{corner}: {members.count('exact')} exact, {members.count('ambiguous')} ambiguous, "
-                 f"{members.count(None)} failed of {len(members)}")
+                 f"{members.count('replayed')} equal to the replay alone, {members.count(None)} failed "
+                 f"of {len(members)}")
     exact = sum(verdict == "exact" for verdict, _ in verdicts)
     ambiguous = sum(verdict == "ambiguous" for verdict, _ in verdicts)
+    replayed = sum(verdict == "replayed" for verdict, _ in verdicts)
+    failed_pixels = sum(verdict is None for verdict, _ in verdicts)
     chance = 1 - np.prod([1 - rule_miss_chance(int(pixel.half_code(item.thresholds, item.charge)[0]),
                                                step_fire_chances(item.thresholds, item.charge, item.width,
-                                                                 injections))
-                          for item in pixels])
-    progress(f"{exact} codes equal the half code and {ambiguous} lie one away where the decision is ambiguous; "
-             f"a correct search misses the rule on these pixels with a chance of {chance:.1e}")
+                                                                 INJECTIONS))
+                          for item in ruled])
+    progress(f"a correct search misses the half-code rule on these pixels with a chance of {chance:.1e}")
 
+    # Judge the stuck cases
     failed_cases = 0
     for index, case in enumerate(cases):
         problems = judge_stuck(stuck_times[index], case.hold)
-        if problems:
-            failed_cases += 1
-        armed = stuck_times[index][0] if stuck_times[index] else 0.0
+        failed_cases += bool(problems)
+        times = stuck_times[index]
         summary = (f"stuck {index} ({case.corner}, code {case.code}, {case.thresholds[case.code]:.0f} e): "
                    + ("; ".join(problems) if problems else
-                      f"stuck {(stuck_times[index][1] - armed) / 1e3:.1f} us after arm rose, "
-                      f"auto-zero after {(stuck_times[index][3] - armed) / 1e3:.1f} us, hit line low after it"))
+                      f"stuck {(times[1] - times[0]) / 1e3:.1f} us after arm rose, auto-zero after "
+                      f"{(times[3] - times[0]) / 1e3:.1f} us, hit line low after it"))
         progress(("FAIL " if problems else "") + summary)
     if sequence_errors:
         progress(f"FAIL {sequence_errors} sequence errors (see the trim_logic_tb logs in {folder})")
@@ -573,11 +590,13 @@ def main():
     progress("reset test")
     unknown, samples = read_reset_log(run([(RESET_BENCH, [], folder / "trim_reset_tb.log")])[0])
 
-    print(f"pixels = {len(pixels)}")
+    print(f"pixels = {len(ruled)}")
+    print(f"few_injection_pixels = {len(pixels) - len(ruled)}")
     print(f"corners = {len(CORNERS)}")
-    print(f"injections = {injections}")
+    print(f"injections = {INJECTIONS}")
     print(f"exact_codes = {exact}")
     print(f"ambiguous_codes = {ambiguous}")
+    print(f"replayed_codes = {replayed}")
     print(f"failed_pixels = {failed_pixels}")
     print(f"stuck_cases = {len(cases)}")
     print(f"stuck_failures = {failed_cases}")

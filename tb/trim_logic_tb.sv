@@ -196,13 +196,10 @@ module trim_logic_tb;
         table_file = $fopen(path, "r");
         if (table_file == 0) $fatal(1, "cannot open the table %s", path);
         expect_word("trim_logic_table");
-        expect_word("injections");
-        count = read_integer("injections");
         expect_word("pixels");
         pixels = read_integer("pixels");
         expect_word("stuck");
         cases = read_integer("stuck cases");
-        if (count < 1 || count > 255) $fatal(1, "table: %0d injections a step", count);
         seen_pixels = 0;
         seen_cases = 0;
 
@@ -215,7 +212,9 @@ module trim_logic_tb;
                 index = read_integer("pixel");
                 if ($fscanf(table_file, "%s", corner) != 1) $fatal(1, "table: no corner for pixel %0d", index);
                 charge = read_real("charge");
+                count = read_integer("injections");
                 shots = read_integer("shots");
+                if (count < 1 || count > 255) $fatal(1, "table: %0d injections a step", count);
                 if (shots < 0 || shots > MOST_SHOTS) $fatal(1, "table: %0d noise samples", shots);
                 read_thresholds(index);
                 for (int sample = 0; sample < shots; sample++)

@@ -134,9 +134,9 @@ def test_the_replay_equals_the_search_written_out(tmp_path):
     injections = 5
     items = []
     for offset in rng.uniform(-900.0, 900.0, 40):
-        items.append(Pixel("typical", 2000.0 + rng.normal(0, 10), 137.0, LINEAR + offset,
+        items.append(Pixel("typical", 2000.0 + rng.normal(0, 10), 137.0, injections, LINEAR + offset,
                            rng.standard_normal(6 * injections) * 137.0))
-    codes, low, high = trim_logic.replay(items, injections)
+    codes, low, high = trim_logic.replay(items)
     expected = [shot_by_shot(item, injections) for item in items]
     assert [tuple(map(bool, (l, h))) for l, h in zip(low, high)] == [(l, h) for _, l, h in expected]
     assert list(codes) == [code for code, _, _ in expected]
@@ -144,20 +144,21 @@ def test_the_replay_equals_the_search_written_out(tmp_path):
 
 
 def test_the_replay_follows_its_noise_samples():
-    quiet = Pixel("typical", 2000.0, 100.0, LINEAR, np.zeros(12))
-    pushed = Pixel("typical", 2000.0, 100.0, LINEAR, np.full(12, 50.0))
-    codes, _, _ = trim_logic.replay([quiet, pushed], 2)
-    assert list(codes) == [17, 16]
+    quiet = Pixel("typical", 2000.0, 100.0, 2, LINEAR, np.zeros(12))
+    pushed = Pixel("typical", 2000.0, 100.0, 2, LINEAR, np.full(12, 50.0))
+    alone = Pixel("typical", 2000.0, 100.0, 1, LINEAR, np.full(6, 50.0))
+    codes, _, _ = trim_logic.replay([quiet, pushed, alone])
+    assert list(codes) == [17, 16, 16]
 
 
 def test_the_replay_refuses_a_different_count():
-    replay = trim_logic.Replay([Pixel("typical", 2000.0, 100.0, LINEAR, np.zeros(12))], 2)
+    replay = trim_logic.Replay([Pixel("typical", 2000.0, 100.0, 2, LINEAR, np.zeros(12))])
     with pytest.raises(trim_logic.BenchError):
         replay.binomial(3, np.array([0.5]))
 
 
 def test_the_replay_refuses_a_probability_of_no_code():
-    replay = trim_logic.Replay([Pixel("typical", 2000.0, 100.0, LINEAR, np.zeros(12))], 2)
+    replay = trim_logic.Replay([Pixel("typical", 2000.0, 100.0, 2, LINEAR, np.zeros(12))])
     with pytest.raises(trim_logic.BenchError):
         replay.binomial(2, np.array([0.123456]))
 
@@ -166,31 +167,32 @@ def test_the_replay_refuses_a_probability_of_no_code():
 
 def pixels_for_table():
     rng = np.random.default_rng(3)
-    return [Pixel("typical", 2000.0 + rng.normal(), 100.0, LINEAR + rng.normal(0, 50, 32),
-                  rng.standard_normal(12) * 100.0) for _ in range(3)]
+    return [Pixel("typical", 2000.0 + rng.normal(), 100.0, count, LINEAR + rng.normal(0, 50, 32),
+                  rng.standard_normal(6 * count) * 100.0) for count in (2, 128, 255)]
 
 
 def test_the_table_reads_back_bit_for_bit(tmp_path):
     items = pixels_for_table()
     cases = [Stuck("typical", 4, 0.01, 65535, LINEAR / 3.0)]
-    trim_logic.write_table(tmp_path / "table.txt", 2, items, cases)
-    injections, read, read_cases = trim_logic.read_table(tmp_path / "table.txt", WIDTHS)
-    assert injections == 2 and len(read) == 3 and len(read_cases) == 1
+    trim_logic.write_table(tmp_path / "table.txt", items, cases)
+    read, read_cases = trim_logic.read_table(tmp_path / "table.txt", WIDTHS)
+    assert len(read) == 3 and len(read_cases) == 1
     for item, back in zip(items, read):
-        assert back.charge == item.charge and back.width == 100.0
+        assert back.charge == item.charge and back.width == 100.0 and back.injections == item.injections
         assert np.array_equal(back.thresholds, item.thresholds) and np.array_equal(back.noise, item.noise)
     assert (read_cases[0].code, read_cases[0].rate, read_cases[0].hold) == (4, 0.01, 65535)
     assert np.array_equal(read_cases[0].thresholds, LINEAR / 3.0)
 
 
 def test_the_case_table_reads():
-    injections, items, cases = trim_logic.read_table(CASES / "trim_logic_table.txt", WIDTHS)
-    assert injections == 2 and len(items) == 4 and len(cases) == 1
+    items, cases = trim_logic.read_table(CASES / "trim_logic_table.txt", WIDTHS)
+    assert len(items) == 4 and len(cases) == 1 and items[0].injections == 2
     assert items[3].noise[0] == 50.0 and items[2].thresholds[31] == 5000.0 - 60.0 * 31
 
 
 @pytest.mark.parametrize("damage", [
-    ("injections 2", "injections two"),
+    ("typical 2000.0 2 12", "typical 2000.0 two 12"),
+    ("typical 2000.0 2 12", "typical 2000.0 2 13"),
     ("pixels 4", "pixels 5"),
     ("pixel 1 typical", "pixel 2 typical"),
     ("pixel 0 typical", "pixel 0 nokit"),
@@ -215,15 +217,17 @@ def test_a_missing_table_fails(tmp_path):
 
 def test_the_writer_refuses_what_the_logic_cannot_take(tmp_path):
     items = pixels_for_table()
+    items[2].injections = 256
     with pytest.raises(trim_logic.TableError):
-        trim_logic.write_table(tmp_path / "table.txt", 256, items, [])
+        trim_logic.write_table(tmp_path / "table.txt", items, [])
+    items = pixels_for_table()
     items[0].noise[3] = np.inf
     with pytest.raises(trim_logic.TableError):
-        trim_logic.write_table(tmp_path / "table.txt", 2, items, [])
+        trim_logic.write_table(tmp_path / "table.txt", items, [])
     items = pixels_for_table()
     items[1].thresholds = items[1].thresholds[:31]
     with pytest.raises(trim_logic.TableError):
-        trim_logic.write_table(tmp_path / "table.txt", 2, items, [])
+        trim_logic.write_table(tmp_path / "table.txt", items, [])
 
 
 # Icarus output
@@ -329,9 +333,11 @@ def test_the_search_bench_finds_the_known_codes(built, tmp_path):
     armed, stuck_at = cases[0][:2]
     assert stuck_at - armed == pytest.approx(15000.0 - 10.0, abs=20.0)
 
-    _, items, _ = trim_logic.read_table(CASES / "trim_logic_table.txt", WIDTHS)
+    items, _ = trim_logic.read_table(CASES / "trim_logic_table.txt", WIDTHS)
     verdicts = trim_logic.judge_pixels(items, results, 2)
     assert [verdict for verdict, _ in verdicts] == ["exact", "exact", "exact", "ambiguous"]
+    verdicts = trim_logic.judge_pixels(items, results, 128)
+    assert [verdict for verdict, _ in verdicts] == ["replayed"] * 4
 
 
 def test_the_search_bench_stops_on_a_damaged_table(built, tmp_path):
@@ -379,3 +385,17 @@ def test_the_bench_fails_without_a_corner_s_parameters(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_logic, "ROOT", tmp_path)
     with pytest.raises(trim_logic.BenchError):
         trim_logic.load_parameters()
+
+
+@pytest.mark.parametrize("result, reason", [
+    (None, "did not finish"),
+    (Result(18, False, False, 10), "model's search"),
+    (Result(17, False, True, 10), "model's search"),
+    (Result(17, False, False, 12), "injections"),
+])
+def test_a_result_off_the_replay_fails(result, reason):
+    items, _ = trim_logic.read_table(CASES / "trim_logic_table.txt", WIDTHS)
+    results, _, _ = trim_logic.read_search_log((CASES / "trim_logic_log.txt").read_text(), 4, 1)
+    results[0] = result
+    verdict, text = trim_logic.judge_pixels(items, results, 2)[0]
+    assert verdict is None and reason in text

@@ -1,5 +1,4 @@
-"""Trim logic bench: the search in Icarus on pixels drawn from the model, a hit line stuck by drift
-at 85 C, and the reset test"""
+"""Trim logic bench: the search around the model, a hit line stuck at 85 C, and the reset test"""
 
 import math
 import os

@@ -665,3 +665,34 @@ T-switch and the stage devices out of the noise listing by their schematic names
 (``xcomparator.xaznode`` and the like), and the extracted core names its devices by number. The
 schematic run gives 141.9 e. Until the script finds these devices by their nets, the noise row
 cannot be measured on the extracted core.
+
+Thresholds read as zero in the trim logic bench
+-----------------------------------------------
+
+The first run of the trim logic bench on its hand-written case (``vvp -n build/trim_logic_tb.vvp
++table=tests/cases/trim_logic_table.txt``) found code 0 with the low flag for a pixel whose
+thresholds fire from code 17, and on the full table of the model's pixels vvp stopped with a
+segmentation fault (status -11). Icarus 13 did not write an element of a real array that was passed
+as the output argument of an automatic task, so every threshold stayed at zero, and the noise array
+filled the same way crashed it. The bench now reads each number through a function that returns it,
+and the same case gives codes 17, 0, 31 and 16 as worked out by hand.
+
+Trim logic bench run time
+-------------------------
+
+The first full run of the trim logic bench (``python3 -m benches.trim_logic``, 122 pixels at 128
+injections a step) took 55 s, because Icarus runs the sequencer at about 0.3 million cycles a second
+and each pixel's search takes about 110,000 cycles. A process that evaluated the drifting threshold
+at every clock edge cost about a third of that. It now waits until a stuck case starts, the search
+is split over two Icarus runs at once, and each corner gives 20 pixels at 128 injections and 8 at
+one to four injections. ``signoff sim signoff/hitpixel.toml trim_logic`` takes about 21 s.
+
+Stuck case of the logic bench's own test
+----------------------------------------
+
+The hand-written stuck case first put the threshold at 50 e with a drift of 100 e per 10 us and a
+hold of 10 us. The line stuck, the forced auto-zero came in time, and the bench still reported the
+hit line high in 501 samples after it, because the threshold drifted to zero again 5 us after the
+auto-zero, inside the 10 us that the bench watches. The logic was right and the case was not. The
+case now starts at 150 e with a hold of 20 us, so the line sticks 15 us after each auto-zero, and
+the model's pixels stick about 190 to 200 us after theirs.

@@ -83,8 +83,10 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - After a deferral time-out the logic drops arm, waits 3 us for the charge amplifier to
        recover, and auto-zeroes whatever the hit line shows.
      - trim_cases bench (``tb/trim_search_tb.sv`` in Icarus), ``trim_cases.stuck_hit_failures`` in
-       the project's row stuck_hit_recovery. The logic's self-checking bench against the model is not
-       built yet and stands in ``signoff/pending``.
+       the project's row stuck_hit_recovery. The trim_logic bench around the model holds pixels of
+       slow_hot and fast_hot live through the longest hold while their thresholds drift down at the
+       drift limit until the hit line sticks, and checks the forced auto-zero's time and the line
+       after it (``trim_logic.stuck_failures``, counted in ``trim_logic.failures``, row logic_bench).
    * - D1
      - The noise estimate left the comparator out. In the hold-state operating point the node
        floated at its ``.ic``, stage 1 rested off, and only the follower output was analysed, so

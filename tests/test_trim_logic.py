@@ -1,4 +1,4 @@
-"""Tests of the trim logic bench: its acceptance rule, replay, table, Icarus output and benches"""
+"""Tests of the trim logic bench"""
 
 import subprocess
 from pathlib import Path

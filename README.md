@@ -84,9 +84,8 @@ by 6.1 to 8.4 mV on a hit.
 The noise row is met with 37 e to spare. A design target of 150 e at its worst corner was not
 reached: six attempts are recorded in the design notes (Noise at the worst corner), and the floor
 is the feedback PMOS with the leakage's own shot noise. The noise goal of 100 e (stretch row) is
-not met. The Python model, the trim logic's bench against the model and its flow, the datasheet, and
-the planted faults of the model and of the logic are not built yet, and their rows stand in
-`signoff/pending`.
+not met. The Python model, the trim logic's flow, the datasheet and the planted fault of the model
+are not built yet, and their rows stand in `signoff/pending`.
 
 ## Operation
 
@@ -103,6 +102,35 @@ diode-connected replica of the device that it biases (`benches/bias_*.spice`); t
 amplifier's source, the follower and the feedback device are masters of several units, as at a
 column periphery. Before a search, vcal is scaled so that one injection equals a 2000 e detector
 charge, as a tester does with a known source line.
+
+## Trim logic bench
+
+The trim logic's bench runs the search in Icarus on pixels drawn from the model's population at all
+five corners. A behavioural pixel answers each injection with a hit when its injected charge plus a
+noise sample exceeds its threshold at the code that the logic sets. The noise samples are drawn in
+Python, so the hit follows the model's s-curve. Each code found must equal the code that the model's
+own search finds on the same noise samples. It must also be the code that fires half the time at the
+pixel's injected charge, or a code one away where the s-curve leaves that decision open for the
+injections of a step (the rule and its bound are in `benches/trim_logic.py`). A few pixels of each
+corner are searched with one to four injections a step, where a single hit decides a step, and are
+held to the model's search alone. Two pixels of each hot corner are then left live through the
+longest hold while their thresholds drift down at the drift limit until the hit line sticks, and the
+forced auto-zero must come within the deferral time-out and clear the line. A reset test drives every
+input unknown before and during reset and counts unknown outputs at every clock edge.
+
+`signoff sim signoff/hitpixel.toml trim_logic` gave these figures (Icarus around the model, with
+the model's parameters of the five corners, about 20 s).
+
+| Figure | Value |
+|---|---|
+| Failures (row logic_bench) | 0 |
+| Unknown outputs after reset (row logic_reset) | 0 in 31022 samples |
+| Pixels at 128 injections a step | 102, 87 on the half code and 15 one away |
+| Pixels at 1 to 4 injections a step | 40, each on the model's code |
+| Hit line stuck at slow_hot and fast_hot | 4 cases, stuck 193 to 201 us after arm rose, auto-zero 1313.7 us after it, line low after it |
+
+The planted logic fault, a step that fires only when more than half of its injections hit, gave 18
+failures in the same bench on a patched copy of the project.
 
 ## Sign-off
 
@@ -134,9 +162,15 @@ Run the whole channel at the typical corner (trim search, hits, timing and colum
 
     make channel
 
-Run the tests (Python measurement code and the trim logic's Icarus bench):
+Run the tests (Python measurement code and the trim logic's Icarus bench of cases):
 
     make test
+
+Build the trim logic's Icarus benches and run its bench around the model, which reads the model's
+parameters of the five corners from `model/parameters/`:
+
+    make logic
+    signoff sim signoff/hitpixel.toml trim_logic
 
 `make signoff` runs the whole sign-off of both configurations, which took 17 minutes on 8 cores in
 CI. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
@@ -152,7 +186,7 @@ the results.
 |---|---|
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
 | benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rig and the sequencer), and the bench scripts that drive them (noise estimate, hit counting, trim bench, loop gain, headroom) |
-| rtl/, tb/ | trim logic and its Icarus bench |
+| rtl/, tb/ | trim logic and its Icarus benches (cases, the bench around the model, the reset test) |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
 | tests/ | pytest tests of the bench scripts and of the layout's EXTBlock step; tests/faults holds the planted faults |
 | crossings/ | the crossing corners and the script behind `make crossings` |

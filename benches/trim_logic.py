@@ -43,7 +43,7 @@ CYCLE_NS = 10.0
 FORCE_NS = 3000.0
 SLACK_NS = 50.0
 
-RESET_SAMPLES_LEAST = 4000
+RESET_SAMPLES_LEAST = 30000
 
 
 class BenchError(RuntimeError):
@@ -268,6 +268,8 @@ def read_search_log(text, pixel_count, case_count):
                     value = [float(field) for field in fields[2:7]] + [int(fields[7])]
                 except ValueError:
                     raise LogError(f"garbled stuck line: {line}") from None
+                if not all(math.isfinite(time) for time in value[:5]):
+                    raise LogError(f"garbled stuck line: {line}")
             else:
                 raise LogError(f"garbled stuck line: {line}")
             index = int(fields[1])

@@ -256,6 +256,7 @@ def test_a_timeout_or_unknown_output_is_a_result_of_none():
     ("result 1 0 1 0 12", "result 1 0 2 0 12"),
     ("result 1 0 1 0 12", "result 0 0 1 0 12"),
     ("stuck 0 78985.0", "stuck 0 78985.0x"),
+    ("stuck 0 78985.0", "stuck 0 nan"),
     ("stuck 0 78985.0 93980.0 118985.0 121995.0 122105.0 0\n", ""),
     ("sequence_errors = 0", "sequence_errors = some"),
     ("sequence_errors = 0\n", ""),

@@ -126,6 +126,35 @@ amplifier's source, the follower and the feedback device are masters of several 
 column periphery. Before a search, vcal is scaled so that one injection equals a 2000 e detector
 charge, as a tester does with a known source line.
 
+## Trim logic bench
+
+The trim logic's bench runs the search in Icarus on pixels drawn from the model's population at all
+five corners. A behavioural pixel answers each injection with a hit when its injected charge plus a
+noise sample exceeds its threshold at the code that the logic sets. The noise samples are drawn in
+Python, so the hit follows the model's s-curve. Each code found must equal the code that the model's
+own search finds on the same noise samples. It must also be the code that fires half the time at the
+pixel's injected charge, or a code one away where the s-curve leaves that decision open for the
+injections of a step (the rule and its bound are in `benches/trim_logic.py`). A few pixels of each
+corner are searched with one to four injections a step, where a single hit decides a step, and are
+held to the model's search alone. Two pixels of each hot corner are then left live through the
+longest hold while their thresholds drift down at the drift limit until the hit line sticks, and the
+forced auto-zero must come within the deferral time-out and clear the line. A reset test drives every
+input unknown before and during reset and counts unknown outputs at every clock edge.
+
+`signoff sim signoff/hitpixel.toml trim_logic` gave these figures (Icarus around the model, with
+the model's parameters of the five corners, about 20 s).
+
+| Figure | Value |
+|---|---|
+| Failures (row logic_bench) | 0 |
+| Unknown outputs after reset (row logic_reset) | 0 in 31022 samples |
+| Pixels at 128 injections a step | 102, 87 on the half code and 15 one away |
+| Pixels at 1 to 4 injections a step | 40, each on the model's code |
+| Hit line stuck at slow_hot and fast_hot | 4 cases, stuck 193 to 201 us after arm rose, auto-zero 1313.7 us after it, line low after it |
+
+The planted logic fault, a step that fires only when more than half of its injections hit, gave 18
+failures in the same bench on a patched copy of the project.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not
@@ -164,9 +193,15 @@ This needs OpenROAD, Yosys and OpenROAD-flow-scripts, whose flow folder `FLOW_HO
 folder is `build/flow`, emptied at every run. `NUM_CORES` sets the cores that the flow uses (four
 at most by default).
 
-Run the tests (Python measurement code and the trim logic's Icarus bench):
+Run the tests (Python measurement code and the trim logic's Icarus bench of cases):
 
     make test
+
+Build the trim logic's Icarus benches and run its bench around the model, which reads the model's
+parameters of the five corners from `model/parameters/`:
+
+    make logic
+    signoff sim signoff/hitpixel.toml trim_logic
 
 `make signoff` runs the whole sign-off of both configurations, which took 17 minutes on 8 cores in
 CI. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
@@ -182,7 +217,7 @@ the results.
 |---|---|
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
 | benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rig and the sequencer), and the bench scripts that drive them (noise estimate, hit counting, trim bench, loop gain, headroom) |
-| rtl/, tb/ | trim logic and its Icarus bench |
+| rtl/, tb/ | trim logic and its Icarus benches (cases, the bench around the model, the reset test) |
 | flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
 | tests/ | pytest tests of the bench scripts and of the layout's EXTBlock step; tests/faults holds the planted faults |

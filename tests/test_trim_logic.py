@@ -377,9 +377,10 @@ def test_the_bench_fails_without_a_corner_s_parameters(tmp_path, monkeypatch):
     def value(number, unit):
         return pixel.Parameter(number, unit, "test")
     parameters = pixel.Parameters(
-        "typical", value(16e-6, "V/e"), value(14e-6, "V/e"), value(7e-6, "V/e"), value(40e-3, "V"),
-        value(-2e-3, "V"), value(0.84e-3, "V"), value(-1e-3, "V"), value(150.0, "e"),
-        {name: value(0.0, "relative sigma") for name in ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]})
+        corner="typical", gain_amp=value(16e-6, "V/e"), gain_sf=value(14e-6, "V/e"), gain_node=value(7e-6, "V/e"),
+        step_arm=value(40e-3, "V"), step_az=value(-2e-3, "V"), unit_step=value(0.84e-3, "V"), trip=value(-1e-3, "V"),
+        trip_step=value(0.0, "V"), injection_scale=value(1.0, ""), noise=value(150.0, "e"),
+        capacitors={name: value(0.0, "relative sigma") for name in ["cf", "cinj", "cac", "cth", *(f"trim{bit}" for bit in range(5))]})
     for corner in trim_logic.CORNERS[:-1]:
         parameters.save(tmp_path / f"{corner}.json", "test")
     monkeypatch.setattr(trim_logic, "PARAMETERS", tmp_path)

@@ -35,7 +35,7 @@ def noise_plot(folder, path):
     axis.loglog(frequency, density, "-", linewidth=1.2)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input noise density (e/sqrt(Hz))")
-    axis.set_title(f"Noise at stage 1's output in the hold, {folder.name} (extracted)", fontsize=9)
+    axis.set_title("Hold noise at stage 1's output, typical, 1.2 nA (extracted)", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(path)
@@ -52,6 +52,9 @@ def delay_plot(root, path):
             raise ValueError(f"the sweep at {corner} holds {len(rows)} points")
         charges, delays = zip(*rows)
         axis.semilogx(charges, delays, "o-", markersize=3, linewidth=1.1, label=corner)
+    ticks = [2000, 3000, 5000, 10000, 25000]
+    axis.set_xticks(ticks, [f"{tick // 1000} k" for tick in ticks])
+    axis.minorticks_off()
     axis.set_xlabel("Detector charge (e)")
     axis.set_ylabel("Delay to the column hit (ns)")
     axis.set_title("Delay and walk against charge (extracted core)", fontsize=10)

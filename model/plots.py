@@ -21,7 +21,7 @@ def scurve_plot(p, path):
     """The nominal pixel's s-curve at its trimmed code, measured with noisy injections and fitted."""
     rng = np.random.default_rng(SEED)
     nominal = pixel.threshold(p, np.arange(pixel.CODES))
-    code = int(pixel.search(nominal, pixel.TARGET, p.noise.value, 32, rng)[0][0])
+    code = int(pixel.half_code(nominal, pixel.pixel_injection(p))[0])
     threshold = float(nominal[code])
     charges = np.linspace(threshold - 3.5 * p.noise.value, threshold + 3.5 * p.noise.value, 29)
     hits = rng.binomial(SHOTS, pixel.fire_probability(charges, threshold, p.noise.value)) / SHOTS

@@ -155,10 +155,10 @@ Trim procedure
 The threshold falls as the code rises, and the search finds the lowest code that fires at 2000 e.
 Run these steps for each chip, at its operating temperature and leakage.
 
-1. Calibrate the injection. Record the amplifier's step (test port amp, or the threshold scan of
-   a reference pixel) for a source line of known charge, and for an injection at a nominal vcal
-   of 32 mV. Scale vcal so that one injection equals 2000 e. The benches do the same with a
-   2000 e detector pulse (``trim.vcal_mv``, 27.7 to 33.3 mV over the corners).
+1. Calibrate the injection. Measure the signal of a source line of known charge and that of an
+   injection at a nominal vcal of 32 mV, as the amplifier's step on the test port amp or as
+   threshold scans, and scale vcal so that one injection equals 2000 e. The benches do the same
+   with a 2000 e detector pulse (``trim.vcal_mv``, 27.7 to 33.4 mV over the corners).
 2. Auto-zero. Hold reset, release it, and let the logic run one auto-zero. In search mode the logic
    auto-zeroes again before every step.
 3. Search the code. Set injections (32 is the standard setting; use 8 or more), set search high and
@@ -221,3 +221,242 @@ The population of 10,000 pixels (seed 1) draws each source of threshold spread:
 
 The model then trims each pixel with its own injection by the logic's binary search, with
 noisy injections (32 a step), and reports the untrimmed sigma at code 16 and the trimmed sigma.
+
+Results
+-------
+
+Every figure below comes from one CI run of ``.ci/run`` on a clean clone of commit f298466, which
+ran ``signoff run`` on ``signoff/hitpixel.toml`` and ``signoff/pixel_core.toml`` at the five corners,
+at a detector leakage of 0 and 1.2 nA where a row asks for it. Benches that place the pixel core
+simulate it from its extracted layout (capacitance only), with the column converter from its
+schematic. The worst figure of each row is given with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 16 20 14 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - Input noise at 100 fF and 1.2 nA, with auto-zero kT/C (.noise estimate)
+     - at most 200 e
+     - 163.3 e (127 to 163.3 e)
+     - slow_hot
+     - extracted
+   * - Threshold after trim
+     - 1850 to 2150 e
+     - 1939.3 e (1939.3 to 1995.0 e)
+     - slow_cold, 1.2 nA
+     - extracted
+   * - Threshold after trim, 10 mismatch samples
+     - 1850 to 2150 e
+     - 1950.4 e (1950.4 to 2000.5 e)
+     - typical, 1.2 nA
+     - extracted
+   * - Threshold mismatch sigma after trim, 10,000 pixels
+     - at most 80 e
+     - 40.5 e (33.3 to 40.5 e)
+     - slow_hot
+     - model
+   * - Model against transistors, trimmed threshold
+     - at most 60 e
+     - 23.6 e (9.4 to 23.6 e)
+     - typical
+     - model and extracted
+   * - Time walk from 4 ke to 25 ke
+     - at most 100 ns (goal 50 ns)
+     - 25.8 ns
+     - slow_hot, 0 nA
+     - extracted
+   * - Delay from a 25 ke hit to the column hit
+     - at most 100 ns
+     - 44.2 ns
+     - slow_hot, 1.2 nA
+     - extracted
+   * - Threshold drift over a 10 us hold at 85 C
+     - at most 100 e
+     - 19.2 e
+     - fast_hot, 1.2 nA
+     - extracted
+   * - Pixel power
+     - at most 32 uW
+     - 23.4 uW
+     - typical
+     - extracted
+   * - Column converter power, reported apart
+     - reported
+     - 45.2 to 58.1 uW
+     - all corners
+     - schematic
+   * - Hits counted wrong, whole channel
+     - 0
+     - 0
+     - all corners
+     - extracted
+   * - Charge amplifier phase margin with the 100 fF detector
+     - at least 60 deg
+     - 71.0 deg
+     - fast_cold, 0 nA
+     - extracted
+   * - Start-up to a baseline within 1 mV
+     - at most 20 us
+     - 7.1 us
+     - slow_cold, 1.2 nA
+     - extracted
+   * - Trim logic bench against the model, failures
+     - 0
+     - 0
+     - Icarus
+     - model
+   * - Trim logic outputs unknown after reset
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - Trim logic routed, violations
+     - 0
+     - 0
+     - stock flow
+     - routed layout
+   * - Trim logic setup slack, slow and fast corner, 5 % derate
+     - at least 0 ns
+     - 1.708 ns and 1.884 ns
+     - 1.08 V 125 C, 1.32 V -40 C
+     - routed layout
+   * - Trim logic hold slack, slow and fast corner, 5 % derate
+     - at least 0 ns
+     - 0.302 ns and 0.091 ns
+     - 1.08 V 125 C, 1.32 V -40 C
+     - routed layout
+
+The noise goal of 100 e (a stretch row) is not met. A design target of 150 e at the worst corner
+was not reached either, and the attempts are in the design notes (Noise at the worst corner). The
+project's own rows (headroom of 55.2 mV against 50 mV, the comparator's guard at arm rise of 129 nA
+against 250 nA with a trip margin of 19.3 mV against 10 mV, and the stuck hit line's recovery) are
+met in the same run. ``signoff/pixel_core.toml`` gives zero DRC errors and an LVS match for the
+drawn core.
+
+Four planted faults stand in ``signoff/hitpixel.toml`` and ``signoff/pixel_core.toml``, each a
+patch to a copy of the project: the T-switch's middle held at vss (caught by the drift row), the
+largest trim weight wired to bit 3's plate (caught by the model's agreement), a search step that
+fires only on more than half of its injections (caught by the trim logic bench), and a unit of the
+capacitor array moved from CTH to CAC in the layout (caught by LVS).
+
+Threshold and trim at each corner
+---------------------------------
+
+The trim bench gives, on the extracted core, the threshold before trim Q(0), the threshold at code
+31 and the step between them, each to 25 e, and the code that the search found. The model bench
+gives the model's figures at 0 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Q(0), 0 nA
+     - Q(0), 1.2 nA
+     - Step, 0 nA
+     - Code, 0 and 1.2 nA
+     - Q(0), model
+     - Step, model
+   * - typical
+     - 3295 e
+     - 3139 e
+     - 67.5 e
+     - 20, 18
+     - 3365 e
+     - 70.5 e
+   * - slow_cold
+     - 3584 e
+     - 3406 e
+     - 74.0 e
+     - 22, 21
+     - 3648 e
+     - 77.0 e
+   * - slow_hot
+     - 3718 e
+     - 3540 e
+     - 76.1 e
+     - 23, 22
+     - 3791 e
+     - 78.8 e
+   * - fast_cold
+     - 2939 e
+     - 2783 e
+     - 60.3 e
+     - 16, 14
+     - 2977 e
+     - 62.8 e
+   * - fast_hot
+     - 3050 e
+     - 2894 e
+     - 61.8 e
+     - 18, 16
+     - 3114 e
+     - 64.9 e
+
+Every corner trims with margin: Q(0) less four untrimmed sigmas stays above 2000 e and Q(31) plus
+four sigmas below it. The calibrated vcal is 27.7 to 33.4 mV.
+
+Untrimmed spread
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Untrimmed sigma
+     - Conditions
+   * - Transistors, 10 mismatch samples (threshold at code 16)
+     - 34.7 e
+     - typical, 1.2 nA, extracted core
+   * - Model, 10,000 pixels (threshold at code 16)
+     - 27.9 e (23.2 to 33.1 e over the corners)
+     - typical, 0 nA
+
+The model's largest source is stage 1's input device (17 to 25 e a sigma of its threshold). Ten
+transistor samples give the sigma to about 25 %, so the two agree within that.
+
+Trim logic
+----------
+
+The trim logic runs on a 100 MHz clock (10 ns period). Through the kit's stock OpenROAD flow for
+ihp-sg13g2 (``make flow``, ``flow/``) it takes 1146 cells (fill cells aside), 14853 um2 of cells in
+a 39343 um2 core, and routes with no violation. Its bench around the model (bench trim_logic)
+searches 102 pixels from the five corners' populations at 128 injections a step, 40 more at 1 to 4
+injections, and four cases of a hit line stuck high by drift at 85 C in a hold of 655 us, which the
+deferral's time-out clears.
+
+Curves
+------
+
+.. image:: scurve.png
+   :alt: S-curve of the nominal pixel at its trimmed code, typical, model
+
+The s-curve of the nominal pixel at its trimmed code, typical (model, ``make plots``).
+
+.. image:: threshold_code.png
+   :alt: Threshold against code at each corner
+
+Threshold against code at each corner: the model's lines and the transistor trim's code and
+threshold at 0 nA (model bench).
+
+.. image:: noise_spectrum.png
+   :alt: Hold noise density at stage 1's output, referred to the input
+
+The hold-state noise density at stage 1's output, referred to the input charge, typical and 1.2 nA
+(extracted core, noise deck). The estimate weights it by the auto-zero and integrates it.
+
+.. image:: delay_charge.png
+   :alt: Delay to the column hit against detector charge
+
+Delay from the detector pulse to the column hit against charge, at the code that the search found
+at 0 nA (extracted core, bench sweep).
+
+``make plots`` redraws the four pictures: the model's from ``model/parameters``, the noise
+spectrum from a run of the noise deck and the delays from the sweep bench at the five corners.
+``make model-records`` writes the model's long records to ``doc/model_records.rst``.

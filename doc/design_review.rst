@@ -7,7 +7,9 @@ simulated nothing. A second review of the plan and the specification followed, a
 The first channel on transistors was then reviewed by reading its cells and benches and by single
 bench runs (findings D1 to D7). The level shift that D3 brought into the charge amplifier changed
 the plan, so the changed plan was reviewed once more against the specification alone, with hand
-estimates and small decks of the reviewer's own (findings A1 to A4). The table keeps each failing case, its severity, the fix that the design carries, and the bench and
+estimates and small decks of the reviewer's own (findings A1 to A4). Building the threshold model
+and comparing it with the transistor trim at every corner gave findings M1 to M3, which came from
+simulation runs and were not reviewed apart. The table keeps each failing case, its severity, the fix that the design carries, and the bench and
 printed figure that cover it. Every bench named here is a deck in ``benches/`` that ``signoff run``
 runs at the corners of ``signoff/hitpixel.limits.toml``.
 
@@ -185,3 +187,28 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - The figures here and in the design notes come from the benches. The input device stays
        saturated at every corner.
      - headroom bench, row headroom at every corner and leakage
+   * - M1
+     - The trim bench measured its hits in the first hold after the operating point, where the
+       first auto-zero starts 50 mV from the trip point and leaves a residual. At slow_hot the
+       search chose code 23 from a 2000 e injection that fired, but the bisection then put the
+       threshold at 2067 e.
+     - Biases the threshold rows' figures by up to 70 e
+     - The trim bench and the delay sweep measure their hits in the second hold, and the model's
+       strobed rig runs one auto-zero before the one it measures.
+     - trim bench (``trim.threshold_e``) and model bench (``model.agreement_e``) at every corner
+   * - M2
+     - The comparator's trip point for a pulse grows with the distance that the pulse covers, so
+       the transistors' trim step at slow_hot is 78 e where the static steps of the trim weights
+       give 72 e. A model with a fixed trip point put code 23 60 e low.
+     - Degrades the model's agreement
+     - The model bench bisects a test pulse of the follower's shape at codes 0 and 31, and the model
+       adds the trip point's change per code to the step.
+     - model bench, ``model.step_e`` and ``model.agreement_e`` at every corner
+   * - M3
+     - With one injection a step, a noisy search leaves the trimmed sigma at 93 to 120 e (model,
+       10,000 pixels a corner), above the specification's 80 e.
+     - Blocks threshold_sigma for a tester that injects once
+     - The trim procedure in the datasheet sets 32 injections a step and asks for 8 or more. The
+       logic takes 1 to 255.
+     - ``make model-records`` (trimmed spread against injections, ``doc/model_records.rst``), and
+       the model bench's ``model.trimmed_sigma_e`` at 32 injections

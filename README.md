@@ -45,8 +45,8 @@ The column converter has col, hit, vcg, vbn_col, vbp_col, vddc and vss.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` calls it on a clean
-clone, at the corners typical, slow_cold, slow_hot, fast_cold and fast_hot, at a detector leakage of
+Every figure below comes from `signoff run signoff/hitpixel.toml`, as `.ci/run` called it on a clean
+clone of commit f298466 (SIGNOFF PASS), at the corners typical, slow_cold, slow_hot, fast_cold and fast_hot, at a detector leakage of
 0 and 1.2 nA where the row asks for it. Benches that place the whole pixel core simulate it from its
 extracted layout (capacitance only), with the column converter from its schematic. The comparator
 bench behind the two arm-rise rows places the comparator, trim array and driver schematics on their
@@ -55,9 +55,12 @@ own. The worst figure and its corner are given.
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Input noise at 100 fF and 1.2 nA (.noise estimate) | at most 200 e | 163.3 e | slow_hot | extracted core |
-| Threshold after trim | 1850 to 2150 e | 2067 e (range 1962 to 2067 e) | slow_hot, 0 nA | extracted core |
-| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1962 e (range 1962 to 2006 e) | typical, 1.2 nA | extracted core |
-| Untrimmed threshold sigma, 10 samples | reported | 36 e | typical, 1.2 nA | extracted core |
+| Threshold after trim | 1850 to 2150 e | 1939 e (range 1939 to 1995 e) | slow_cold, 1.2 nA | extracted core |
+| Threshold after trim, 10 mismatch samples | 1850 to 2150 e | 1950 e (range 1950 to 2001 e) | typical, 1.2 nA | extracted core |
+| Untrimmed threshold sigma, 10 samples | reported | 34.7 e | typical, 1.2 nA | extracted core |
+| Threshold mismatch sigma after trim, 10,000 pixels | at most 80 e | 40.5 e | slow_hot | model |
+| Model against transistors, trimmed threshold | at most 60 e | 23.6 e (range 9.4 to 23.6 e) | typical | model and extracted core |
+| Untrimmed threshold sigma, 10,000 pixels | reported | 23.2 to 33.1 e | all corners | model |
 | Time walk from 4 ke to 25 ke | at most 100 ns | 25.8 ns | slow_hot, 0 nA | extracted core |
 | Delay from a 25 ke hit to the column hit | at most 100 ns | 44.2 ns | slow_hot, 1.2 nA | extracted core |
 | Threshold drift over a 10 us hold at 85 C | at most 100 e | 19.2 e | fast_hot, 1.2 nA | extracted core |
@@ -70,45 +73,31 @@ own. The worst figure and its corner are given.
 | Column current at arm rise, 10 samples (own row) | at most 250 nA | 129 nA | fast_cold, 1.08 V | schematic (comparator, trim array, driver) |
 | Stage 2 trip margin at arm rise, 10 samples (own row) | at least 10 mV | 19.3 mV | fast_cold, 1.08 V | schematic (comparator, trim array, driver) |
 | Pixel core alone, hits counted wrong (pixel_core configuration) | 0 | 0 | all corners | extracted core |
+| Trim logic bench against the model, failures | 0 | 0 | Icarus | model |
+| Trim logic outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| Trim logic routed, violations | 0 | 0 | stock OpenROAD flow | routed layout |
+| Trim logic setup slack, slow and fast, 5 % derate | at least 0 ns | 1.708 and 1.884 ns | 1.08 V 125 C, 1.32 V -40 C | routed layout |
+| Trim logic hold slack, slow and fast, 5 % derate | at least 0 ns | 0.302 and 0.091 ns | 1.08 V 125 C, 1.32 V -40 C | routed layout |
 
 `signoff run signoff/pixel_core.toml` in the same CI run gives zero DRC errors and an LVS match for
-the drawn core (2351 um2), and its planted layout fault is caught by LVS. The planted circuit fault
-(the T-switch's middle held at vss) is caught by the drift row.
+the drawn core (2351 um2), and its planted layout fault is caught by LVS. The planted circuit faults
+are caught by the drift row (the T-switch's middle held at vss) and by the model's agreement (the
+largest trim weight on bit 3's plate), and the planted logic fault (a step that fires only on more
+than half of its injections) by the trim logic bench.
 
 The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim step. On the
-extracted core Q(0) lies between 2805 e (fast_cold, 1.2 nA) and 3785 e (slow_hot, 0 nA), and the
-step between 58 and 75 e (65 e at typical, 1.2 nA). With the untrimmed sigma above, every corner
+extracted core Q(0) lies between 2783 e (fast_cold, 1.2 nA) and 3718 e (slow_hot, 0 nA), and the
+step between 57 and 76 e (65 e at typical, 1.2 nA). With the untrimmed sigma above, every corner
 still trims: Q(0) less 4 sigma stays above 2000 e, and Q(31) plus 4 sigma below it. The column moves
 by 6.1 to 8.4 mV on a hit.
 
 The noise row is met with 37 e to spare. A design target of 150 e at its worst corner was not
 reached: six attempts are recorded in the design notes (Noise at the worst corner), and the floor
 is the feedback PMOS with the leakage's own shot noise. The noise goal of 100 e (stretch row) is
-not met. The Python model, the trim logic's bench against the model, the datasheet, and the planted
-faults of the model and of the logic are not built yet, and their rows stand in `signoff/pending`.
+not met. `signoff/pending` holds no open item.
 
-### Trim logic layout
-
-The trim logic goes through the kit's stock OpenROAD flow for ihp-sg13g2 with a 10 ns clock, and
-the routed layout is timed at the slow and fast corners of the standard cells, one at a time, with
-derates of 5 % early and late. The figures below come from `python3 -m flow.run`, the command of
-the bench trim_flow and of `make flow`, on 2 cores, which took 3.9 minutes. One run of
-`signoff sim signoff/hitpixel.toml trim_flow` gave the same figures and met all five rows.
-
-| Figure | Limit | Result |
-|---|---|---|
-| Violations of the routed layout (rules, antennas, slew, capacitance, fanout) | 0 | 0 |
-| Setup slack, slow corner (1.08 V, 125 C) | at least 0 ns | 1.708 ns |
-| Setup slack, fast corner (1.32 V, -40 C) | at least 0 ns | 1.884 ns |
-| Hold slack, slow corner | at least 0 ns | 0.302 ns |
-| Hold slack, fast corner | at least 0 ns | 0.091 ns |
-| Cells, fill cells aside | reported | 1146 |
-| Cell area | reported | 14853 um2 |
-| Core area | reported | 39343 um2 |
-
-The least setup slack is the 2 ns bound on the hit line's wire to its synchroniser, and the least
-hold slack is the 0.5 ns that the tester holds done, low and high after the edge. At the slow
-corner, paths between registers have 5.3 ns of setup slack, and paths from the tester's pins 3.5 ns.
+The datasheet (`doc/datasheet.rst`) gives the operating sequence, the tester's trim procedure, the
+threshold model and its parameters, the trim logic's figures and the main curves.
 
 ## Operation
 
@@ -141,19 +130,19 @@ longest hold while their thresholds drift down at the drift limit until the hit 
 forced auto-zero must come within the deferral time-out and clear the line. A reset test drives every
 input unknown before and during reset and counts unknown outputs at every clock edge.
 
-`signoff sim signoff/hitpixel.toml trim_logic` gave these figures (Icarus around the model, with
-the model's parameters of the five corners, about 20 s).
+The CI run behind the results table gave these figures (Icarus around the model, with the model's
+parameters of the five corners).
 
 | Figure | Value |
 |---|---|
 | Failures (row logic_bench) | 0 |
 | Unknown outputs after reset (row logic_reset) | 0 in 31022 samples |
-| Pixels at 128 injections a step | 102, 87 on the half code and 15 one away |
+| Pixels at 128 injections a step | 102, 85 on the half code and 17 one away |
 | Pixels at 1 to 4 injections a step | 40, each on the model's code |
-| Hit line stuck at slow_hot and fast_hot | 4 cases, stuck 193 to 201 us after arm rose, auto-zero 1313.7 us after it, line low after it |
+| Hit line stuck at slow_hot and fast_hot | 4 cases, stuck 192 to 200 us after arm rose, auto-zero 1313.7 us after it, line low after it |
 
-The planted logic fault, a step that fires only when more than half of its injections hit, gave 18
-failures in the same bench on a patched copy of the project.
+The planted logic fault, a step that fires only when more than half of its injections hit, is
+caught by this bench in the same CI run.
 
 ## Sign-off
 
@@ -203,9 +192,14 @@ parameters of the five corners from `model/parameters/`:
     make logic
     signoff sim signoff/hitpixel.toml trim_logic
 
-`make signoff` runs the whole sign-off of both configurations, which took 17 minutes on 8 cores in
-CI. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
+`make signoff` runs the whole sign-off of both configurations. The whole of `.ci/run` took 46
+minutes on 8 cores (commit f298466), over the 30 minutes that CI aims at: the model bench takes
+about 7 minutes a corner, and runs again for the planted fault that it catches. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
 `make test` and `signoff run` on every configuration in `signoff/`.
+
+`make model-parameters` runs the model bench at the five corners and writes the model's parameters
+to `model/parameters/`. `make model-records` writes the model's long records to
+`doc/model_records.rst`, and `make plots` redraws the datasheet's plots.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (fast and hot at low supply, passives against transistors), outside CI; `doc/crossings.rst` records
@@ -216,11 +210,12 @@ the results.
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: charge_amp, follower, comparator, trim_array, driver, column_converter, and pixel_core (hierarchy) |
-| benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rig and the sequencer), and the bench scripts that drive them (noise estimate, hit counting, trim bench, loop gain, headroom) |
+| benches/ | ngspice decks and fixtures (detector, bias replicas, the channel rigs and the sequencer), and the bench scripts that drive them (model bench, noise estimate, hit counting, trim bench, loop gain, headroom, trim logic bench, delay sweep, plots) |
 | rtl/, tb/ | trim logic and its Icarus benches (cases, the bench around the model, the reset test) |
 | flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
 | layout/ | Magic Tcl script of the pixel core, its placement and routing procedures, the resistor's EXTBlock step (KLayout) and the picture script |
 | tests/ | pytest tests of the bench scripts and of the layout's EXTBlock step; tests/faults holds the planted faults |
 | crossings/ | the crossing corners and the script behind `make crossings` |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the list of open items |
-| doc/ | design review, design notes, layout guide and its picture, crossings |
+| model/ | the threshold model (pixel.py), the s-curve fitter, the model's long records and plots, and its parameters at the five corners (generated by `make model-parameters`) |
+| doc/ | datasheet and its plots, model records, design review, design notes, layout guide and its picture, crossings |

@@ -74,11 +74,62 @@ The pixel core is the drawn cell (``cells/pixel_core.spice``, ``layout/pixel_cor
      - test
      - amplifier output, follower output, comparator node, stage 1 output, T-switch middle
 
-The column converter (``cells/column_converter.spice``) has the ports col, hit (logic output on
-vddc), vcg (common-gate bias, decoupled with 0.94 pF), vbn_col, vbp_col, vddc and vss.
+The column converter (``cells/column_converter.spice``) sits at the column's end and stays a
+schematic.
 
-The trim logic (``rtl/trim_search.sv``) has clk (100 MHz), reset, hit, search, code_in[4:0],
-injections[7:0] and hold[15:0] as inputs and arm, az, inj, trim[4:0], done, low and high as outputs.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - col
+     - in
+     - column line, held near its common-gate level
+   * - hit
+     - out
+     - logic hit on vddc levels
+   * - vcg
+     - in
+     - common-gate bias, decoupled with 0.94 pF
+   * - vbn_col, vbp_col
+     - in
+     - bias lines of the column sink and the comparison branch
+   * - vddc, vss
+     - supply
+     - converter supply (the digital level), ground
+
+The trim logic (``rtl/trim_search.sv``) runs on a 100 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, reset
+     - in
+     - clock and asynchronous reset
+   * - hit
+     - in
+     - the converter's hit, synchronised inside
+   * - search, code_in[4:0]
+     - in
+     - search mode, or the code to load when search is low
+   * - injections[7:0]
+     - in
+     - injections a search step (0 counts as 1)
+   * - hold[15:0]
+     - in
+     - hold between auto-zeros, in clock cycles
+   * - arm, az, inj, trim[4:0]
+     - out
+     - the pixel's strobes and trim code
+   * - done, low, high
+     - out
+     - search finished, code 0 already fired, no code fired
 
 Operating conditions
 --------------------

@@ -92,10 +92,11 @@ schematic.
      - logic hit on vddc levels
    * - vcg
      - in
-     - common-gate bias, decoupled with 0.94 pF
+     - common-gate bias, decoupled inside by 0.94 pF
    * - vbn_col, vbp_col
      - in
-     - bias lines of the column sink and the comparison branch
+     - bias lines of the column sink and its reference (vbn_col), and of the output stage's load
+       (vbp_col)
    * - vddc, vss
      - supply
      - converter supply (the digital level), ground

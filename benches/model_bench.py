@@ -113,16 +113,18 @@ def comparator_devices(devices):
 
 # Threshold from a ramp on a test capacitor at the node
 
-def ramp_threshold(ramp, test_capacitance, coupling):
-    """The node charges that a ramp of the test source gave, referred to the follower through CAC.
-    ramp holds the ramp's drop when the node crossed its auto-zero level, its hold level, and when
-    the hit fired, and the node's level at the fire less its auto-zero level (volts). Returns the
-    threshold step to the auto-zero level, the arm step alone, and the whole threshold."""
-    scale = test_capacitance / coupling
-    step = scale * ramp["drop_az"]
-    arm = scale * ramp["drop_hold"]
-    whole = scale * (ramp["drop_fire"] + ramp["fire_above_az"])
-    return step, arm, whole
+def ramp_steps(ramp, scale):
+    """The node charges that a ramp of the test source gave, referred to the follower through CAC
+    (scale is the test capacitance over CAC): the threshold step to the auto-zero level, from the
+    ramp's drop when the node crossed that level, and the arm step alone, from its drop at the hold
+    level."""
+    return scale * ramp["drop_az"], scale * ramp["drop_hold"]
+
+
+def fire_threshold(drop, fire_above_az, scale):
+    """The follower step that fires, from the test source's drop at the fire and the node's level
+    then less its auto-zero level. The second term takes off the test capacitor's own load."""
+    return scale * (drop + fire_above_az)
 
 
 def effective_coupling(test_step, node_drop, sf_drop):
@@ -302,7 +304,7 @@ class ModelBench:
         return figures["enc_e"]
 
 
-def sensitivities(bench, devices, reference, source_slope, duration, gain_sf, coupling_scale):
+def sensitivities(bench, devices, reference, source_slope, duration, gain_sf, scale):
     """Electrons that each device's threshold, shifted by one sigma of the kit's mismatch, adds to the
     pixel's threshold at code 31."""
     result = {}
@@ -310,8 +312,8 @@ def sensitivities(bench, devices, reference, source_slope, duration, gain_sf, co
         sigma = pixel.threshold_sigma(device.kind, device.width * 1e6, device.length * 1e6, device.multiplier)
         alter = [f"alter {device.instance} delvto={sigma:.6g}"]
         shifted = bench.ramp(f"sensitivity_{name}", RAMP_CODES[1], source_slope, duration, alter)
-        moved = coupling_scale * ((shifted["drop_fire"] + shifted["fire_above_az"])
-                                  - (reference["drop_fire"] + reference["fire_above_az"]))
+        moved = (fire_threshold(shifted["drop_fire"], shifted["fire_above_az"], scale)
+                 - fire_threshold(reference["drop_fire"], reference["fire_above_az"], scale))
         result[name] = (moved / gain_sf, sigma)
         print(f"sensitivity_{name}_e = {moved / gain_sf:.4g}")
     return result
@@ -339,8 +341,7 @@ def main():
     steps = {}
     for code, travel in zip(RAMP_CODES, (60e-3, 30e-3)):
         ramp = bench.ramp(f"ramp_code{code}", code, source_slope(STEP_SLOPE), travel / STEP_SLOPE, fire=False)
-        step, arm, _ = ramp_threshold({**ramp, "drop_fire": 0.0, "fire_above_az": 0.0}, TEST_CAPACITANCE, coupling)
-        steps[code] = (step, arm, ramp)
+        steps[code] = (*ramp_steps(ramp, scale), ramp)
 
     # Injection calibrated against the detector, as a tester does with a source line
     print("model: injection calibration", file=sys.stderr)
@@ -358,7 +359,7 @@ def main():
         runs = iter(range(1000))
         amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_code{code}_{next(runs)}", code, value, shape),
                                       0.5 * estimate, 3.0 * estimate, resolution)
-        trips[code] = scale * (amplitude + low) - steps[code][0]
+        trips[code] = fire_threshold(amplitude, low, scale) - steps[code][0]
     trip = trips[0]
     trip_step = (trips[0] - trips[31]) / 31
 

@@ -67,8 +67,9 @@ def test_a_listing_without_capacitors_fails():
 
 
 def test_ramp_threshold_refers_test_charge_to_the_follower():
-    ramp = {"drop_az": 0.9, "drop_hold": 0.85, "drop_fire": 1.0, "fire_above_az": -0.002}
-    step, arm, whole = model_bench.ramp_threshold(ramp, 10e-15, 250e-15)
+    ramp = {"drop_az": 0.9, "drop_hold": 0.85}
+    step, arm = model_bench.ramp_steps(ramp, 10e-15 / 250e-15)
+    whole = model_bench.fire_threshold(1.0, -0.002, 10e-15 / 250e-15)
     assert step == pytest.approx(0.036)
     assert arm == pytest.approx(0.034)
     assert whole == pytest.approx(0.04 * (1.0 - 0.002))

@@ -14,14 +14,8 @@ EDGE = 0.5e-9
 
 def delay(channel, code, electrons):
     """Seconds from the middle of the collection pulse's rising edge to the converter's hit."""
-    half = channel.vddd / 2
-    control = ["save v(hit)", f"tran 1n {HIT_AT + WINDOW} 0 5n",
-               f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}",
-               f"meas tran hit_at when v(hit)={half} rise=1 td={HIT_AT}"]
-    elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
-    found, _ = channel.run(f"sweep_{electrons:.0f}e", {"code": code, "hold": trim_bench.SETTLED_HOLD}, elements, control)
-    if spice_io.figure(found, "hit_idle") > half:
-        raise rig.SimulationError(f"the hit line is high before {electrons:g} e arrives")
+    found = trim_bench.hit_run(channel, f"sweep_{electrons:.0f}e", code, electrons, WINDOW,
+                               [f"meas tran hit_at when v(hit)={channel.vddd / 2} rise=1 td={HIT_AT}"])
     return spice_io.figure(found, "hit_at") - HIT_AT - EDGE
 
 

@@ -83,15 +83,22 @@ def search(channel, vcal):
     return code, spice_io.figure(found, "done_at")
 
 
+def hit_run(channel, name, code, electrons, window, measures):
+    """Simulate a charge at HIT_AT in the second hold of load mode at this code, with these measures
+    after it. Returns the figures, and fails if the hit line was high before the charge."""
+    control = ["save v(hit)", f"tran 1n {HIT_AT + window} 0 5n",
+               f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}", *measures]
+    elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
+    found, _ = channel.run(name, {"code": code, "hold": SETTLED_HOLD}, elements, control)
+    if spice_io.figure(found, "hit_idle") > channel.vddd / 2:
+        raise rig.SimulationError(f"the hit line is high before {electrons:g} e arrives (code {code})")
+    return found
+
+
 def fires(channel, code, electrons):
     """Whether a charge fires the channel at this code, in the second hold of load mode."""
-    control = ["save v(hit)", f"tran 1n {HIT_AT + WINDOW} 0 5n",
-               f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}",
-               f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}"]
-    elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
-    found, _ = channel.run(f"code{code}_{electrons:.0f}e", {"code": code, "hold": SETTLED_HOLD}, elements, control)
-    if spice_io.figure(found, "hit_idle") > channel.vddd / 2:
-        raise rig.SimulationError(f"the hit line is high before the charge arrives (code {code})")
+    found = hit_run(channel, f"code{code}_{electrons:.0f}e", code, electrons, WINDOW,
+                    [f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}"])
     return spice_io.figure(found, "hit_peak") > channel.vddd / 2
 
 

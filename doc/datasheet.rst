@@ -399,9 +399,9 @@ capacitor array moved from CTH to CAC in the layout (caught by LVS).
 Threshold and trim at each corner
 ---------------------------------
 
-The trim bench gives, on the extracted core, the threshold before trim Q(0), the threshold at code
-31 and the step between them, each to 25 e, and the code that the search found. The model bench
-gives the model's figures at 0 nA.
+In the same CI run (commit f298466), the trim bench gave, on the extracted core, the threshold
+before trim Q(0), the threshold at code 31 and the step between them, each to 25 e, and the code
+that the search found. The model bench gave the model's figures at 0 nA.
 
 .. list-table::
    :header-rows: 1

@@ -38,9 +38,7 @@ $(BUILD)/trim_reset_tb.vvp: tb/trim_reset_tb.sv rtl/trim_search.sv | $(BUILD)
 # Pixel core drawn in Magic from the kit's generators
 layout: $(BUILD)/layout/pixel_core.gds
 
-$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/placeroute.tcl layout/capacitors.tcl \
-		layout/extblock.py cells/pixel_core.spice cells/charge_amp.spice cells/follower.spice \
-		cells/comparator.spice cells/trim_array.spice cells/driver.spice
+$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/extblock.py
 	rm -rf $(BUILD)/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/pixel_core.tcl </dev/null

@@ -16,9 +16,11 @@ Building it
 
 ``make layout`` runs Magic in batch and writes ``build/layout/pixel_core.gds`` and the ``.mag``
 files of every cell into ``build/layout``. Nothing is written into the source tree. The script
-reads the sizes, nets and ports from the schematic files in ``cells/``, so it prints what it read,
-the rows it placed with each item's x, the common centroid of each capacitor group and the trunks
-it gave the capacitor nets.
+holds the whole core as values: a table of transistors with their sizes, centres and nets, the
+taps and wells, the subcells and where they go, the Metal2 tracks, the Metal3 trunks, the unit
+array's map as a grid of letters, the front end's capacitors and the port labels. It reads nothing
+from ``cells/``, so a change of the schematic needs the matching edit in the script, and LVS
+tells you when the two disagree.
 
 Magic writes the ``rppd`` resistor without its EXTBlock layer, and without that layer the poly is
 no resistor to the kit's rules or to LVS. ``make layout`` therefore runs ``layout/extblock.py`` in
@@ -82,7 +84,7 @@ y = 37.30) and partly under the load's vss plate, so no plate track of the array
 or over the input's tracks. Stage 1 of the comparator and its T-switch sit at x = 0.75 to 7.41 in
 row 2, right under the cell where the node comes down from the array. The driver's sink sits in
 row 3 below its switch in row 4, at the left, so that the tail between them stays far from the
-input. Each row is listed in the table ``floorplan`` of the script, bottom row first.
+input. The table ``transistors`` of the script lists the devices row by row, bottom row first.
 
 Capacitor array
 ---------------
@@ -90,7 +92,10 @@ Capacitor array
 Every unit is one 2 um by 2 um ``cap_cmim`` (6.3 fF), the same unit as the schematic's, at a pitch
 of 3.41 um. The bottom plates (Metal5) stay 0.21 um apart, so each unit keeps its own net. The top
 plates share one TopMetal1 sheet, which is the comparator node. The node comes down through the
-inner cell of row 4, column 0, which holds only a Metal5 island under the sheet.
+inner cell of row 4, column 0, which holds only a Metal5 island under the sheet. The table
+``unit_map`` of the script draws the array as it appears, top row first, one letter a cell: ``a``
+for CAC, ``t`` for CTH, ``4`` to ``0`` for the trim weights, ``d`` for a dummy and ``n`` for the
+node's cell.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +135,13 @@ inner cell of row 4, column 0, which holds only a Metal5 island under the sheet.
 
 The inner 9 by 9 cells hold the 78 units, the node's cell and two dummies beside it. Every group
 but CAC sits in pairs mirrored through the array's centre, so its centroid is the centre, and
-weight 0 takes the centre itself. The pairs are dealt out from the centre outward, so that each
-group spreads over the whole array. CAC takes the mirrors of the node's cell and its two dummies,
+weight 0 takes the centre itself. The pairs spread from the centre outward, so that each
+group covers the whole array. CAC takes the mirrors of the node's cell and its two dummies,
 which puts its centroid 0.27 of a column off the centre. The 40 ring dummies and the 2 inner ones
 have both plates on vss, so they add no capacitance to the node and LVS drops them.
 
 Each bottom plate goes down by Via4 to a Metal4 track under its row, one track position for each
-net, and each net's track meets its Metal3 trunk. Metal4 lines tied to vss run under the gaps
+net in the order of the table ``plates``, and each net's track meets its Metal3 trunk. Metal4 lines tied to vss run under the gaps
 between rows of plates, so that the node sheet sees vss there rather than the wiring below.
 
 CF and Cinj are drawn as two squares side by side, 1.4 um apart so that their top plates keep
@@ -149,22 +154,24 @@ Transistors and the resistor
 
 The 90 transistors are drawn by ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with gate contacts at the
 bottom only and no vias, in five rows. Each row has a channel below it for the gates and a channel
-above it for sources, drains, taps and the terminals of subcells. A terminal goes down or up on
-Metal1 to its net's Metal2 track in that channel, and a net that spans channels joins them with one
-vertical Metal3 trunk. Metal4 and up belong to the capacitors. The routines are in
-``layout/placeroute.tcl``.
+above it for sources, drains, taps and the pins of subcells. Each terminal goes straight down or up
+on Metal1 (Metal3 from a subcell) to the nearest Metal2 track of its net, which the table
+``tracks`` gives by its height and x range. A net that spans channels joins them with a vertical
+Metal3 trunk from the table ``trunks``, and a trunk takes a Via2 wherever it crosses a track of its
+own net. Metal4 and up belong to the capacitors. The script reads the contact positions of each
+generated device back from the cell that the generator wrote, so the tables give only each
+device's centre.
 
-Every run of PMOS devices on one body net gets one NWell and a well tap at its start, or where
-the row names ``{tap}`` inside the run (row 4 ties the front end's run of five PMOS devices in its
-middle, so that every device lies within 20 um of the tie, LU.a). A run of NMOS devices starts with
-a substrate tap unless the last one lies less than 12 um back. The trim bit is drawn once as
-``trim_bit_1`` and placed five times. The strobe inverters are ``inverter_1`` (arm and az in the
-comparator) and ``inverter_2`` (inj in the charge amplifier, with its smaller devices). A subcell
-keeps 0.7 um from its neighbours, frame to frame, and 1.8 um where the facing sides hold wells of
-different nets (NW.b1).
+The NWells are drawn from the table ``wells`` and the taps from ``taps``. Row 4 ties the front end's
+run of five PMOS devices in its middle, so that every device lies within 20 um of the tie (LU.a),
+and the substrate taps keep every NMOS within 20 um of a tie as well (LU.b). The trim bit is drawn once as
+``trim_bit`` and placed five times. The strobe inverters are ``inverter`` (arm and az in the
+comparator) and ``inverter_small`` (inj in the charge amplifier, with its smaller devices). A
+subcell keeps 0.7 um from its neighbours, frame to frame, and 1.8 um where the facing sides hold
+wells of different nets (NW.b1). The trunks that reach a subcell's top edge are its pins.
 
-A finger too wide for its row is drawn lying, turned by 90 degrees with its gate brought out at
-the left end. The follower's sink (12 um by 4 um) and the source copy's lower device (0.5 um by
+A finger too wide for its row is drawn lying (table ``lying``), turned by 90 degrees with its gate
+brought out at the left end. The follower's sink (12 um by 4 um) and the source copy's lower device (0.5 um by
 6 um) are drawn so, and both keep the schematic's single finger. Never split such a device into
 narrower fingers instead. LVS accepts the split, but at these gate voltages two 4 um fingers of the
 kit's NMOS conduct about a quarter less than one 8 um finger, so the device would no longer match
@@ -172,7 +179,7 @@ the schematic or its bias replica.
 
 The level-shift resistor (``rppd``, 0.5 um by 160 um) is drawn as 10 strips of 16 um from the
 kit's generator, stacked 0.98 um apart and joined end to end by Metal1, a block of 17.22 um by
-9.68 um in row 3. The table ``strips`` of the script sets the count. LVS adds the strips in series
+9.68 um in row 3. LVS adds the strips in series
 and compares 160 um with the schematic. Each strip brings its own two contact heads, so the
 extracted resistor simulates 1.4 % above a single 160 um strip (82.5 kOhm against 81.4 kOhm at
 typical), which moves the level shift by about 1 mV. The resistor lies under the upper rows of the
@@ -182,13 +189,13 @@ shield lines between it and the node sheet.
 Shielding
 ---------
 
-The script sorts nets into classes. The charge amplifier input ``in``, the comparator node, stage
-1's output and the gate line of the level shift's mirror are sensitive. The strobes, the trim and
-threshold plates, the logic nets and the column are switching. The amplifier output, the level
-shift above it, the input device's drain and the follower output are signals, since their coupling
-to the input adds to CF or moves the comparator. A sensitive net's track never runs on the level
-next to a switching or signal net's where the two overlap, its trunk keeps 1.5 um from theirs, and
-no switching trunk crosses a sensitive track.
+The wiring treats four nets as sensitive: the charge amplifier input ``in``, the comparator node,
+stage 1's output and the gate line of the level shift's mirror. The strobes, the trim and threshold
+plates, the logic nets and the column switch. The amplifier output, the level shift above it, the
+input device's drain and the follower output are signals, since their coupling to the input adds
+to CF or moves the comparator. A sensitive net's track never runs on the level next to a switching
+or signal net's where the two overlap, its trunk keeps 1.5 um from theirs, and no switching trunk
+crosses a sensitive track. Keep these rules when you edit the tables.
 
 Stage 1's output and the mirror gate are sensitive because extraction showed what a strobe does to
 them. Stage 1's output is a high-impedance node when the T-switch opens, and 2.9 fF from the
@@ -342,32 +349,34 @@ schematics themselves, so they still run, on the schematic blocks and not on the
 Changing the design
 -------------------
 
-A new size of any transistor, resistor or capacitor needs no edit, as long as each finger fits
-its row. The script reads every size from ``cells/`` and places each row again from its left edge,
-so rows grow or shrink and the channels follow. The core was rebuilt this way for the current
-front end (composite source, level shift, 16 um follower, three-device stage 2 and the T-switch
-dummy) and passed DRC and LVS at 49.07 um by 47.92 um, with the floorplan rearranged to fit the
-new devices and the resistor.
+Every size and place is a value in ``layout/pixel_core.tcl``. A new transistor size is an edit of
+its line in ``transistors``, and the device's centre, its neighbours, the tracks that its terminals
+reach and the wells around it must be moved by hand where it grows. The script stops with the net
+and the terminal's place when a terminal finds no track of its net above or below it. A new port
+needs its line in ``ports``, on metal that the core paints itself. A different number of units
+needs a new ``unit_map``, and the centroid of every group must then be checked again.
 
-A new port needs no edit either. The script labels each port on its trunk or track in the
-schematic's order, and a port that reaches no device gets a Metal4 pad of its own. A new
-transistor or resistor must be added to the table ``floorplan``, and the script stops with its name
-until it is. A device that should belong to a repeated subcell goes into the table ``templates``.
-A single finger taller than its row goes into the table ``lying``, and a resistor needs its strip
-count in ``strips``.
+Checking a rewrite
+------------------
 
-Some changes do need work. The capacitor counts of the array are fixed by its 9 by 9 inner cells
-(78 units, the node's cell and two dummies), and a different count would need another grid. The
-rows are nearly full, so a larger device may push a row past 50 um. The front end's capacitors
-must fit beside the array, or the core grows to the right. A transistor with ``m`` above 1, or a
-multi-finger device that does not fit its row, is not drawn.
+``layout/xor.py`` compares two layouts in KLayout: it flattens each top cell, XORs every layer that
+either holds and compares the texts. The present script replaced a placer and router that read the
+schematic, and was checked against that script's GDS, kept outside the repository, with
+
+::
+
+    make layout
+    klayout -b -r layout/xor.py -rd a=/work/runs/layout/old/pixel_core_old.gds -rd b=build/layout/pixel_core.gds
+
+It found 0 differences in 29 layers and 576 texts, so the rewritten script draws exactly the core
+that passed sign-off. ``signoff run signoff/pixel_core.toml --only drc,lvs`` then passed on it.
 
 Planted layout fault
 --------------------
 
 ``tests/faults/centre_unit_to_cac.patch`` gives the array's centre cell to CAC instead of trim
-weight 0, as a slip in ``array_pattern`` of ``layout/capacitors.tcl`` would. The core still builds,
-with 46 CAC units and none for weight 0. The ``[[fault]]`` entry of ``signoff/pixel_core.toml``
-rebuilds the core with ``make layout`` in a copy of the project and expects LVS to fail.
-``signoff run signoff/pixel_core.toml --only faults`` shows that it does: LVS finds 9 capacitors
-in the layout against 10 in the schematic, and the node one top plate short.
+weight 0, as a slip in ``unit_map`` would. The core still builds, with 46 CAC units and none for
+weight 0. The ``[[fault]]`` entry of ``signoff/pixel_core.toml`` rebuilds the core with ``make
+layout`` in a copy of the project and expects LVS to fail. Applied to a copy and checked with
+``signoff run signoff/pixel_core.toml --only lvs``, LVS found 9 capacitors in the layout against 10
+in the schematic, and the node one top plate short.

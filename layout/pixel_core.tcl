@@ -1,437 +1,670 @@
 # Pixel core layout
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-set build [file join $root build layout]
+set build [file join [file dirname $here] build layout]
 file mkdir $build
 cd $build
 file delete {*}[glob -nocomplain *.mag]
-source [file join $here placeroute.tcl]
-source [file join $here capacitors.tcl]
 
-# Schematic files, pixel_core first
-set schematic {pixel_core charge_amp follower comparator trim_array driver}
-
-# Transistor rows, bottom first. A name is a device of the schematic, @NAME a subcell use below,
-# {at X} starts the next item at X um or further right, and {tap} ties the well or substrate there.
-set floorplan {
-    {@bit4 @bit3 @bit2}
-    {@bit1 @bit0 xamp.xsource xamp.xsourcelow}
-    {xcomparator.xhold xcomparator.xazout xcomparator.xaznode xcomparator.xdummy xcomparator.xin1
-     xcomparator.xin2a xcomparator.xin2b xcomparator.xin2c
-     xcomparator.xload1 xcomparator.xload2 @arm @az xcomparator.xplatep xcomparator.xplaten
-     @inj xamp.xcal xamp.xground}
-    {xfollower.xsource xdriver.xsource xamp.xshift xfollower.xdriver xamp.xcopy xamp.xcopylow}
-    {xdriver.xarmp xdriver.xnorpa xdriver.xnorpb xdriver.xarmn xdriver.xdelay xdriver.xnorna
-     xdriver.xnornb xdriver.xswitch
-     xamp.xdiode xamp.xlift {tap} xamp.xcascode xamp.xinput xamp.xfeedback}
+# Coordinates are in um, snapped to the 5 nm grid
+proc um {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Devices drawn lying, with their finger along the row, and the strips of each resistor. A finger
-# is never split instead, because narrower fingers of the same total width conduct less at these
-# gate voltages than the schematic's device and its bias replica.
-set lying {xfollower.xsource xamp.xcopylow}
-set strips {xamp.xshift 10}
-
-# Subcells drawn once: name, the roles' rows, and each use with its devices
-set templates {
-    trim_bit {{xinvn xnorna xnornb xenn xtop xbottom xinvp xnorpa xnorpb xenp}}
-    inverter {{p n}}
-}
-set uses {}
-for {set bit 0} {$bit < 5} {incr bit} {
-    set roles {}
-    foreach role {xinvp xinvn xnorpa xnorpb xnorna xnornb xenp xenn xtop xbottom} {
-        lappend roles $role xtrim.$role$bit
-    }
-    lappend uses bit$bit trim_bit $roles
-}
-lappend uses arm inverter {p xcomparator.xarmp n xcomparator.xarmn}
-lappend uses az inverter {p xcomparator.xazp n xcomparator.xazn}
-lappend uses inj inverter {p xamp.xinvp n xamp.xinvn}
-
-# Nets by how they may couple. The charge amplifier input, the comparator node, stage 1's output
-# and the gate line of the level shift's mirror are sensitive. Strobes, trim plates, logic and the column are switching. The
-# amplifier output and the nodes that follow it are signals that would add to CF.
-set classes {
-    in sensitive node sensitive first sensitive xamp.mirror sensitive
-    amp signal xamp.lift signal xamp.cascode signal sf signal
-    az switching arm switching inj switching trim? switching col switching
-    xamp.inj_b switching xamp.plate switching
-    xcomparator.armb switching xcomparator.azb switching xcomparator.plate switching
-    out switching
-    xtrim.* switching xdriver.* switching
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
 }
 
-# Read the schematic
-
-proc spice_value {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> number suffix]} {
-        error "cannot read the value $text"
-    }
-    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} [string tolower $suffix]]
-    return [expr {$number * $scale}]
+proc paint_centre {layer x y width height} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-proc read_spice {paths} {
-    set subcircuits [dict create]
-    foreach path $paths {
-        set handle [open $path]
-        set lines {}
-        foreach line [split [read $handle] "\n"] {
-            regsub {\$.*} $line "" line
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*"} continue
-            if {[string index $line 0] eq "+"} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
-        close $handle
-        set current ""
-        foreach line $lines {
-            set words [regexp -all -inline {\S+} [string tolower $line]]
-            switch -glob -- [lindex $words 0] {
-                .subckt {
-                    set current [lindex $words 1]
-                    dict set subcircuits $current [dict create ports [lrange $words 2 end] elements {}]
-                }
-                .ends {set current ""}
-                .* {}
-                default {
-                    if {$current eq ""} continue
-                    set nets {}
-                    set params [dict create]
-                    foreach word [lrange $words 1 end] {
-                        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                            dict set params $key $value
-                        } else {
-                            lappend nets $word
-                        }
-                    }
-                    set model [lindex $nets end]
-                    set element [dict create name [lindex $words 0] nets [lrange $nets 0 end-1] model $model params $params]
-                    dict with subcircuits $current {lappend elements $element}
-                }
-            }
-        }
-    }
-    return $subcircuits
-}
-
-# Flatten pixel_core into the global arrays device (MOS), resistor and capacitor, keyed by path
-proc flatten {subcircuits cell prefix netmap} {
-    global device capacitor resistor
-    foreach element [dict get $subcircuits $cell elements] {
-        set path $prefix[dict get $element name]
-        set nets {}
-        foreach net [dict get $element nets] {
-            lappend nets [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : "$prefix$net"}]
-        }
-        set model [dict get $element model]
-        set params [dict get $element params]
-        if {[dict exists $subcircuits $model]} {
-            set inner [dict create]
-            foreach port [dict get $subcircuits $model ports] net $nets {dict set inner $port $net}
-            flatten $subcircuits $model "$path." $inner
-        } elseif {$model in {sg13_lv_nmos sg13_lv_pmos}} {
-            set record [dict create kind [string map {sg13_lv_ ""} $model] \
-                nets [dict create d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b [lindex $nets 3]] \
-                w [expr {[spice_value [dict get $params w]] * 1e6}] \
-                l [expr {[spice_value [dict get $params l]] * 1e6}] \
-                ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]]
-            if {[dict exists $params m] && [dict get $params m] != 1} {error "$path: m is not drawn for transistors"}
-            set device($path) $record
-        } elseif {$model eq "rppd"} {
-            if {[lindex $nets 2] ne "vss"} {error "$path: a resistor body must be the substrate, vss"}
-            set resistor($path) [dict create nets [dict create a [lindex $nets 0] b [lindex $nets 1]] \
-                w [expr {[spice_value [dict get $params w]] * 1e6}] \
-                l [expr {[spice_value [dict get $params l]] * 1e6}]]
-            if {[dict exists $params m] && [dict get $params m] != 1} {error "$path: m is not drawn for resistors"}
-        } elseif {$model eq "cap_cmim"} {
-            set capacitor($path) [dict create top [lindex $nets 0] bottom [lindex $nets 1] \
-                w [expr {[spice_value [dict get $params w]] * 1e6}] \
-                l [expr {[spice_value [dict get $params l]] * 1e6}] \
-                m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]]
-        } else {
-            error "$path: no layout for the model $model"
-        }
-    }
-}
-
-set paths {}
-foreach cell $schematic {lappend paths [file join $root cells $cell.spice]}
-set subcircuits [read_spice $paths]
-set ports [dict get $subcircuits pixel_core ports]
-set portmap [dict create]
-foreach port $ports {dict set portmap $port $port}
-array set resistor {}
-flatten $subcircuits pixel_core "" $portmap
-puts "Read the schematic: [array size device] transistors, [array size resistor] resistors, [array size capacitor] capacitors, [llength $ports] ports"
-
-# Which devices each net touches
-foreach path [array names device] {
-    dict for {role net} [dict get $device($path) nets] {lappend net_users($net) $path}
-    if {[dict get $device($path) kind] eq "nmos" && [dict get $device($path) nets b] ne "vss"} {
-        error "$path: an NMOS body must be the substrate, vss"
-    }
-}
-foreach path [array names resistor] {
-    dict for {end net} [dict get $resistor($path) nets] {lappend net_users($net) $path}
-}
-foreach path [array names capacitor] {
-    lappend net_users([dict get $capacitor($path) top]) $path
-    lappend net_users([dict get $capacitor($path) bottom]) $path
-}
-
-# Build the subcells
-
-# Uses with equal sizes and equal connections share one cell. A net leaves the cell when any use
-# connects it outside the use, or it is a port.
-proc build_templates {} {
-    global templates uses device net_users ports cells use_item
-    set signatures [dict create]
-    foreach {use template roles} $uses {
-        set signature [list $template]
-        set pattern [dict create]
-        set nets {}
-        foreach {role path} $roles {
-            if {![info exists device($path)]} {error "use $use names $path, which the schematic lacks"}
-            set record $device($path)
-            lappend signature [dict get $record kind] [dict get $record w] [dict get $record l] [dict get $record ng]
-            foreach terminal {d g s b} {
-                set net [dict get $record nets $terminal]
-                if {![dict exists $pattern $net]} {dict set pattern $net [dict size $pattern]}
-                lappend signature [dict get $pattern $net]
-                lappend nets $net
-            }
-        }
-        dict lappend signatures $signature [list $use $roles $nets]
-    }
-    set count [dict create]
-    dict for {signature group} $signatures {
-        set template [lindex $signature 0]
-        dict incr count $template
-        set name ${template}_[dict get $count $template]
-        lassign [lindex $group 0] - first_roles first_nets
-        set exports {}
-        foreach member $group {
-            lassign $member - roles nets
-            set own {}
-            foreach {role path} $roles {lappend own $path}
-            foreach net $nets first $first_nets {
-                if {$first in $exports} continue
-                set outside [expr {$net in $ports}]
-                foreach user $net_users($net) {
-                    if {$user ni $own} {set outside 1}
-                }
-                if {$outside} {lappend exports $first}
-            }
-        }
-        set rows {}
-        foreach row [dict get $templates $template] {
-            set specs {}
-            foreach role $row {lappend specs [list device [dict get $first_roles $role]]}
-            lappend rows $specs
-        }
-        set cells($name) [route_block $name $rows [dict create exports $exports classes $::classes]]
-        save $name
-        foreach member $group {
-            lassign $member use roles nets
-            set netmap [dict create]
-            foreach net $nets first $first_nets {dict set netmap $first $net}
-            set use_item($use) [list cell $name $netmap]
-        }
-    }
-}
-
-build_templates
-
-# Capacitors
-
-# The unit array holds every cap_cmim of unit size with its top plate on the node
-set array_groups {}
-set array_labels [dict create]
-set array_units 0
-foreach path [lsort [array names capacitor]] {
-    set record $capacitor($path)
-    if {[dict get $record top] ne "node"} continue
-    if {[dict get $record w] != $unit(mim) || [dict get $record l] != $unit(mim)} {
-        error "$path: an array capacitor must be one $unit(mim) um unit, m times"
-    }
-    lappend array_groups [list $path [dict get $record m]]
-    dict set array_labels $path [dict get $record bottom]
-    incr array_units [dict get $record m]
-}
-set slots {}
-foreach group [lsort -index 1 -integer -decreasing $array_groups] {
-    lappend slots [dict get $array_labels [lindex $group 0]]
-}
-puts "Unit array: $array_units units in [llength $array_groups] groups, with dummies 11 by 11"
-
-# The front end's own capacitors
-foreach path {xamp.xload xamp.xcf xamp.xcinj} {
-    if {![info exists capacitor($path)]} {error "the schematic has no $path"}
-    set record $capacitor($path)
-    if {[dict get $record m] != 1} {error "$path: m is not drawn"}
-    set size($path) [list [dict get $record w] [dict get $record l]]
-}
-capacitor_cell $unit(mim) $unit(mim)
-foreach path {xamp.xload xamp.xcf xamp.xcinj} {capacitor_cell {*}$size($path)}
-
-# Floor: the unit array from the origin, the front end's capacitors right of it. CF and Cinj sit
-# along the top, their bottom plates joined as the input, 1.4 um apart so that their top plates
-# keep TM1.b. The load hangs under them, and the amplifier output leaves below the load, away from
-# the input's trunk, which comes down under the load's vss plate. Metal5 encloses a MIM by 0.6 um
-# (MIM.c), keeps 0.21 um to other Metal5 (M5.b), and a TopVia1 island is 0.82 um square.
-set array_origin {0 0}
-set array_size [expr {10 * $unit(pitch) + $unit(plate)}]
-set front_x [expr {$array_size + 0.21}]
-lassign $size(xamp.xload) load_w load_l
-lassign $size(xamp.xcf) cf_w cf_l
-lassign $size(xamp.xcinj) inj_w inj_l
-set load_x [expr {$front_x + 0.6 + $load_w / 2}]
-set cf_x [expr {$front_x + 0.6 + $cf_w / 2}]
-set inj_x [expr {$cf_x + $cf_w / 2 + 1.4 + $inj_w / 2}]
-set plate_x [expr {$inj_x + $inj_w / 2 + 0.6 + 0.21 + 0.41}]
-lassign [unit_centre $array_origin 0 1] column1
-lassign [unit_centre $array_origin 0 2] column2
-lassign [unit_centre $array_origin 0 9] column9
-set inner [list [expr {$column2 - 1.0}] [expr {$column9 + 1.0}]]
-set full [dict create \
-    node [list [list [expr {$column1 - 0.3}] [expr {$column1 + 0.3}] $column1]] \
-    in [list [list [expr {$cf_x - 1.2}] [expr {$inj_x + 1.0}]]] \
-    amp [list [list [expr {$load_x - $load_w / 2 + 1.0}] [expr {$load_x + $load_w / 2 - 1.0}]]] \
-    xamp.plate [list [list [expr {$plate_x - 0.15}] [expr {$plate_x + 0.15}] $plate_x]] \
-    vss [list [list 1.0 [expr {$array_size - 1.0}]] [list [expr {$front_x + 0.5}] [expr {$front_x + $load_w + 0.7}]]]]
-foreach net $slots {dict set full $net [list [list {*}$inner "" bottom]]}
-
-# Draw the core
-
-set rows {}
-foreach row $floorplan {
-    set specs {}
-    foreach entry $row {
-        if {[lindex $entry 0] in {at tap}} {
-            lappend specs $entry
-        } elseif {[string index $entry 0] eq "@"} {
-            lappend specs $use_item([string range $entry 1 end])
-        } else {
-            lappend specs [list device $entry]
-        }
-    }
-    lappend rows $specs
-}
-
-# Every transistor and resistor must be placed once
-set placed_paths {}
-foreach row $floorplan {
-    foreach entry $row {
-        if {[string index $entry 0] eq "@"} {
-            set index [lsearch -exact $uses [string range $entry 1 end]]
-            foreach {role path} [lindex $uses [expr {$index + 2}]] {lappend placed_paths $path}
-        } elseif {[lindex $entry 0] ni {at tap}} {
-            lappend placed_paths $entry
-        }
-    }
-}
-foreach path [concat [array names device] [array names resistor]] {
-    if {[llength [lsearch -all -exact $placed_paths $path]] != 1} {
-        error "$path is placed [llength [lsearch -all -exact $placed_paths $path]] times"
-    }
-}
-
-# Route the transistors, the trunks that the capacitors reach among them
-set core [route_block pixel_core $rows [dict create classes $classes full $full]]
-set drawn [dict get $core drawn]
-lassign [dict get $core frame] - - core_x2 core_top
-set top [expr {max($core_top, $array_size + 0.3)}]
-
-# Put the node drop in the lowest row of the array above the node's lowest track
-set node_ys {}
-dict for {key y} [dict get $core track_y] {
-    if {[lindex $key 1] eq "node"} {lappend node_ys $y}
-}
-set drop [expr {int(ceil(([tcl::mathfunc::min {*}$node_ys] - [lindex [unit_centre $array_origin 0 0] 1]) / $unit(pitch))) - 1}]
-set drop [expr {min(max($drop, 1), 7)}]
-set pattern [array_pattern $array_groups $drop]
-foreach line [check_centroids $pattern] {puts "  $line"}
-set trunk_x [dict create]
-dict for {net list} $drawn {dict set trunk_x $net [lindex $list 0 0]}
-foreach net [dict keys $full] {
-    puts [format "  trunk of %s at x %s" $net [lmap trunk [dict get $drawn $net] {format %.2f [lindex $trunk 0]}]]
-}
-puts "  node drop in row $drop of the inner array"
-
-# Draw the unit array over the rows
-puts "Drawing the unit array"
-set reach [draw_array $array_origin $pattern $array_labels $slots $trunk_x [dict get $trunk_x node] \
-    [lindex [dict get $drawn vss] 0 0]]
-
-# Draw CF and Cinj at the top right, the load under them
-puts "Drawing the front end's capacitors"
-set cf_y [expr {$top - 0.6 - $cf_l / 2}]
-set inj_y $cf_y
-set load_y [expr {$cf_y - $cf_l / 2 - 0.6 - 0.21 - 0.6 - $load_l / 2}]
-set amp_y [expr {$load_y - $load_l / 2 - 0.6 - 0.21 - 0.41}]
-place_capacitor [capacitor_cell $load_w $load_l] $load_x $load_y xload
-place_capacitor [capacitor_cell $cf_w $cf_l] $cf_x $cf_y xcf
-place_capacitor [capacitor_cell $inj_w $inj_l] $inj_x $inj_y xcinj
-set bridge [expr {min($cf_l, $inj_l) / 2 + 0.6}]
-paint_box m5 $cf_x [expr {$cf_y - $bridge}] $inj_x [expr {$cf_y + $bridge}]
-paint_box m6 [expr {$cf_x - 0.82}] $cf_y [expr {$cf_x + 0.82}] $load_y
-set amp_x [dict get $trunk_x amp]
-paint_box m6 [expr {$amp_x - 0.82}] $load_y [expr {$amp_x + 0.82}] [expr {$amp_y - 0.63}]
-top_down $amp_x $amp_y
-dict lappend reach amp $amp_y
-set plate_x [dict get $trunk_x xamp.plate]
-paint_box m6 $inj_x [expr {$inj_y - 0.82}] [expr {$plate_x + 0.63}] [expr {$inj_y + 0.82}]
-top_down $plate_x $inj_y
-dict lappend reach xamp.plate $inj_y
-plate_down [dict get $trunk_x in] $cf_y
-dict lappend reach in $cf_y
-lassign [dict get $drawn vss] ring_trunk load_trunk
-plate_down [lindex $load_trunk 0] $load_y
-plate_down [lindex $ring_trunk 0] [lindex [unit_centre $array_origin 10 0] 1]
-
-# Lengthen the trunks to what they reach above
-dict for {net ys} $reach {
-    lassign [lindex [dict get $drawn $net] 0] x y1 y2
-    if {$net eq "vss"} continue
-    set y1 [expr {min($y1, [tcl::mathfunc::min {*}$ys] - 0.145)}]
-    set y2 [expr {max($y2, [tcl::mathfunc::max {*}$ys] + 0.145)}]
-    paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    dict set drawn $net [list [list $x $y1 $y2] {*}[lrange [dict get $drawn $net] 1 end]]
-}
-lassign $ring_trunk x y1 y2
-set ys [concat [dict get $reach vss] [list $y1 $y2 [lindex [unit_centre $array_origin 10 0] 1]]]
-paint_box m3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-lassign $load_trunk x y1 y2
-paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$load_y + 0.145}]
-
-# Label the ports on their trunks, or on a pad of their own when nothing reaches them
-puts "Labelling the ports"
-set index 0
-set alone 0
-foreach port $ports {
-    incr index
-    if {[dict exists $drawn $port]} {
-        lassign [lindex [dict get $drawn $port] 0] x y1 y2
-        port_label $port m3 $x [expr {($y1 + $y2) / 2}] $index
-    } elseif {[dict exists $core tracks $port]} {
-        lassign [lindex [dict get $core tracks $port] 0] x1 x2 y
-        port_label $port m2 [expr {($x1 + $x2) / 2}] $y $index
+# Paint a via over its full 0.2 um square, with pads lengthened along the line that leaves it
+# (V1.c1, M2.c1). Magic cuts the hole on GDS output.
+proc via {lower x y {vertical 1}} {
+    set upper [dict get {m1 m2 m2 m3 m3 m4 m4 m5} $lower]
+    set cut [dict get {m1 via1 m2 via2 m3 via3 m4 via4} $lower]
+    if {$lower eq "m1"} {
+        paint_centre m1 $x $y 0.21 0.29
+    } elseif {$vertical} {
+        paint_centre $lower $x $y 0.20 0.30
     } else {
-        set x [expr {0.5 + 0.8 * $alone}]
-        incr alone
-        paint_centre m4 $x [expr {$top - 0.5}] 0.4 0.4
-        port_label $port m4 $x [expr {$top - 0.5}] $index
-        puts "  $port has no device, so its label sits on a pad alone"
+        paint_centre $lower $x $y 0.30 0.20
+    }
+    if {$vertical} {
+        paint_centre $upper $x $y 0.30 0.20
+    } else {
+        paint_centre $upper $x $y 0.20 0.30
+    }
+    paint_centre $cut $x $y 0.20 0.20
+}
+
+# Bring a bottom plate down to a Metal3 trunk, or a top plate by way of a Metal5 island
+proc plate_down {x y} {
+    paint_centre m4 $x $y 0.4 0.4
+    paint_centre via4 $x $y 0.2 0.2
+    via m3 $x $y
+}
+
+proc top_down {x y} {
+    paint_centre m5 $x $y 0.82 0.82
+    paint_centre via5 $x $y 0.62 0.62
+    plate_down $x $y
+}
+
+# Generated devices
+
+# Cells are drawn one at a time, and the kit's generators work in a scratch cell of their own
+proc edit {name} {
+    set ::current $name
+    load $name
+}
+
+proc generated {generator args} {
+    load generator_scratch
+    box values 0 0 0 0
+    magic::gencell $generator generated_device {*}$args
+    set name [instance list celldef generated_device]
+    select cell generated_device
+    delete
+    load $::current
+    return $name
+}
+
+proc capacitor {w} {
+    global cache
+    if {![info exists cache(cap$w)]} {
+        set cache(cap$w) [generated sg13g2::cap_cmim w [um $w] l [um $w]]
+    }
+    return $cache(cap$w)
+}
+
+# Generate a transistor once for each size and find its diffusion contacts, left to right, and its
+# gate contacts, in the cell's own um. Gates are contacted at the bottom only and no contact takes
+# a via, so that every stub leaves its terminal freely.
+proc generate {kind w l nf} {
+    global cache
+    set key "$kind $w $l $nf"
+    if {[info exists cache($key)]} {return $cache($key)}
+    set name [generated sg13g2::sg13_lv_$kind w [um $w] l [um $l] nf $nf \
+        viagate 0 viasrc 0 viadrn 0 topc 0 botc 1]
+    writeall force $name
+
+    # Read the contacts back from the cell
+    set handle [open $name.mag]
+    set layer ""
+    set contacts {}
+    set gates {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer in {ndiffc pdiffc} && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend contacts [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+        } elseif {[regexp {^rlabel \S+ (?:s )?(\S+) (\S+) \S+ \S+ \S+ G\d*$} $line -> x y]} {
+            lappend gates [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
+        }
+    }
+    close $handle
+    set contacts [lsort -real -index 0 $contacts]
+    if {[llength $contacts] != $nf + 1} {error "$name: found [llength $contacts] diffusion contacts"}
+    set cache($key) [list $name $contacts $gates]
+    return $cache($key)
+}
+
+# Place a transistor by its centre and queue its terminals. Drains and sources alternate from the
+# left and rise to the track of their net above the row, gates fall to the one below. A lying
+# device is turned by 90 degrees, drain on top, source below and its gate jogged out at the left.
+proc mos {name kind w l nf x y drain gate source {lying 0}} {
+    lassign [generate $kind [expr {double($w) / $nf}] $l $nf] cell contacts gates
+    if {!$lying} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        identify [string map {. _} $name]
+        set index 0
+        foreach contact $contacts {
+            lassign $contact cx cy
+            terminal [expr {$index % 2 ? $source : $drain}] [expr {$x + $cx}] [expr {$y + $cy}] up
+            incr index
+        }
+        foreach contact $gates {
+            lassign $contact cx cy
+            terminal $gate [expr {$x + $cx}] [expr {$y + $cy}] down
+        }
+        return
+    }
+    getcell $cell 90 child 0 0 parent [um $x] [um $y]
+    identify [string map {. _} $name]
+    lassign $contacts first second
+    terminal $drain [expr {$x + [lindex $first 1]}] [expr {$y - [lindex $first 0]}] up
+    terminal $source [expr {$x + [lindex $second 1]}] [expr {$y - [lindex $second 0]}] down
+    lassign [lindex $gates 0] cx cy
+    set jog [expr {$x + $cy - 0.55}]
+    paint_box m1 [expr {$jog - 0.13}] [expr {$y - $cx - 0.13}] [expr {$x + $cy + 0.08}] [expr {$y - $cx + 0.13}]
+    terminal $gate $jog [expr {$y - $cx}] down
+}
+
+proc terminal {net x y direction {layer m1}} {
+    lappend ::terminals [list $net [um $x] [um $y] $direction $layer]
+}
+
+# A substrate tap (ptap) or well tap (ntap) two contacts high, standing on y
+proc tap {kind x y net} {
+    paint_box [dict get {ptap psd ntap nsd} $kind] [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.66}]
+    paint_box m1 [expr {$x - 0.08}] [expr {$y + 0.02}] [expr {$x + 0.08}] [expr {$y + 0.64}]
+    paint_box [dict get {ptap psc ntap nsc} $kind] [expr {$x - 0.08}] [expr {$y + 0.07}] [expr {$x + 0.08}] [expr {$y + 0.59}]
+    terminal $net $x [expr {$y + 0.33}] up
+}
+
+# Wiring
+
+# Tracks are Metal2 runs at a height y, given as {y {net x1 x2 ...}}. Each queued terminal goes
+# straight up or down on Metal1 (Metal3 from a subcell) to the nearest track of its net, and each
+# Metal3 trunk {net x y1 y2} takes a Via2 wherever it crosses a track of its own net.
+proc wire {tracks trunks} {
+    foreach {y runs} $tracks {
+        foreach {net x1 x2} $runs {paint_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]}
+    }
+    foreach item $::terminals {
+        lassign $item net x y direction layer
+        set reach ""
+        foreach {ty runs} $tracks {
+            foreach {other x1 x2} $runs {
+                if {$other ne $net || $x < $x1 || $x > $x2} continue
+                set distance [expr {$direction eq "up" ? $ty - $y : $y - $ty}]
+                if {$distance > 0 && ($reach eq "" || $distance < abs($reach - $y))} {set reach $ty}
+            }
+        }
+        if {$reach eq ""} {error "no track of $net $direction from $x, $y"}
+        if {$layer eq "m1"} {
+            paint_box m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] $reach
+            via m1 $x $reach
+        } else {
+            paint_box m3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $reach
+            via m2 $x $reach 0
+        }
+    }
+    foreach {net x y1 y2} $trunks {
+        paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        foreach {ty runs} $tracks {
+            foreach {other x1 x2} $runs {
+                if {$other eq $net && $x >= $x1 && $x <= $x2 && $ty >= $y1 && $ty <= $y2} {via m2 $x $ty 0}
+            }
+        }
+    }
+    set ::terminals {}
+}
+
+# Subcells
+
+# Draw a cell of one row. The trunks that reach its top edge are its pins, which the level above
+# joins on Metal3 to its own tracks.
+proc subcell {name height transistors taps well tracks trunks} {
+    global pins
+    edit $name
+    set ::terminals {}
+    foreach {device kind w l nf x y drain gate source} $transistors {
+        mos $device $kind $w $l $nf $x $y $drain $gate $source
+    }
+    foreach {kind x y net} $taps {tap $kind $x $y $net}
+    paint_box nwell {*}$well
+    wire $tracks $trunks
+    set pins($name) {}
+    foreach {net x y1 y2} $trunks {
+        if {$y2 == $height} {lappend pins($name) $net $x}
+    }
+    set pins($name) [list $height $pins($name)]
+    save $name
+}
+
+proc place {name x y {nets {}}} {
+    global pins
+    getcell $name child 0 0 parent [um $x] [um $y]
+    lassign $pins($name) height list
+    foreach {net pin} $list {
+        if {[dict exists $nets $net]} {set net [dict get $nets $net]}
+        terminal $net [expr {$x + $pin}] [expr {$y + $height}] up m3
     }
 }
 
-puts [format "Pixel core: %.2f um by %.2f um" [expr {max($core_x2, $front_x + $load_w + 1.2, $plate_x + 0.63)}] $top]
+puts "Drawing the trim bit and the strobe inverters"
+
+# One trim bit: an inverter of the bit, a NOR with arm for the enable, an inverter of the enable
+# for the disable, and the two plate switches, NMOS left and PMOS right
+subcell trim_bit 6.26 {
+    xinvn    nmos 0.36 0.13 1   1.155  2.785   trimb   trim    vss
+    xnorna   nmos 0.36 0.13 1   2.385  2.785   enable  trimb   vss
+    xnornb   nmos 0.36 0.13 1   3.615  2.785   enable  arm     vss
+    xenn     nmos 0.36 0.13 1   4.845  2.785   disable enable  vss
+    xtop     nmos 0.5  0.13 1   6.075  2.855   plate   enable  vtrim
+    xbottom  nmos 0.5  0.13 1   7.305  2.855   plate   disable vss
+    xinvp    pmos 0.5  0.13 1   9.835  2.855   trimb   trim    vddd
+    xnorpa   pmos 0.5  0.13 1  11.065  2.855   pullup  trimb   vddd
+    xnorpb   pmos 0.5  0.13 1  12.295  2.855   enable  arm     pullup
+    xenp     pmos 0.5  0.13 1  13.525  2.855   disable enable  vddd
+} {
+    ptap 0.18 2.33 vss
+    ntap 8.86 2.33 vddd
+} {8.4 2.02 14.24 3.51} {
+    0.3   {disable 6.905 7.705}
+    0.72  {enable 4.7 13.67}
+    1.14  {arm 3.47 12.44}
+    1.56  {trimb 2.24 11.21}
+    1.98  {trim 1.01 9.98}
+    3.86  {enable 1.985 12.185}
+    4.28  {disable 4.445 13.415}
+    4.7   {trimb 0.755 9.725  pullup 10.665 12.695}
+    5.12  {vss 0.035 7.705  vddd 8.715 13.925}
+    5.54  {plate 5.675 7.195}
+    5.96  {vtrim 5.46 6.475}
+} {
+    vtrim    5.605  5.815  6.26
+    plate    6.825  5.395  6.26
+    vss      3.87   4.975  6.26
+    vddd    11.32   4.975  6.26
+    trim     9.835  1.835  6.26
+    arm     12.295  0.995  6.26
+    trimb    9.355  1.415  4.845
+    enable   6.075  0.575  4.005
+    disable  7.305  0.155  4.425
+}
+
+# Strobe inverters: arm and az in the comparator, inj with smaller devices in the charge amplifier
+subcell inverter 2.9 {
+    xp  pmos 0.5  0.13 1  1.435  1.175  out in vddd
+    xn  nmos 0.36 0.13 1  3.965  1.105  out in vss
+} {
+    ntap 0.46 0.65 vddd
+    ptap 2.99 0.65 vss
+} {0 0.34 2.15 1.83} {
+    0.3  {in 1.29 4.11}
+    2.18 {out 1.035 3.855}
+    2.6  {vddd 0.315 1.835  vss 2.845 4.365}
+} {
+    in   3.965  0.155  2.9
+    out  3.485  2.035  2.9
+    vddd 1.69   2.455  2.9
+    vss  3.02   2.455  2.9
+}
+
+subcell inverter_small 2.7 {
+    xp  pmos 0.3  0.13 1  1.435  1.075  out in vddd
+    xn  nmos 0.15 0.13 1  3.995  1.035  out in vss
+} {
+    ntap 0.46 0.65 vddd
+    ptap 2.99 0.65 vss
+} {0 0.34 2.15 1.63} {
+    0.3  {in 1.29 4.14}
+    1.98 {out 1.035 3.855}
+    2.4  {vddd 0.315 1.835  vss 2.845 4.425}
+} {
+    in   3.995  0.155  2.7
+    out  3.535  1.835  2.7
+    vddd 1.69   2.255  2.7
+    vss  3.055  2.255  2.7
+}
+
+# Core
+
+puts "Drawing the core"
+edit pixel_core
+set terminals {}
+
+# Transistors in five rows, bottom first. Drain, gate and source are the core's nets, and internal
+# nets take their block's name: azb, armb, plate, stack1 and stack2 in the comparator, inj_plate,
+# inj_b, lower, copylow, mirror, lift and cascode in the charge amplifier, tail, gate, pullup and
+# driver_armb in the driver.
+set transistors {
+    xamp.xsource         nmos 40   1    8  36.3    12.315  amp         vbn_csa     lower
+    xamp.xsourcelow      nmos 5    6    1  45.73   12.315  lower       vbn_csa     vss
+
+    xcomparator.xhold    nmos 0.3  0.13 1   1.155  19.625  middle      azb         vaz
+    xcomparator.xazout   nmos 0.5  0.13 1   2.385  19.725  middle      az          first
+    xcomparator.xaznode  nmos 0.5  0.13 1   3.615  19.725  node        az          middle
+    xcomparator.xdummy   nmos 0.25 0.13 1   4.875  19.61   node        azb         node
+    xcomparator.xin1     nmos 2    1    1   6.57   20.475  first       node        vss
+    xcomparator.xin2a    nmos 3    1    1   8.67   20.975  out         first       stack2
+    xcomparator.xin2b    nmos 3    1    1  10.77   20.975  stack2      first       stack1
+    xcomparator.xin2c    nmos 3    1    1  12.87   20.975  stack1      first       vss
+    xcomparator.xload1   pmos 1.5  2    1  16.77   20.225  first       vbp_cmp     vdda
+    xcomparator.xload2   pmos 1    2    1  19.87   19.975  out         vbp_cmp     vdda
+    xcomparator.xplatep  pmos 0.5  0.13 1  34.895  19.725  plate       armb        vth
+    xcomparator.xplaten  nmos 0.36 0.13 1  37.425  19.655  plate       armb        vss
+    xamp.xcal            nmos 0.3  0.13 1  44.065  19.625  inj_plate   inj         vcal
+    xamp.xground         nmos 0.3  0.13 1  45.295  19.625  inj_plate   inj_b       vss
+
+    xdriver.xsource      nmos 8    2    1  15.41   31.685  col         vbn_out     tail
+    xfollower.xdriver    nmos 16   2    2  38.65   31.685  vdda        amp         sf
+    xamp.xcopy           nmos 4    1    1  42.44   29.685  mirror      vbn_csa     copylow
+
+    xdriver.xarmp        pmos 1    0.13 1   1.435  41.685  driver_armb arm         vddd
+    xdriver.xnorpa       pmos 1    0.13 1   2.665  41.685  pullup      out         vddd
+    xdriver.xnorpb       pmos 1    0.13 1   3.895  41.685  gate        driver_armb pullup
+    xdriver.xarmn        nmos 0.15 4    1   8.39   41.265  driver_armb arm         vss
+    xdriver.xdelay       nmos 1    1    1  12.02   41.685  vss         driver_armb vss
+    xdriver.xnorna       nmos 0.36 0.13 1  13.685  41.365  gate        out         vss
+    xdriver.xnornb       nmos 0.36 0.13 1  14.915  41.365  gate        driver_armb vss
+    xdriver.xswitch      nmos 1    0.13 1  16.145  41.685  tail        gate        vss
+    xamp.xdiode          pmos 2    4    1  19.89   42.185  mirror      mirror      vdda
+    xamp.xlift           pmos 2    4    1  24.99   42.185  lift        mirror      vdda
+    xamp.xcascode        pmos 32   0.3  8  31.34   43.185  amp         vcasp       cascode
+    xamp.xinput          pmos 16   0.3  4  36.14   43.185  cascode     in          vdda
+    xamp.xfeedback       pmos 2    5    1  40.91   42.185  lift        vfb         in
+}
+
+# Devices whose one finger is too wide for its row lie along it. Never split such a finger instead:
+# narrower fingers of the same total width conduct less at these gate voltages than the
+# schematic's device and its bias replica.
+set lying {
+    xfollower.xsource    nmos 12   4    1   7.555  29.75   sf          vbn_sf      vss
+    xamp.xcopylow        nmos 0.5  6    1  44.755  30.75   copylow     vbn_csa     vss
+}
+
+set taps {
+    ptap 30.06 9.54 vss
+    ptap 0.18 19.2 vss    ntap 14.86 19.2 vdda   ntap 33.92 19.2 vth   ptap 36.45 19.2 vss
+    ptap 0.18 27.41 vss   ptap 35.55 27.41 vss
+    ntap 0.46 40.91 vddd  ptap 5.45 40.91 vss    ntap 27.9 40.91 vdda
+}
+
+set wells {
+    14.4  18.89 21.52 21.38
+    33.46 18.89 35.61 20.38
+    0     40.6   4.61 42.59
+    17.24 40.6  44.06 45.59
+}
+
+# Trim bits 4, 3 and 2 in row 0 and 1 and 0 in row 1, then the strobe inverters in row 2
+set cells {
+    trim_bit        0     0.3   {trim trim4 plate plate4}
+    trim_bit        14.94 0.3   {trim trim3 plate plate3}
+    trim_bit        29.88 0.3   {trim trim2 plate plate2}
+    trim_bit        0     9.54  {trim trim1 plate plate1}
+    trim_bit        14.94 9.54  {trim trim0 plate plate0}
+    inverter        23.32 19.2  {in arm out armb}
+    inverter        28.39 19.2  {in az out azb}
+    inverter_small  38.53 19.2  {in inj out inj_b}
+}
+
+foreach {name kind w l nf x y drain gate source} $transistors {
+    mos $name $kind $w $l $nf $x $y $drain $gate $source
+}
+foreach {name kind w l nf x y drain gate source} $lying {
+    mos $name $kind $w $l $nf $x $y $drain $gate $source 1
+}
+foreach {kind x y net} $taps {tap $kind $x $y $net}
+foreach {x1 y1 x2 y2} $wells {paint_box nwell $x1 $y1 $x2 $y2}
+foreach {name x y nets} $cells {place $name $x $y $nets}
+
+# Level-shift resistor: 10 strips of 16 um, 0.98 um apart, joined end to end by Metal1. The
+# first end leaves the top strip upwards and the last the bottom strip downwards.
+set strip [generated sg13g2::rppd w 0.500 l 16.000 guard 0 bar 0 vias 0 doports 0]
+set x 26.06
+set head 8.28
+for {set i 0} {$i < 10} {incr i} {
+    set y [expr {27.84 + (9 - $i) * 0.98}]
+    getcell $strip 90 child 0 0 parent [um $x] [um $y]
+    paint_centre m1 [expr {$x - $head}] $y 0.26 0.46
+    paint_centre m1 [expr {$x + $head}] $y 0.26 0.46
+    if {$i < 9} {
+        set joint [expr {$i % 2 ? $x - $head : $x + $head}]
+        paint_box m1 [expr {$joint - 0.13}] [expr {$y - 1.21}] [expr {$joint + 0.13}] [expr {$y + 0.23}]
+    }
+}
+terminal lift [expr {$x - $head}] 36.66 up
+terminal amp [expr {$x - $head}] 27.84 down
+
+# Metal2 tracks in the channels below and above each row, bottom first
+set tracks {
+    6.91   {vss 3.725 38.18  trim2 39.315 40.115}
+    7.33   {plate4 6.68 7.915  trim4 9.435 10.235  arm 12.15 42.32}
+    7.75   {vtrim 5.46 35.63}
+    8.17   {vddd 11.175 41.345}
+    8.59   {plate3 21.62 22.86  trim3 24.375 25.175  plate2 33.145 36.85}
+    9.19   {vbn_csa 31.325 45.875}
+
+    16.15  {vss 3.725 49.065}
+    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 11.175 26.405  amp 30.635 41.965}
+    16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  lower 32.015 42.685}
+    17.41  {arm 12.15 27.38}
+    18.01  {node 4.865 6.715}
+    18.43  {az 1.52 3.76}
+    18.85  {azb 1.01 5.02  first 8.525 13.015  vbp_cmp 16.625 20.015  armb 34.75 37.57
+            inj 43.665 44.465  inj_b 44.895 45.695}
+
+    23.1   {vss 0.035 45.695}
+    23.52  {az 1.52 32.5  vth 33.775 35.295  inj_b 41.92 45.44}
+    23.94  {azb 1.98 32.02  plate 32.67 37.315  inj_plate 43.665 45.935}
+    24.36  {middle 0.755 4.015  out 7.835 18.825  vddd 24.865 40.365  inj 42.38 44.21}
+    24.78  {vaz 1.01 1.81  node 3.215 5.305  stack2 9.215 10.225  stack1 11.315 12.325
+            vdda 14.715 28.045  vcal 43.92 44.72}
+    25.2   {first 2.495 15.725  armb 26.66 35.04}
+    25.62  {arm 19.24 27.43}
+    26.22  {vbn_csa 38.35 43.975}
+    26.64  {vbn_out 15.01 15.81  amp 17.635 39.985}
+    27.06  {vbn_sf 0.48 1.28  vss 7.505 44.995}
+
+    37.44  {vss 0.035 38.18  copylow 42.985 44.995}
+    37.86  {sf 7.505 38.795}
+    38.28  {col 13.82 14.62  tail 15.78 16.745  lift 17.635 22.395  vdda 27.755 41.175}
+    38.7   {mirror 24.845 41.895}
+    39.3   {gate 14.515 16.29}
+    39.72  {driver_armb 3.75 15.06  mirror 19.745 25.135}
+    40.14  {out 2.52 17.005  vfb 40.51 41.31}
+    40.56  {arm 1.29 19.53  vcasp 28.815 33.865  in 34.975 40.795}
+
+    45.94  {pullup 2.265 4.295  vss 5.305 38.18  in 40.505 43.745}
+    46.36  {vddd 0.315 25.63  amp 28.475 39.28}
+    46.78  {gate 3.495 14.805  tail 15.51 16.31  lift 22.105 38.365}
+    47.2   {driver_armb 1.035 6.665  vdda 21.935 36.965}
+    47.62  {mirror 17.555 25.135  cascode 29.155 37.645}
+}
+
+# Metal3 trunks. The node's keeps 1.5 um from every switching or signal trunk, and so does the
+# input's. The plate trunks rise from under the array's lowest rows to their plates' tracks.
+set trunks {
+    node         5.01   17.865 24.925
+    in          40.65   40.415 46.2
+    amp         39.135  16.425 46.505
+    sf          30.94    3.605 38.005
+    plate4       7.77    4.025 31.595
+    plate3      22.715   4.445 32.015
+    plate2      33.29    4.865 32.435
+    plate        32.815  8.695 29.445
+    plate1       8.245   9.115 29.865
+    plate0      23.19   16.845 20.055
+    inj_plate   45.79   23.795 46.2
+    vss         16.4     3.16  46.23
+    vss         38.035   6.765 46.085
+    vddd        25.485   8.025 46.505
+    vdda        27.9    24.635 47.345
+    vtrim       20.07    7.605 17.135
+    arm         19.385   7.185 40.705
+    az           1.665  18.285 23.665
+    azb          2.125  18.705 24.085
+    armb        34.895  18.705 25.345
+    inj         44.065  18.705 24.505
+    inj_b       45.295  18.705 23.665
+    first       10.77   18.705 25.345
+    out         16.86   24.215 40.285
+    vbn_csa     38.495   9.045 26.365
+    mirror      24.99   38.555 47.765
+    lift        22.25   38.135 46.925
+    tail        15.925  38.135 46.925
+    gate        14.66   39.155 46.925
+    driver_armb  6.52   39.575 47.345
+}
+
+wire $tracks $trunks
+
+# Unit array
+
+# Each cell of the 11 by 11 grid holds one 2 um by 2 um cap_cmim at a pitch of 3.41 um, its 3.2 um
+# Metal5 bottom plate 0.21 um from its neighbours' and its top plate under one TopMetal1 sheet, the
+# node. The grid is written top row first: a is CAC (sf), t is CTH (plate), 4 to 0 are the trim
+# weights, d a dummy tied to vss on both plates, and n the node's way down, which holds no unit.
+# Every group but CAC is mirrored through the centre, where weight 0 sits.
+set unit_map {
+    d d d d d d d d d d d
+    d a 3 a a 4 a 2 a 4 d
+    d 4 a 1 a t a 4 a a d
+    d a 4 a 2 a 4 a a 3 d
+    d d a 4 a 4 a a 3 a d
+    d n a a 3 0 3 a a a d
+    d d 3 a a 4 a 4 a a d
+    d 3 a a 4 a 2 a 4 a d
+    d a a 4 a t a 1 a 4 d
+    d 4 a 2 a 4 a a 3 a d
+    d d d d d d d d d d d
+}
+
+# Bottom plate nets, in the order of their Metal4 tracks under each row of the array
+set plates {a sf 4 plate4 3 plate3 2 plate2 t plate 1 plate1 0 plate0}
+
+proc centre {index} {
+    return [expr {1.6 + $index * 3.41}]
+}
+
+proc trunk_x {net} {
+    foreach {other x y1 y2} $::trunks {
+        if {$other eq $net} {return $x}
+    }
+    error "no trunk of $net"
+}
+
+puts "Drawing the unit array"
+
+# Place the units and gather each row's bottom plates by net
+set unit [capacitor 2]
+set index 0
+foreach label $unit_map {
+    set row [expr {10 - $index / 11}]
+    set column [expr {$index % 11}]
+    incr index
+    set x [centre $column]
+    set y [centre $row]
+    if {$label eq "n"} {
+        set drop [list $x $y]
+        continue
+    }
+    getcell $unit child 0 0 parent [um $x] [um $y]
+    identify xunit_${row}_$column
+    if {[dict exists $plates $label]} {dict lappend units [list $row [dict get $plates $label]] $x}
+}
+
+# Lay the node sheet over the inner units, cut back by 1.64 um (TM1.b) around the dummies above
+# and below the node's way down
+lassign $drop x y
+set low [centre 0]
+set high [centre 10]
+paint_box m6 [expr {[centre 1] - 0.82}] [expr {[centre 1] - 0.82}] [expr {[centre 9] + 0.82}] [expr {[centre 9] + 0.82}]
+box values [um [expr {$x - 0.82}]] [um [expr {$y - 3.41 - 2.46}]] [um [expr {$x + 2.46}]] [um [expr {$y + 3.41 + 2.46}]]
+erase m6
+paint_box m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 2.66}] [expr {$y + 0.82}]
+
+# Join the ring's top plates and its bottom plates, tie them together at the middle of each side,
+# and join the two inner dummies to the ring
+foreach {x1 y1 x2 y2} [list $low $low $high $low  $low $high $high $high  $low $low $low $high  $high $low $high $high] {
+    paint_box m6 [expr {$x1 - 0.82}] [expr {$y1 - 0.82}] [expr {$x2 + 0.82}] [expr {$y2 + 0.82}]
+    paint_box m5 [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}]
+}
+foreach dummy [list [expr {$y - 3.41}] [expr {$y + 3.41}]] {
+    paint_box m6 $low [expr {$dummy - 0.82}] $x [expr {$dummy + 0.82}]
+    paint_box m5 $low [expr {$dummy - 1.6}] $x [expr {$dummy + 1.6}]
+}
+set middle [expr {[centre 5] + 1.705}]
+foreach {x1 y1} [list $middle $low  $middle $high  $low $middle  $high $middle] {
+    paint_centre via5 $x1 $y1 0.62 0.62
+}
+
+# Bring the node down on a Metal5 island in its own cell of the grid
+paint_centre m5 $x $y 1.2 1.2
+paint_centre via5 $x $y 0.62 0.62
+plate_down $x $y
+
+# Take each row's bottom plates down by Via4 to one Metal4 track for each net, which meets the
+# net's trunk. Tracks sit 0.42 um apart around the row's centre, in the order of plates.
+dict for {key xs} $units {
+    lassign $key row net
+    set slot [expr {[lsearch -exact $plates $net] / 2}]
+    set y [expr {[centre $row] + ($slot - 3) * 0.42}]
+    set trunk [trunk_x $net]
+    set ends [concat $xs $trunk]
+    paint_box m4 [expr {[tcl::mathfunc::min {*}$ends] - 0.145}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.145}] [expr {$y + 0.1}]
+    foreach x $xs {via m4 $x $y 0}
+    via m3 $trunk $y
+}
+
+# Shield the gaps between rows of plates with Metal4 on vss, so that the node sheet sees vss there
+# rather than the wiring below, and tie the ring to vss
+for {set row 0} {$row < 10} {incr row} {
+    set y [expr {[centre $row] + 1.705}]
+    paint_box m4 0 [expr {$y - 0.1}] 37.3 [expr {$y + 0.1}]
+    via m3 16.4 $y
+}
+plate_down 16.4 $high
+
+# Front end capacitors
+
+puts "Drawing the front end's capacitors"
+
+# CF and Cinj stand side by side along the top, 1.4 um apart so that their top plates keep TM1.b,
+# with their bottom plates joined as the input. The load hangs under them, its top plate joined
+# to CF's as the amplifier output, which leaves below the load. The input's trunk comes down under
+# the load's vss plate.
+getcell [capacitor 6] child 0 0 parent 41.110 40.380
+identify xload
+getcell [capacitor 2.53] child 0 0 parent 39.375 46.055
+identify xcf
+getcell [capacitor 2.53] child 0 0 parent 43.305 46.055
+identify xcinj
+paint_box m5 39.375 44.19 43.305 47.92
+paint_box m6 38.555 40.38 40.195 46.055
+paint_box m6 38.315 35.53 39.955 40.38
+top_down 39.135 36.16
+paint_box m6 43.305 45.235 46.42 46.875
+top_down 45.79 46.055
+plate_down 40.65 46.055
+plate_down 38.035 40.38
+
+# Ports, in the schematic's order, each on metal that the core paints itself
+set ports {
+    in      m3 40.65  43.31
+    col     m2 14.22  38.28
+    az      m3  1.665 20.975
+    arm     m3 19.385 23.945
+    inj     m3 44.065 21.605
+    trim4   m2  9.835  7.33
+    trim3   m2 24.775  8.59
+    trim2   m2 39.715  6.91
+    trim1   m2  9.835 16.57
+    trim0   m2 24.775 16.99
+    vcal    m2 44.32  24.78
+    vth     m2 34.535 23.52
+    vtrim   m3 20.07  12.37
+    vaz     m2  1.41  24.78
+    vfb     m2 40.91  40.14
+    vcasp   m2 31.34  40.56
+    vbn_csa m3 38.495 17.705
+    vbn_sf  m2  0.88  27.06
+    vbp_cmp m2 18.32  18.85
+    vbn_out m2 15.41  26.64
+    vdda    m3 27.9   35.99
+    vddd    m3 25.485 27.265
+    vss     m3 16.4   26.425
+    amp     m3 39.135 31.465
+    sf      m3 30.94  20.805
+    node    m3  5.01  21.395
+    first   m3 10.77  22.025
+    middle  m2  2.385 24.36
+}
+set index 0
+foreach {name layer x y} $ports {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make [incr index]
+}
 
 # Write the cells and the GDS into the build folder
 cellname delete generator_scratch

@@ -25,7 +25,7 @@ xlarge in 0 charge q=25000 t0=7u
 
 * Front end loaded by the comparator input
 xamp in out inj vcal vfb vcasp vbn_csa vdda vddd 0 charge_amp
-xfollower out follow vbn_sf vdda 0 follower
+xfollower out follow vfb vbn_sf vdda 0 follower
 xcac follow node cap_cmim w=2u l=2u m=45
 xnode node 0 cap_cmim w=2u l=2u m=34
 rnode node 0 1g

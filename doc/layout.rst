@@ -75,9 +75,10 @@ Coordinates are in um from the core's lower left corner.
      - 27.41 to 37.09
      - follower sink, driver sink, level-shift resistor (x 17.45 to 34.67), follower, source copy
    * - Row 4
-     - 0 to 44.06
+     - 0 to 46.84
      - 40.91 to 45.59
-     - driver logic and switch, level-shift mirror, cascode, input and feedback devices (x from 28)
+     - driver logic and switch, level-shift mirror, cascode, input and feedback devices (x from 28),
+       the follower's output clamp (x from 44.8)
 
 The charge amplifier's input and feedback devices sit in row 4, above the unit array (which ends at
 y = 37.30) and partly under the load's vss plate, so no plate track of the array passes over them

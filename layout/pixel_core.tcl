@@ -350,6 +350,8 @@ set transistors {
     xamp.xcascode        pmos 32   0.3  8  31.34   43.185  amp         vcasp       cascode
     xamp.xinput          pmos 16   0.3  4  36.14   43.185  cascode     in          vdda
     xamp.xfeedback       pmos 2    5    1  40.91   42.185  lift        vfb         in
+    xfollower.xclampupper nmos 0.3 0.13 1  45.2    41.335  vdda        vfb         clamp
+    xfollower.xclamplower nmos 0.3 0.13 1  46.43   41.335  clamp       vfb         sf
 }
 
 # Devices whose one finger is too wide for its row lie along it. Never split such a finger instead:
@@ -445,18 +447,18 @@ set tracks {
     27.06  {vbn_sf 0.48 1.28  vss 7.505 44.995}
 
     37.44  {vss 0.035 38.18  copylow 42.985 44.995}
-    37.86  {sf 7.505 38.795}
+    37.86  {sf 7.505 48.945}
     38.28  {col 13.82 14.62  tail 15.78 16.745  lift 17.635 22.395  vdda 27.755 41.175}
     38.7   {mirror 24.845 41.895}
     39.3   {gate 14.515 16.29}
     39.72  {driver_armb 3.75 15.06  mirror 19.745 25.135}
-    40.14  {out 2.52 17.005  vfb 40.51 41.31}
+    40.14  {out 2.52 17.005  vfb 40.51 46.575}
     40.56  {arm 1.29 19.53  vcasp 28.815 33.865  in 34.975 40.795}
 
-    45.94  {pullup 2.265 4.295  vss 5.305 38.18  in 40.505 43.745}
-    46.36  {vddd 0.315 25.63  amp 28.475 39.28}
+    45.94  {pullup 2.265 4.295  vss 5.305 38.18  in 40.505 43.745  clamp 45.31 46.32}
+    46.36  {vddd 0.315 25.63  amp 28.475 39.28  sf 46.54 48.945}
     46.78  {gate 3.495 14.805  tail 15.51 16.31  lift 22.105 38.365}
-    47.2   {driver_armb 1.035 6.665  vdda 21.935 36.965}
+    47.2   {driver_armb 1.035 6.665  vdda 21.935 45.09}
     47.62  {mirror 17.555 25.135  cascode 29.155 37.645}
 }
 
@@ -467,6 +469,7 @@ set trunks {
     in          40.65   40.415 46.2
     amp         39.135  16.425 46.505
     sf          30.94    3.605 38.005
+    sf          48.8    37.715 46.505
     plate4       7.77    4.025 31.595
     plate3      22.715   4.445 32.015
     plate2      33.29    4.865 32.435

@@ -12,8 +12,8 @@ bfb vfb vss i = 96n * min(1, max(0, v(vdda, vss) / 0.5))
 * Current source replicas
 * The source and follower lines are column masters of 8 and 4 units at as many times the pixel's
 * current, so that their own noise on the line is that much below a single unit's.
-xcsa vbn_csa vbn_csa csa_lower vss sg13_lv_nmos w=40u l=1u ng=8 m=8
-xcsalow csa_lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u m=8
+xcsa vbn_csa vbn_csa csa_lower vss sg13_lv_nmos w=40u l=1u ng=10 m=8
+xcsalow csa_lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u ng=10 m=8
 xsf vbn_sf vbn_sf vss vss sg13_lv_nmos w=12u l=4u m=4
 
 * Cascode bias

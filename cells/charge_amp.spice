@@ -4,8 +4,8 @@
 * Cascoded inverter
 xinput cascode in vdda vdda sg13_lv_pmos w=16u l=0.3u ng=4 $ 11 uA in weak inversion for gm, short L for a small gate and a higher threshold
 xcascode out vcasp cascode vdda sg13_lv_pmos w=32u l=0.3u ng=8 $ weak inversion for the least Vdsat
-xsource out vbn_csa lower vss sg13_lv_nmos w=40u l=1u ng=8 $ upper device of a composite source
-xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u $ 12 uA, long L for low gm, runs at the edge of saturation
+xsource out vbn_csa lower vss sg13_lv_nmos w=40u l=1u ng=10 $ upper device of a composite source, ten fingers of the copy's width
+xsourcelow lower vbn_csa vss vss sg13_lv_nmos w=5u l=6u ng=10 $ 12 uA, long L for low gm, in triode by 18 to 29 mV over the corners
 xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noise bandwidth
 
 * Feedback, returned from 0.1 V above the output
@@ -13,8 +13,8 @@ xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noi
 * the input. Without it the input and the cascode share only the input's Vsg, which is too little
 * for both at fast_hot. The current is copied from the source's bias line rather than from any
 * signal branch, so that no step of the follower or comparator reaches the output through it.
-xcopy mirror vbn_csa copylow vss sg13_lv_nmos w=4u l=1u $ a tenth of the composite source, 1.2 uA
-xcopylow copylow vbn_csa vss vss sg13_lv_nmos w=0.5u l=6u
+xcopy mirror vbn_csa copylow vss sg13_lv_nmos w=4u l=1u $ one finger of the composite source's ten, 1.20 to 1.21 uA over the corners
+xcopylow copylow vbn_csa vss vss sg13_lv_nmos w=0.5u l=6u $ one finger of xsourcelow's ten
 xdiode mirror mirror vdda vdda sg13_lv_pmos w=2u l=4u $ long L for low gm
 xlift lift mirror vdda vdda sg13_lv_pmos w=2u l=4u $ saturated by the input's Vsg
 xshift lift out vss rppd w=0.5u l=160u $ 83 kOhm, rppd for its small spread and drift

@@ -760,3 +760,17 @@ hit line high in 501 samples after it, because the threshold drifted to zero aga
 auto-zero, inside the 10 us that the bench watches. The logic was right and the case was not. The
 case now starts at 150 e with a hold of 20 us, so the line sticks 15 us after each auto-zero, and
 the model's pixels stick about 190 to 200 us after theirs.
+
+Shift current's copy unlike its source
+--------------------------------------
+
+The copy that feeds the level shift was drawn as one 4 um finger over a lying 0.5 um finger, while
+the composite source it copies had eight 5 um fingers over one standing 5 um finger 16 um away. A
+narrow finger of the kit's NMOS conducts less than its share of a wide one, so the copy was not a
+tenth of the source. An operating point of the front end's schematic with its bias replica, at the
+five corners and at 0 and 1.2 nA (a deck that is not kept), gave the copy 0.91 to 1.20 uA and left
+the source's lower device in triode by 16 to 47 mV. The source is now ten 4 um fingers over ten
+0.5 um fingers, and its bias replica the same, so the copy is exactly one finger of each. The same
+run gives the copy 1.20 to 1.21 uA and the lower device 18 to 29 mV in triode. In the layout the copy
+stands between the two halves of the source's upper device in row 1, and its lower finger stands in
+the middle of the lower device's column, so that both share one centroid.

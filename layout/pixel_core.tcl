@@ -159,9 +159,20 @@ proc tap {kind x y net} {
 # Wiring
 
 # Tracks are Metal2 runs at a height y, given as {y {net x1 x2 ...}}. Each queued terminal goes
-# straight up or down on Metal1 (Metal3 from a subcell) to the nearest track of its net, and each
-# Metal3 trunk {net x y1 y2} takes a Via2 wherever it crosses a track of its own net.
-proc wire {tracks trunks} {
+# straight up or down on Metal1 (Metal3 from a subcell) to the nearest track of its net. Each
+# Metal3 trunk {net x y1 y2} takes a Via2 wherever it crosses a track of its own net, and each
+# vertical Metal1 strap a Via1.
+proc crossings {tracks net x y1 y2} {
+    set found {}
+    foreach {ty runs} $tracks {
+        foreach {other x1 x2} $runs {
+            if {$other eq $net && $x >= $x1 && $x <= $x2 && $ty >= $y1 && $ty <= $y2} {lappend found $ty}
+        }
+    }
+    return $found
+}
+
+proc wire {tracks trunks {straps {}}} {
     foreach {y runs} $tracks {
         foreach {net x1 x2} $runs {paint_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]}
     }
@@ -186,11 +197,11 @@ proc wire {tracks trunks} {
     }
     foreach {net x y1 y2} $trunks {
         paint_box m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-        foreach {ty runs} $tracks {
-            foreach {other x1 x2} $runs {
-                if {$other eq $net && $x >= $x1 && $x <= $x2 && $ty >= $y1 && $ty <= $y2} {via m2 $x $ty 0}
-            }
-        }
+        foreach ty [crossings $tracks $net $x $y1 $y2] {via m2 $x $ty 0}
+    }
+    foreach {net x y1 y2} $straps {
+        paint_box m1 [expr {$x - 0.12}] $y1 [expr {$x + 0.12}] $y2
+        foreach ty [crossings $tracks $net $x $y1 $y2] {via m1 $x $ty}
     }
     set ::terminals {}
 }
@@ -315,8 +326,9 @@ set terminals {}
 # inj_b, lower, copylow, mirror, lift and cascode in the charge amplifier, tail, gate, pullup and
 # driver_armb in the driver.
 set transistors {
-    xamp.xsource         nmos 40   1    8  36.3    12.315  amp         vbn_csa     lower
-    xamp.xsourcelow      nmos 5    6    1  45.73   12.315  lower       vbn_csa     vss
+    xamp.xsource.a       nmos 20   1    5  34.23   11.815  amp         vbn_csa     lower
+    xamp.xcopy           nmos 4    1    1  39.09   11.815  mirror      vbn_csa     copylow
+    xamp.xsource.b       nmos 20   1    5  43.95   11.815  amp         vbn_csa     lower
 
     xcomparator.xhold    nmos 0.3  0.13 1   1.155  19.625  middle      azb         vaz
     xcomparator.xazout   nmos 0.5  0.13 1   2.385  19.725  middle      az          first
@@ -335,7 +347,6 @@ set transistors {
 
     xdriver.xsource      nmos 8    2    1  15.41   31.685  col         vbn_out     tail
     xfollower.xdriver    nmos 16   2    2  38.65   31.685  vdda        amp         sf
-    xamp.xcopy           nmos 4    1    1  42.44   29.685  mirror      vbn_csa     copylow
 
     xdriver.xarmp        pmos 1    0.13 1   1.435  41.685  driver_armb arm         vddd
     xdriver.xnorpa       pmos 1    0.13 1   2.665  41.685  pullup      out         vddd
@@ -359,7 +370,6 @@ set transistors {
 # schematic's device and its bias replica.
 set lying {
     xfollower.xsource    nmos 12   4    1   7.555  29.75   sf          vbn_sf      vss
-    xamp.xcopylow        nmos 0.5  6    1  44.755  30.75   copylow     vbn_csa     vss
 }
 
 set taps {
@@ -394,6 +404,20 @@ foreach {name kind w l nf x y drain gate source} $transistors {
 foreach {name kind w l nf x y drain gate source} $lying {
     mos $name $kind $w $l $nf $x $y $drain $gate $source 1
 }
+
+# The lower devices of the composite source and of its copy are single 0.5 um fingers, too long
+# for any row. They stand in one column at x 45.3 um from y 25.73 um, 1.26 um apart, the copy in
+# the middle, and the straps below join their contacts and gates.
+set column {xamp.xsourcelow 5 xamp.xcopylow 1 xamp.xsourcelow 5}
+set finger [lindex [generate nmos 0.5 6 1] 0]
+set index 0
+foreach {name count} $column {
+    for {set i 0} {$i < $count} {incr i} {
+        getcell $finger child 0 0 parent 45.300 [um [expr {25.73 + 1.26 * $index}]]
+        identify [string map {. _} $name]_$index
+        incr index
+    }
+}
 foreach {kind x y net} $taps {tap $kind $x $y $net}
 foreach {x1 y1 x2 y2} $wells {paint_box nwell $x1 $y1 $x2 $y2}
 foreach {name x y nets} $cells {place $name $x $y $nets}
@@ -423,12 +447,12 @@ set tracks {
     7.75   {vtrim 5.46 35.63}
     8.17   {vddd 11.175 41.345}
     8.59   {plate3 21.62 22.86  trim3 24.375 25.175  plate2 33.145 36.85}
-    9.19   {vbn_csa 31.325 45.875}
+    9.19   {vbn_csa 31.325 46.855}
 
-    16.15  {vss 3.725 49.065}
-    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 11.175 26.405  amp 30.635 41.965}
-    16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  lower 32.015 42.685}
-    17.41  {arm 12.15 27.38}
+    16.15  {vss 3.725 30.205  copylow 39.635 48.365}
+    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 11.175 26.405  amp 30.635 46.165}
+    16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  lower 32.015 47.905}
+    17.41  {arm 12.15 27.38  mirror 38.255 47.445}
     18.01  {node 4.865 6.715}
     18.43  {az 1.52 3.76}
     18.85  {azb 1.01 5.02  first 8.525 13.015  vbp_cmp 16.625 20.015  armb 34.75 37.57
@@ -442,14 +466,17 @@ set tracks {
             vdda 14.715 28.045  vcal 43.92 44.72}
     25.2   {first 2.495 15.725  armb 26.66 35.04}
     25.62  {arm 19.24 27.43}
-    26.22  {vbn_csa 38.35 43.975}
+    26.22  {vbn_csa 38.35 45.445}
     26.64  {vbn_out 15.01 15.81  amp 17.635 39.985}
-    27.06  {vbn_sf 0.48 1.28  vss 7.505 44.995}
+    27.06  {vbn_sf 0.48 1.28  vss 7.505 42.165}
+    28.345 {lower 47.615 48.725}
+    32.125 {copylow 47.925 48.725}
+    35.905 {lower 47.615 48.725}
 
-    37.44  {vss 0.035 38.18  copylow 42.985 44.995}
+    37.44  {vss 0.035 38.18}
     37.86  {sf 7.505 48.945}
     38.28  {col 13.82 14.62  tail 15.78 16.745  lift 17.635 22.395  vdda 27.755 41.175}
-    38.7   {mirror 24.845 41.895}
+    38.7   {mirror 24.845 47.445}
     39.3   {gate 14.515 16.29}
     39.72  {driver_armb 3.75 15.06  mirror 19.745 25.135}
     40.14  {out 2.52 17.005  vfb 40.51 46.575}
@@ -492,13 +519,26 @@ set trunks {
     out         16.86   24.215 40.285
     vbn_csa     38.495   9.045 26.365
     mirror      24.99   38.555 47.765
+    mirror      47.3    17.265 38.845
+    lower       47.76   16.845 36.05
+    copylow     48.22   16.005 32.27
     lift        22.25   38.135 46.925
     tail        15.925  38.135 46.925
     gate        14.66   39.155 46.925
     driver_armb  6.52   39.575 47.345
 }
 
-wire $tracks $trunks
+# Metal1 straps of the column: sources on the left, gates in the middle, and the drains of the
+# copy and of the two halves of its master on the right
+set straps {
+    vss      42.02  25.645 38.605
+    vbn_csa  45.3   25.275 38.035
+    lower    48.58  25.645 30.865
+    copylow  48.58  31.945 32.305
+    lower    48.58  33.205 38.605
+}
+
+wire $tracks $trunks $straps
 
 # Unit array
 

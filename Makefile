@@ -38,12 +38,13 @@ $(BUILD)/trim_reset_tb.vvp: tb/trim_reset_tb.sv rtl/trim_search.sv | $(BUILD)
 # Pixel core drawn in Magic from the kit's generators
 layout: $(BUILD)/layout/pixel_core.gds
 
-$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/extblock.py
+$(BUILD)/layout/pixel_core.gds: layout/pixel_core.tcl layout/extblock.py layout/nofill.py
 	rm -rf $(BUILD)/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/pixel_core.tcl </dev/null
 	test -s $@
 	$(KLAYOUT) -b -r layout/extblock.py -rd gds=$@ || (rm -f $@; false)
+	$(KLAYOUT) -b -r layout/nofill.py -rd gds=$@ || (rm -f $@; false)
 
 # Picture of the drawn core for the documents, by KLayout's Python module
 picture: doc/pixel_core.png

@@ -774,3 +774,14 @@ the source's lower device in triode by 16 to 47 mV. The source is now ten 4 um f
 run gives the copy 1.20 to 1.21 uA and the lower device 18 to 29 mV in triode. In the layout the copy
 stands between the two halves of the source's upper device in row 1, and its lower finger stands in
 the middle of the lower device's column, so that both share one centroid.
+
+Activ nofill breaks the extraction
+----------------------------------
+
+The first fill exclusion drew the kit's nofill datatype (23) of Activ, GatPoly, every metal and both
+top metals over the unit array and the amplifier input. DRC passed, and LVS failed with no rppd and
+62 NMOS and 37 PMOS in the layout against 58 and 34 (``signoff run signoff/pixel_core.toml --only
+drc,lvs``). Magic reads Activ's nofill as an obstruction on its active plane wherever no diffusion
+lies, which cut the resistor's body and split devices in the extraction that LVS compares. The
+same run with GatPoly's nofill alone passed. ``layout/nofill.py`` now leaves Activ out, so chip fill
+may still place diffusion squares under the two areas, below every metal level.

@@ -1,0 +1,80 @@
+"""Tests of the fill exclusion step on a small layout"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "nofill.py"
+
+WRITER = """
+import pya
+layout = pya.Layout()
+layout.dbu = 0.005
+for name in NAMES:
+    top = layout.create_cell(name)
+    top.shapes(layout.layer(8, 0)).insert(pya.DBox(0, 0, 50, 48))
+layout.write(path)
+"""
+
+READER = """
+import pya
+layout = pya.Layout()
+layout.read(path)
+top = layout.top_cells()[0]
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        box = shape.dbbox()
+        print(f"box {info.layer} {info.datatype} {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
+"""
+
+
+def klayout(tmp_path, name, text, **values):
+    program = shutil.which("klayout")
+    assert program, "KLayout is not installed"
+    script = tmp_path / name
+    script.write_text(text)
+    command = [program, "-b", "-r", str(script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def boxes(tmp_path, names=("pixel_core",)):
+    gds = tmp_path / "test.gds"
+    written = klayout(tmp_path, "writer.py", f"NAMES = {list(names)!r}\n" + WRITER, path=gds)
+    assert written.returncode == 0, written.stderr
+    added = klayout(tmp_path, "nofill.py", SCRIPT.read_text(), gds=gds)
+    read = klayout(tmp_path, "reader.py", READER, path=gds)
+    assert read.returncode == 0, read.stderr
+    found = [line.split()[1:] for line in read.stdout.splitlines() if line.startswith("box ")]
+    return added, [(int(a), int(b), *map(float, rest)) for a, b, *rest in found]
+
+
+def test_both_areas_on_every_fill_layer_but_activ(tmp_path):
+    added, found = boxes(tmp_path)
+    assert added.returncode == 0, added.stdout + added.stderr
+    nofill = sorted(box for box in found if box[1] == 23)
+    layers = sorted({box[0] for box in nofill})
+    assert layers == [5, 8, 10, 30, 50, 67, 126, 134]
+    for layer in layers:
+        areas = sorted(box[2:] for box in nofill if box[0] == layer)
+        assert areas == [pytest.approx((0.0, 0.0, 37.3, 37.3)), pytest.approx((34.3, 40.0, 46.5, 47.92))]
+
+
+def test_drawn_shapes_stay(tmp_path):
+    _, found = boxes(tmp_path)
+    assert (8, 0, 0.0, 0.0, 50.0, 48.0) in found
+
+
+def test_two_top_cells_fail(tmp_path):
+    added, _ = boxes(tmp_path, names=("one", "two"))
+    assert added.returncode != 0
+
+
+def test_a_missing_layout_fails(tmp_path):
+    result = klayout(tmp_path, "nofill.py", SCRIPT.read_text(), gds=tmp_path / "none.gds")
+    assert result.returncode != 0

@@ -775,13 +775,20 @@ run gives the copy 1.20 to 1.21 uA and the lower device 18 to 29 mV in triode. I
 stands between the two halves of the source's upper device in row 1, and its lower finger stands in
 the middle of the lower device's column, so that both share one centroid.
 
-Activ nofill breaks the extraction
+Nofill datatypes in the extraction
 ----------------------------------
 
 The first fill exclusion drew the kit's nofill datatype (23) of Activ, GatPoly, every metal and both
 top metals over the unit array and the amplifier input. DRC passed, and LVS failed with no rppd and
 62 NMOS and 37 PMOS in the layout against 58 and 34 (``signoff run signoff/pixel_core.toml --only
-drc,lvs``). Magic reads Activ's nofill as an obstruction on its active plane wherever no diffusion
-lies, which cut the resistor's body and split devices in the extraction that LVS compares. The
-same run with GatPoly's nofill alone passed. ``layout/nofill.py`` now leaves Activ out, so chip fill
-may still place diffusion squares under the two areas, below every metal level.
+drc,lvs``). Without Activ's nofill LVS passed, but ``signoff extract signoff/pixel_core.toml
+pixel_core`` then gave the node 1.5 fF to vss instead of 14.1 fF and 22 aF to the inverse of az
+instead of 326 aF. Magic reads each nofill datatype as an obstruction on its own plane wherever no
+shape of that layer lies. On the active plane that cut the resistor's body and split devices, and on
+the metal planes it took the place of the space beside the wires, so their coupling went missing
+(Metal4's nofill alone took the node's coupling to arm from 107 aF to 65 aF, and GatPoly's moved
+the couplings by up to 3 %). ``layout/nofill.py`` now draws the kit's NoMetFiller layer instead,
+which every metal and top metal filler of the kit respects and which Magic puts on a plane that it
+does not extract. The extraction is then the same as without it. Activ and GatPoly fill are not
+excluded, so the fillers may still place diffusion and poly squares under the two areas, below
+every metal level.

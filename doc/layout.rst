@@ -22,12 +22,13 @@ array's map as a grid of letters, the front end's capacitors and the port labels
 from ``cells/``, so a change of the schematic needs the matching edit in the script, and LVS
 tells you when the two disagree.
 
-Magic writes no nofill layer either, so ``make layout`` then runs ``layout/nofill.py``, which draws
-the kit's nofill datatype over the unit array (0 to 37.3 um in x and y) and over the amplifier input
-(x 34.3 to 46.5 um, y 40.0 to 47.92 um, with CF, Cinj, the input and feedback devices and the
-input's wiring), on GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2. Chip fill then stays away
-from ``in`` and the comparator node. Activ's nofill is not drawn, because Magic reads it as an
-obstruction that breaks the extraction LVS compares (see the design notes).
+Magic writes no fill exclusion either, so ``make layout`` then runs ``layout/nofill.py``, which
+draws the kit's NoMetFiller layer (160/0) over the unit array (0 to 37.3 um in x and y) and over the
+amplifier input (x 34.3 to 46.5 um, y 40.0 to 47.92 um, with CF, Cinj, the input and feedback
+devices and the input's wiring). The kit's fillers place no metal or top metal fill there, so no
+unextracted fill lands beside ``in`` or the comparator node. The per-layer nofill datatypes are not
+drawn, because Magic's extraction reads them as obstructions and loses devices and wiring
+capacitance (see the design notes), so Activ and GatPoly fill may still land under the two areas.
 
 Magic writes the ``rppd`` resistor without its EXTBlock layer, and without that layer the poly is
 no resistor to the kit's rules or to LVS. ``make layout`` therefore runs ``layout/extblock.py`` in

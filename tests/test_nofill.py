@@ -54,15 +54,13 @@ def boxes(tmp_path, names=("pixel_core",)):
     return added, [(int(a), int(b), *map(float, rest)) for a, b, *rest in found]
 
 
-def test_both_areas_on_every_fill_layer_but_activ(tmp_path):
+def test_both_areas_on_nometfiller_only(tmp_path):
     added, found = boxes(tmp_path)
     assert added.returncode == 0, added.stdout + added.stderr
-    nofill = sorted(box for box in found if box[1] == 23)
-    layers = sorted({box[0] for box in nofill})
-    assert layers == [5, 8, 10, 30, 50, 67, 126, 134]
-    for layer in layers:
-        areas = sorted(box[2:] for box in nofill if box[0] == layer)
-        assert areas == [pytest.approx((0.0, 0.0, 37.3, 37.3)), pytest.approx((34.3, 40.0, 46.5, 47.92))]
+    drawn = sorted(box for box in found if box[:2] != (8, 0))
+    assert [box[:2] for box in drawn] == [(160, 0), (160, 0)]
+    assert [box[2:] for box in drawn] == [pytest.approx((0.0, 0.0, 37.3, 37.3)),
+                                          pytest.approx((34.3, 40.0, 46.5, 47.92))]
 
 
 def test_drawn_shapes_stay(tmp_path):

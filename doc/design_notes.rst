@@ -792,3 +792,22 @@ which every metal and top metal filler of the kit respects and which Magic puts 
 does not extract. The extraction is then the same as without it. Activ and GatPoly fill are not
 excluded, so the fillers may still place diffusion and poly squares under the two areas, below
 every metal level.
+
+Comparator node coupled to the strobes
+--------------------------------------
+
+The extracted core gave the comparator node 326 aF to the inverse of az, 107 aF to arm and 92 aF
+to az (``benches/coupling.py`` on the netlist of ``signoff extract signoff/pixel_core.toml
+pixel_core``), while a strobe's swing through about 178 aF moves the node as far as one trim step.
+Removing one piece of wiring at a time from a copy of the layout and extracting again showed where
+it came from. The node's stubs and trunk crossed the az and azb tracks above stage 1, the node
+came down from the array right over the azb track that feeds the T-switch, the az and azb trunks
+stood within Magic's 8 um fringe reach of the node's stubs with nothing between, and the trunk of
+arm in two trim bits ran under the gap between two columns of plates, which had no shield. The
+node's track above stage 1 is now the lowest of its channel, with vss on the level above it, so
+no stub or trunk of the node reaches the strobe tracks. The node comes down at the right edge of
+its cell, over stage 1's input, with Metal4 on vss under the rest of the cell. The az and azb
+trunks moved to the core's left edge behind a Metal3 trunk on vss, Metal4 on vss now runs under
+the column gaps as well as the row gaps wherever no plate track crosses, and the trim bit's arm
+trunk moved under a plate. The same bench gives 69 aF to the inverse of az, 68 aF to arm and 20 aF
+to az, and at most 14 aF to any trim bit's enable or disable line.

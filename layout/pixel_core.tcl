@@ -272,9 +272,9 @@ subcell trim_bit 6.26 {
     vtrim    5.605  5.815  6.26
     plate    6.825  5.395  6.26
     vss      3.87   4.975  6.26
-    vddd    11.32   4.975  6.26
+    vddd    10.7    4.975  6.26
     trim     9.835  1.835  6.26
-    arm     12.295  0.995  6.26
+    arm     11.58   0.995  6.26
     trimb    9.355  1.415  4.845
     enable   6.075  0.575  4.005
     disable  7.305  0.155  4.425
@@ -443,29 +443,29 @@ terminal amp [expr {$x - $head}] 27.84 down
 # Metal2 tracks in the channels below and above each row, bottom first
 set tracks {
     6.91   {vss 3.725 38.18  trim2 39.315 40.115}
-    7.33   {plate4 6.68 7.915  trim4 9.435 10.235  arm 12.15 42.32}
+    7.33   {plate4 6.68 7.915  trim4 9.435 10.235  arm 11.435 41.605}
     7.75   {vtrim 5.46 35.63}
-    8.17   {vddd 11.175 41.345}
+    8.17   {vddd 10.555 40.725}
     8.59   {plate3 21.62 22.86  trim3 24.375 25.175  plate2 33.145 36.85}
     9.19   {vbn_csa 31.325 46.855}
 
     16.15  {vss 3.725 30.205  copylow 39.635 48.365}
-    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 11.175 26.405  amp 30.635 46.165}
+    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 10.555 25.785  amp 30.635 46.165}
     16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  lower 32.015 47.905}
-    17.41  {arm 12.15 27.38  mirror 38.255 47.445}
-    18.01  {node 4.865 6.715}
-    18.43  {az 1.52 3.76}
-    18.85  {azb 1.01 5.02  first 8.525 13.015  vbp_cmp 16.625 20.015  armb 34.75 37.57
+    17.41  {arm 11.435 26.665  mirror 38.255 47.445}
+    18.01  {azb 0.715 5.02  node 5.98 6.78}
+    18.43  {az 0.255 3.76}
+    18.85  {vss 0.8 5.2  first 8.525 13.015  vbp_cmp 16.625 20.015  armb 34.75 37.57
             inj 43.665 44.465  inj_b 44.895 45.695}
 
-    23.1   {vss 0.035 45.695}
-    23.52  {az 1.52 32.5  vth 33.775 35.295  inj_b 41.92 45.44}
-    23.94  {azb 1.98 32.02  plate 32.67 37.315  inj_plate 43.665 45.935}
-    24.36  {middle 0.755 4.015  out 7.835 18.825  vddd 24.865 40.365  inj 42.38 44.21}
-    24.78  {vaz 1.01 1.81  node 3.215 5.305  stack2 9.215 10.225  stack1 11.315 12.325
-            vdda 14.715 28.045  vcal 43.92 44.72}
-    25.2   {first 2.495 15.725  armb 26.66 35.04}
-    25.62  {arm 19.24 27.43}
+    23.1   {vaz 1.01 1.81  node 3.215 6.335  out 7.835 18.825  vddd 24.865 40.365  vcal 43.92 44.72}
+    23.52  {vss 0.035 45.695}
+    23.94  {middle 0.755 4.015  stack2 9.215 10.225  stack1 11.315 12.325  arm 19.24 27.43
+            inj_b 41.92 45.44}
+    24.36  {first 2.495 15.725  armb 26.66 35.04  inj 42.38 44.21}
+    24.78  {vdda 2.3 28.045  inj_plate 43.665 45.935}
+    25.2   {az 0.255 32.5  vth 33.775 35.295}
+    25.62  {azb 0.715 32.02  plate 32.67 37.315}
     26.22  {vbn_csa 38.35 45.445}
     26.64  {vbn_out 15.01 15.81  amp 17.635 39.985}
     27.06  {vbn_sf 0.48 1.28  vss 7.505 42.165}
@@ -492,7 +492,7 @@ set tracks {
 # Metal3 trunks. The node's keeps 1.5 um from every switching or signal trunk, and so does the
 # input's. The plate trunks rise from under the array's lowest rows to their plates' tracks.
 set trunks {
-    node         5.01   17.865 24.925
+    node         6.19   17.865 23.245
     in          40.65   40.415 46.2
     amp         39.135  16.425 46.505
     sf          30.94    3.605 38.005
@@ -503,20 +503,21 @@ set trunks {
     plate        32.815  8.695 29.445
     plate1       8.245   9.115 29.865
     plate0      23.19   16.845 20.055
-    inj_plate   45.79   23.795 46.2
+    inj_plate   45.79   24.635 46.2
     vss         16.4     3.16  46.23
+    vss          1.32   17.865 25.765
     vss         38.035   6.765 46.085
     vddd        25.485   8.025 46.505
     vdda        27.9    24.635 47.345
     vtrim       20.07    7.605 17.135
     arm         19.385   7.185 40.705
-    az           1.665  18.285 23.665
-    azb          2.125  18.705 24.085
-    armb        34.895  18.705 25.345
+    az           0.4    18.285 25.345
+    azb          0.86   17.865 25.765
+    armb        34.895  18.705 24.505
     inj         44.065  18.705 24.505
-    inj_b       45.295  18.705 23.665
-    first       10.77   18.705 25.345
-    out         16.86   24.215 40.285
+    inj_b       45.295  18.705 24.085
+    first       10.77   18.705 24.505
+    out         16.86   22.955 40.285
     vbn_csa     38.495   9.045 26.365
     mirror      24.99   38.555 47.765
     mirror      47.3    17.265 38.845
@@ -603,7 +604,7 @@ set high [centre 10]
 paint_box m6 [expr {[centre 1] - 0.82}] [expr {[centre 1] - 0.82}] [expr {[centre 9] + 0.82}] [expr {[centre 9] + 0.82}]
 box values [um [expr {$x - 0.82}]] [um [expr {$y - 3.41 - 2.46}]] [um [expr {$x + 2.46}]] [um [expr {$y + 3.41 + 2.46}]]
 erase m6
-paint_box m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 2.66}] [expr {$y + 0.82}]
+paint_box m6 [expr {$x + 0.36}] [expr {$y - 0.82}] [expr {$x + 2.66}] [expr {$y + 0.82}]
 
 # Join the ring's top plates and its bottom plates, tie them together at the middle of each side,
 # and join the two inner dummies to the ring
@@ -620,10 +621,17 @@ foreach {x1 y1} [list $middle $low  $middle $high  $low $middle  $high $middle] 
     paint_centre via5 $x1 $y1 0.62 0.62
 }
 
-# Bring the node down on a Metal5 island in its own cell of the grid
-paint_centre m5 $x $y 1.2 1.2
-paint_centre via5 $x $y 0.62 0.62
-plate_down $x $y
+# Bring the node down on a Metal5 island in its own cell of the grid, at the cell's right edge, so
+# that its trunk stands over stage 1's input and clear of the T-switch's strobes
+top_down [expr {$x + 1.18}] $y
+
+# Cover the wiring below the rest of the node's cell with Metal4 on vss, tied to the shield in the
+# column gap at its left, and tie to it the vss track that keeps the T-switch's strobe tracks from
+# stage 1's node contacts above them
+paint_box m4 [expr {$x - 1.705}] [expr {$y - 0.75}] [expr {$x + 0.74}] [expr {$y + 0.75}]
+paint_box m3 [expr {$x - 0.91}] 18.5 [expr {$x - 0.71}] 19.25
+via m2 [expr {$x - 0.81}] 18.85 0
+via m3 [expr {$x - 0.81}] 18.85
 
 # Take each row's bottom plates down by Via4 to one Metal4 track for each net, which meets the
 # net's trunk. Tracks sit 0.42 um apart around the row's centre, in the order of plates.
@@ -633,10 +641,12 @@ dict for {key xs} $units {
     set y [expr {[centre $row] + ($slot - 3) * 0.42}]
     set trunk [trunk_x $net]
     set ends [concat $xs $trunk]
-    paint_box m4 [expr {[tcl::mathfunc::min {*}$ends] - 0.145}] [expr {$y - 0.1}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.145}] [expr {$y + 0.1}]
+    set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.145}]
+    set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.145}]
+    paint_box m4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     foreach x $xs {via m4 $x $y 0}
     via m3 $trunk $y
+    lappend plate_tracks $y $x1 $x2
 }
 
 # Shield the gaps between rows of plates with Metal4 on vss, so that the node sheet sees vss there
@@ -647,6 +657,26 @@ for {set row 0} {$row < 10} {incr row} {
     via m3 16.4 $y
 }
 plate_down 16.4 $high
+
+# Shield the gaps between columns of plates in the same way, from each row gap's line up and down
+# to the nearest plate track that crosses the column gap, 0.21 um clear of it (M4.b)
+for {set column 0} {$column < 10} {incr column} {
+    set x [expr {[centre $column] + 1.705}]
+    set blocked {}
+    foreach {y x1 x2} $plate_tracks {
+        if {$x1 < $x + 0.31 && $x2 > $x - 0.31} {lappend blocked [expr {$y - 0.31}]}
+    }
+    for {set row 0} {$row < 10} {incr row} {
+        set gap [expr {[centre $row] + 1.705}]
+        set from 0
+        set to 37.3
+        foreach edge $blocked {
+            if {$edge + 0.62 < $gap && $edge + 0.62 > $from} {set from [expr {$edge + 0.62}]}
+            if {$edge > $gap && $edge < $to} {set to $edge}
+        }
+        paint_box m4 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
+    }
+}
 
 # Front end capacitors
 
@@ -675,7 +705,7 @@ plate_down 38.035 40.38
 set ports {
     in      m3 40.65  43.31
     col     m2 14.22  38.28
-    az      m3  1.665 20.975
+    az      m3  0.4   20.975
     arm     m3 19.385 23.945
     inj     m3 44.065 21.605
     trim4   m2  9.835  7.33
@@ -683,10 +713,10 @@ set ports {
     trim2   m2 39.715  6.91
     trim1   m2  9.835 16.57
     trim0   m2 24.775 16.99
-    vcal    m2 44.32  24.78
-    vth     m2 34.535 23.52
+    vcal    m2 44.32  23.1
+    vth     m2 34.535 25.2
     vtrim   m3 20.07  12.37
-    vaz     m2  1.41  24.78
+    vaz     m2  1.41  23.1
     vfb     m2 40.91  40.14
     vcasp   m2 31.34  40.56
     vbn_csa m3 38.495 17.705
@@ -698,9 +728,9 @@ set ports {
     vss     m3 16.4   26.425
     amp     m3 39.135 31.465
     sf      m3 30.94  20.805
-    node    m3  5.01  21.395
+    node    m3  6.19  21.395
     first   m3 10.77  22.025
-    middle  m2  2.385 24.36
+    middle  m2  2.385 23.94
 }
 set index 0
 foreach {name layer x y} $ports {

@@ -811,3 +811,17 @@ trunks moved to the core's left edge behind a Metal3 trunk on vss, Metal4 on vss
 the column gaps as well as the row gaps wherever no plate track crosses, and the trim bit's arm
 trunk moved under a plate. The same bench gives 69 aF to the inverse of az, 68 aF to arm and 20 aF
 to az, and at most 14 aF to any trim bit's enable or disable line.
+
+Level-shift mirror beside the injection switches
+------------------------------------------------
+
+With the copy drawn beside the composite source, the mirror's line came up through the right edge
+of the core next to the injection plate's trunk, and the extraction gave the mirror gate 453 aF to
+the injection plate and 148 aF to the inverse of inj, which it had not seen before, and the copy's
+source 1.9 fF to the amplifier output, from a track on the level next to the output's. A Metal3
+trunk on vss now stands between the mirror's trunk and the injection trunks, a vss track runs
+between the mirror's track and the injection switches' gate tracks, and the output's track is
+the lowest of its channel. The second half of the source's upper device is drawn with its source
+on the left, so that the copy's source stands next to the source's own source rather than next to
+the output. The mirror gate then sees no injection net above 33 aF, arm at 74 aF as before, and the
+copy's source 30 aF of the output.

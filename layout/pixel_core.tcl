@@ -328,7 +328,7 @@ set terminals {}
 set transistors {
     xamp.xsource.a       nmos 20   1    5  34.23   11.815  amp         vbn_csa     lower
     xamp.xcopy           nmos 4    1    1  39.09   11.815  mirror      vbn_csa     copylow
-    xamp.xsource.b       nmos 20   1    5  43.95   11.815  amp         vbn_csa     lower
+    xamp.xsource.b       nmos 20   1    5  43.95   11.815  lower       vbn_csa     amp
 
     xcomparator.xhold    nmos 0.3  0.13 1   1.155  19.625  middle      azb         vaz
     xcomparator.xazout   nmos 0.5  0.13 1   2.385  19.725  middle      az          first
@@ -449,17 +449,17 @@ set tracks {
     8.59   {plate3 21.62 22.86  trim3 24.375 25.175  plate2 33.145 36.85}
     9.19   {vbn_csa 31.325 46.855}
 
-    16.15  {vss 3.725 30.205  copylow 39.635 48.365}
-    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 10.555 25.785  amp 30.635 46.165}
-    16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  lower 32.015 47.905}
+    16.15  {vss 3.725 30.205  amp 30.635 47.545}
+    16.57  {plate1 6.68 8.39  trim1 9.435 10.235  vddd 10.555 25.785  lower 32.015 47.905}
+    16.99  {vtrim 5.46 20.69  plate0 21.62 23.335  trim0 24.375 25.175  copylow 39.635 48.365}
     17.41  {arm 11.435 26.665  mirror 38.255 47.445}
-    18.01  {azb 0.715 5.02  node 5.98 6.78}
+    18.01  {azb 0.715 5.02  node 5.98 6.78  vss 37.89 46.99}
     18.43  {az 0.255 3.76}
     18.85  {vss 0.8 5.2  first 8.525 13.015  vbp_cmp 16.625 20.015  armb 34.75 37.57
             inj 43.665 44.465  inj_b 44.895 45.695}
 
     23.1   {vaz 1.01 1.81  node 3.215 6.335  out 7.835 18.825  vddd 24.865 40.365  vcal 43.92 44.72}
-    23.52  {vss 0.035 45.695}
+    23.52  {vss 0.035 46.99}
     23.94  {middle 0.755 4.015  stack2 9.215 10.225  stack1 11.315 12.325  arm 19.24 27.43
             inj_b 41.92 45.44}
     24.36  {first 2.495 15.725  armb 26.66 35.04  inj 42.38 44.21}
@@ -494,7 +494,7 @@ set tracks {
 set trunks {
     node         6.19   17.865 23.245
     in          40.65   40.415 46.2
-    amp         39.135  16.425 46.505
+    amp         39.135  16.005 46.505
     sf          30.94    3.605 38.005
     sf          48.8    37.715 46.505
     plate4       7.77    4.025 31.595
@@ -506,6 +506,7 @@ set trunks {
     inj_plate   45.79   24.635 46.2
     vss         16.4     3.16  46.23
     vss          1.32   17.865 25.765
+    vss         46.84   17.865 38.99
     vss         38.035   6.765 46.085
     vddd        25.485   8.025 46.505
     vdda        27.9    24.635 47.345
@@ -521,8 +522,8 @@ set trunks {
     vbn_csa     38.495   9.045 26.365
     mirror      24.99   38.555 47.765
     mirror      47.3    17.265 38.845
-    lower       47.76   16.845 36.05
-    copylow     48.22   16.005 32.27
+    lower       47.76   16.425 36.05
+    copylow     48.22   16.845 32.27
     lift        22.25   38.135 46.925
     tail        15.925  38.135 46.925
     gate        14.66   39.155 46.925

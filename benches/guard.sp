@@ -53,7 +53,7 @@ vramp ramp 0 pwl(0 0 2.6u 0 6.6u -1.5)
 .ic v(node)=0.15
 
 .control
-save v(filtered) v(vddd) v(first) v(xpixel.out)
+save i(vcol) v(filtered) v(vddd) v(first) v(xpixel.out)
 tran 0.5n 6.7u 0 5n
 
 * Check the column from arm falling to 200 ns after arm rises, past the driver's enable delay
@@ -63,6 +63,12 @@ meas tran col_max2 max v(filtered) from=2.19u to=2.52u
 meas tran col_min2 min v(filtered) from=2.19u to=2.52u
 let guard_col_na = 1e6*max(max(abs(col_min1), abs(col_max1)), max(abs(col_min2), abs(col_max2)))
 echo "guard_col_na = $&guard_col_na"
+
+* Report the unfiltered peak beside it, strobe edges included
+meas tran peak_max max i(vcol) from=0.1u to=2.52u
+meas tran peak_min min i(vcol) from=0.1u to=2.52u
+let col_peak_na = 1e9*max(abs(peak_max), abs(peak_min))
+echo "col_peak_na = $&col_peak_na"
 
 * Read stage 2's output just before arm rises, after the T-switch has opened
 meas tran out_open1 find v(xpixel.out) at=0.2195u

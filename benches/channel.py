@@ -1,7 +1,9 @@
 """Hit counting and timing of the channel bench"""
 
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -23,25 +25,51 @@ def rising_edges(time, level, threshold):
     return start + (threshold - low) / (high - low) * (end - start)
 
 
-def judge(edges, events, fires):
-    """Errors, and the delay of each firing event. events are (time, electrons); fires(electrons) says
-    whether that charge must give exactly one hit."""
+def falling_edges(time, level, threshold):
+    """Times at which level crosses threshold going down, interpolated."""
+    time, level = np.asarray(time, float), np.asarray(level, float)
+    return rising_edges(time, -level, -threshold)
+
+
+def high_intervals(time, level, threshold):
+    """(rise, fall) of every stretch above threshold that starts inside the waveform. A stretch still
+    high at the end falls at infinity."""
+    rises = rising_edges(time, level, threshold)
+    falls = falling_edges(time, level, threshold)
+    intervals = []
+    for rise in rises:
+        later = falls[falls > rise]
+        intervals.append((float(rise), float(later[0]) if later.size else np.inf))
+    return intervals
+
+
+def count_hits(edges, events):
+    """The hits within WINDOW after each event's time, and the edges that follow no event."""
     if not events:
         raise ValueError("the bench needs events")
     edges = np.asarray(edges, float)
     used = np.zeros(edges.size, bool)
-    errors, delays, notes = 0, [], []
-    for time, electrons in events:
+    counts = []
+    for time, *_ in events:
         inside = (edges >= time) & (edges < time + WINDOW)
         used |= inside
-        count = int(inside.sum())
+        counts.append(edges[inside])
+    return counts, edges[~used]
+
+
+def judge(edges, events, fires):
+    """Errors, and the delay of each firing event. events are (time, electrons); fires(electrons) says
+    whether that charge must give exactly one hit."""
+    counts, false = count_hits(edges, events)
+    errors, delays, notes = 0, [], []
+    for (time, electrons), found in zip(events, counts):
         wanted = 1 if fires(electrons) else 0
-        if count != wanted:
+        if found.size != wanted:
             errors += 1
-            notes.append(f"{electrons:g} e at {time * 1e6:.3f} us gave {count} hits, not {wanted}")
-        if count:
-            delays.append((electrons, edges[inside][0] - time - EDGE))
-    for edge in edges[~used]:
+            notes.append(f"{electrons:g} e at {time * 1e6:.3f} us gave {found.size} hits, not {wanted}")
+        if found.size:
+            delays.append((electrons, found[0] - time - EDGE))
+    for edge in false:
         errors += 1
         notes.append(f"false hit at {edge * 1e6:.3f} us")
     return errors, delays, notes
@@ -71,6 +99,156 @@ def above_threshold(electrons):
     return electrons >= 2300
 
 
+# Hit sequences at the auto-zero, in load mode at the found code, each case from a reset of the
+# logic. A scheduled arm fall is the end of a hold, where the logic starts its quiet window. The
+# schedule comes from a short reference run and grows with the hold by one clock a cycle.
+REFERENCE_HOLD = 100
+REFERENCE_STOP = 4.5e-6
+BEFORE_HOLD = 300
+BEFORE_FALL = (100e-9, 30e-9)
+PROBE = 4000
+FOLLOW = 2500
+NEXT_HOLD_AT = 2.5e-6
+RESET_AFTER = 3.2e-6
+AZ_HOLD = 450
+AZ_CHARGE = 25000
+LOST_AT = 3.6e-6
+SEEN_AT = 0.4e-6
+LARGE_HOLD = 1500
+LARGE_CHARGE = 100000
+LARGE_AT = 0.3e-6
+AFTER_LARGE_AT = 13e-6
+CLOCK = 10e-9
+LOGIC = Path(__file__).resolve().parents[1] / "rtl" / "trim_search.sv"
+
+
+def quiet_window(text):
+    """The logic's quiet window before arm falls, in seconds, from its localparam in clock cycles."""
+    found = re.findall(r"localparam\s+logic\s*\[[^]]*\]\s*QUIET_CYCLES\s*=\s*\d*'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError("the trim logic states no single QUIET_CYCLES")
+    return int(found[0]) * CLOCK
+
+
+class Schedule:
+    """The logic's times after a reset in load mode, from the arm and az intervals of an undisturbed
+    run at a short hold: the first hold's start, the lag of a hold's fall behind its count, and the
+    auto-zero and the next arm rise after a fall."""
+
+    def __init__(self, arm, az, hold):
+        holds = [interval for interval in arm if interval[1] - interval[0] > 0.5 * hold * CLOCK]
+        if len(holds) < 2:
+            raise ValueError(f"the reference run shows {len(holds)} holds, not two or more")
+        (self.start, fall), (rearm, _) = holds[:2]
+        zero = [interval for interval in az if fall < interval[0] < rearm]
+        if len(zero) != 1:
+            raise ValueError(f"{len(zero)} auto-zeros lie between the first two holds, not one")
+        self.lag = fall - self.start - hold * CLOCK
+        self.zero = (zero[0][0] - fall, zero[0][1] - fall)
+        self.rearm = rearm - fall
+        if not (0 <= self.lag < 1e-6 and 0 < self.zero[0] < self.zero[1] < self.rearm < 1e-6):
+            raise ValueError("the reference run's schedule is out of order")
+
+    def fall(self, hold, index=0):
+        """The arm fall that ends hold number index (from 0) when no hit defers it."""
+        return self.start + (index + 1) * (hold * CLOCK + self.lag) + index * self.rearm
+
+    def rise(self, hold, index):
+        """The arm rise that starts hold number index."""
+        return self.start if index == 0 else self.fall(hold, index - 1) + self.rearm
+
+
+def before_fall_events(schedule, window):
+    """Charges shortly before the first scheduled arm fall, one case from each reset, each followed
+    by a hit in the next hold. Returns the events (time, electrons, hits wanted) and the second
+    reset's time."""
+    planned = schedule.fall(BEFORE_HOLD) - window
+    again = round((planned + RESET_AFTER) / CLOCK) * CLOCK
+    events = []
+    for offset, before in zip((0.0, again), BEFORE_FALL):
+        events += [(offset + planned - before, PROBE, 1), (offset + planned + NEXT_HOLD_AT, FOLLOW, 1)]
+    return events, again
+
+
+def az_events(schedule):
+    """A charge in the middle of the first auto-zero, a hit late in the next hold that the disturbed
+    auto-zero may lose, and one in the hold after, which must be seen."""
+    rise, fall = schedule.zero
+    middle = schedule.fall(AZ_HOLD) + (rise + fall) / 2 - 5e-9
+    lost = schedule.rise(AZ_HOLD, 1) + LOST_AT
+    if lost + WINDOW > schedule.fall(AZ_HOLD, 1):
+        raise ValueError("the hit after the disturbed auto-zero would fall outside its hold")
+    return [(middle, AZ_CHARGE, None), (lost, FOLLOW, None), (schedule.rise(AZ_HOLD, 2) + SEEN_AT, FOLLOW, 1)]
+
+
+def sequence_errors(edges, events):
+    """Errors of the cases with a wanted count, and the hits of every case, with notes."""
+    counts, false = count_hits(edges, events)
+    errors, notes = 0, []
+    for (time, electrons, wanted), found in zip(events, counts):
+        if wanted is not None and found.size != wanted:
+            errors += 1
+            notes.append(f"{electrons:g} e at {time * 1e6:.3f} us gave {found.size} hits, not {wanted}")
+    for edge in false:
+        errors += 1
+        notes.append(f"false hit at {edge * 1e6:.3f} us")
+    return errors, [found.size for found in counts], notes
+
+
+def load_run(channel, name, parameters, events, control=(), stop=None):
+    """A load-mode run at these parameters with detector charges, until WINDOW after the last unless
+    stop is given. Returns its figures, the hit line's rising edges, and the arm and az intervals."""
+    if stop is None:
+        stop = max(time for time, *_ in events) + WINDOW + 0.1e-6
+    if stop > LONGEST:
+        raise rig.SimulationError(f"the {name} run would last {stop * 1e6:.1f} us")
+    elements = [f"x{name}{index} in 0 charge q={electrons} t0={time:.10g}" for index, (time, electrons, *_) in enumerate(events)]
+    lines = ["save v(hit) v(arm) v(az) v(node)", f"tran 1n {stop:.10g} 0 5n", *control,
+             f"wrdata {name}.txt v(hit) v(arm) v(az)"]
+    found, tables = channel.run(name, {"search": 0, **parameters}, elements, lines, [(f"{name}.txt", 3)])
+    data = tables[f"{name}.txt"]
+    half = channel.vddd / 2
+    edges = rising_edges(data[:, 0], data[:, 1], half)
+    return found, edges, high_intervals(data[:, 0], data[:, 3], half), high_intervals(data[:, 0], data[:, 5], half)
+
+
+def sequences(channel, code):
+    """Hits before a scheduled arm fall, during an auto-zero and far above range, each followed by
+    hits of 2500 e. Returns the errors and prints the figures of the cases."""
+    window = quiet_window(LOGIC.read_text())
+    _, _, arm, az = load_run(channel, "reference", {"code": code, "hold": REFERENCE_HOLD}, [],
+                             stop=REFERENCE_STOP)
+    schedule = Schedule(arm, az, REFERENCE_HOLD)
+
+    before, again = before_fall_events(schedule, window)
+    _, edges, _, _ = load_run(channel, "before", {"code": code, "hold": BEFORE_HOLD, "again": again}, before)
+    errors, _, notes = sequence_errors(edges, before)
+
+    zero = az_events(schedule)
+    _, edges, _, az_seen = load_run(channel, "zero", {"code": code, "hold": AZ_HOLD}, zero)
+    if not any(rise < zero[0][0] and zero[0][0] + 10e-9 < fall for rise, fall in az_seen):
+        raise rig.SimulationError("the charge meant for the auto-zero did not arrive while az was high")
+    zero_errors, zero_counts, zero_notes = sequence_errors(edges, zero)
+
+    large = [(schedule.start + LARGE_AT, LARGE_CHARGE, 1), (schedule.start + AFTER_LARGE_AT, FOLLOW, 1)]
+    low = f"meas tran large_node_min min v(node) from={schedule.start:.10g} to={large[1][0]:.10g}"
+    found, edges, arm, _ = load_run(channel, "large", {"code": code, "hold": LARGE_HOLD}, large, [low])
+    if not any(abs(rise - schedule.start) < 20e-9 and fall > large[1][0] + WINDOW for rise, fall in arm):
+        raise rig.SimulationError("the large run's hold did not start as the reference's, or ended early")
+    large_errors, _, large_notes = sequence_errors(edges, large)
+
+    for note in notes + zero_notes + large_notes:
+        print(f"channel: {note}", file=sys.stderr)
+    print(f"before_fall_errors = {errors}")
+    print(f"az_errors = {zero_errors}")
+    print(f"large_errors = {large_errors}")
+    print(f"az_hits = {zero_counts[0]}")
+    print(f"az_hits_lost = {1 - zero_counts[1]}")
+    print(f"az_dead_us = {(schedule.rise(AZ_HOLD, 2) - zero[0][0]) * 1e6:.2f}")
+    print(f"large_node_min_mv = {spice_io.figure(found, 'large_node_min') * 1e3:.1f}")
+    return errors + zero_errors + large_errors
+
+
 def run(channel):
     vcal = trim_bench.calibrate(channel)
     code, done_at = trim_bench.search(channel, vcal)
@@ -95,6 +273,7 @@ def run(channel):
     for note in notes:
         print(f"channel: {note}", file=sys.stderr)
     delay, walk = timing(delays, SMALL, LARGE)
+    errors += sequences(channel, code)
     print(f"errors = {errors}")
     print(f"delay_ns = {delay * 1e9:.2f}")
     print(f"walk_ns = {walk * 1e9:.2f}")

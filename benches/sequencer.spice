@@ -2,15 +2,15 @@
 
 * Trim logic in Icarus through d_cosim, on vddd levels
 .subckt sequencer hit arm az inj trim4 trim3 trim2 trim1 trim0 done low high vddd vss
-+ params: injections=1 hold=1000 search=1 code=0
++ params: injections=1 hold=1000 search=1 code=0 again=1
 
 * Clock at 100 MHz, digital so that its edges add no analog time steps
 vrate rate vss 1
 aclock rate clock clock_source
 .model clock_source d_osc cntl_array=[0 2] freq_array=[1e8 1e8] duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p
 
-* Reset
-vreset reset_level vss pwl(0 0 1n {vddd} 40n {vddd} 40.1n 0)
+* Reset at the start, and again at again, which lies past the run unless a bench sets it
+vreset reset_level vss pwl(0 0 1n {vddd} 40n {vddd} 40.1n 0 {again} 0 {again+1n} {vddd} {again+40n} {vddd} {again+40.1n} 0)
 
 * Set the static inputs from the parameters
 vsearch search_level vss {vddd*min(max(search, 0), 1)}

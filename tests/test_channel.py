@@ -83,3 +83,84 @@ def test_the_event_plan_fits_the_longest_run():
     assert any(electrons == channel.LARGE for _, electrons in channel.EVENTS)
     for (first, _), (second, _) in zip(channel.EVENTS, channel.EVENTS[1:]):
         assert second - first >= channel.WINDOW
+
+
+def test_falling_edges_and_intervals():
+    time, level = pulses([1e-6, 3e-6], width=100e-9)
+    assert channel.falling_edges(time, level, 0.6) == pytest.approx([1.1e-6 - 0.5e-9, 3.1e-6 - 0.5e-9], abs=1e-12)
+    intervals = channel.high_intervals(time, level, 0.6)
+    assert [pytest.approx(pair, abs=1e-12) for pair in intervals] == [(1e-6 - 0.5e-9, 1.1e-6 - 0.5e-9), (3e-6 - 0.5e-9, 3.1e-6 - 0.5e-9)]
+
+
+def test_an_interval_still_high_ends_at_infinity():
+    time, level = pulses([9.5e-6], width=1e-6)
+    assert channel.high_intervals(time, level, 0.6)[0][1] == np.inf
+
+
+LOGIC_TEXT = "localparam logic [15:0] AZ_CYCLES = 16'd10;\n    localparam logic [15:0] QUIET_CYCLES   = 16'd15;\n"
+
+
+def test_quiet_window_is_read_in_cycles():
+    assert channel.quiet_window(LOGIC_TEXT) == pytest.approx(150e-9)
+
+
+@pytest.mark.parametrize("text", ["", "localparam logic [15:0] AZ_CYCLES = 16'd10;", LOGIC_TEXT + LOGIC_TEXT,
+                                  "localparam logic [15:0] QUIET_CYCLES = 16'dx;"])
+def test_quiet_window_missing_twice_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        channel.quiet_window(text)
+
+
+# Reference arm and az intervals: a priming auto-zero and a pause, then holds of 1 us ended by auto-zeros
+ARM = [(0.2e-6, 0.5e-6), (0.65e-6, 1.68e-6), (1.83e-6, 2.86e-6), (3.01e-6, np.inf)]
+AZ = [(0.06e-6, 0.16e-6), (0.51e-6, 0.61e-6), (1.69e-6, 1.79e-6), (2.87e-6, 2.97e-6)]
+
+
+def test_schedule_takes_the_holds_after_the_priming_auto_zero():
+    schedule = channel.Schedule(ARM, AZ, 100)
+    assert schedule.start == 0.65e-6
+    assert schedule.lag == pytest.approx(0.03e-6)
+    assert schedule.zero == pytest.approx((0.01e-6, 0.11e-6))
+    assert schedule.rearm == pytest.approx(0.15e-6)
+    assert schedule.fall(100) == pytest.approx(1.68e-6)
+    assert schedule.rise(100, 1) == pytest.approx(1.83e-6)
+    assert schedule.fall(100, 1) == pytest.approx(2.86e-6)
+    assert schedule.rise(100, 2) == pytest.approx(3.01e-6)
+    assert schedule.fall(300) == pytest.approx(0.65e-6 + 3.03e-6)
+    assert schedule.rise(300, 2) == pytest.approx(0.65e-6 + 2 * 3.03e-6 + 2 * 0.15e-6)
+
+
+@pytest.mark.parametrize("arm, az", [(ARM[:2], AZ), (ARM, AZ[:2]), (ARM, [AZ[0], AZ[1], AZ[2], (1.72e-6, 1.75e-6)]),
+                                     ([(0.65e-6, 1.68e-6), (1.7e-6, 2.8e-6)], AZ)])
+def test_schedule_fails_on_missing_or_disordered_intervals(arm, az):
+    with pytest.raises(ValueError):
+        channel.Schedule(arm, az, 100)
+
+
+def test_before_fall_cases_sit_where_they_are_asked():
+    schedule = channel.Schedule(ARM, AZ, 100)
+    events, again = channel.before_fall_events(schedule, 150e-9)
+    planned = schedule.fall(channel.BEFORE_HOLD) - 150e-9
+    assert again == pytest.approx(round((planned + channel.RESET_AFTER) / 10e-9) * 10e-9)
+    assert events[0][:2] == (pytest.approx(planned - 100e-9), channel.PROBE)
+    assert events[2][0] == pytest.approx(again + planned - 30e-9)
+    assert [wanted for *_, wanted in events] == [1, 1, 1, 1]
+    assert [time for time, *_ in events] == sorted(time for time, *_ in events)
+
+
+def test_az_case_lands_inside_the_auto_zero():
+    schedule = channel.Schedule(ARM, AZ, 100)
+    events = channel.az_events(schedule)
+    fall = schedule.fall(channel.AZ_HOLD)
+    assert fall + 0.01e-6 < events[0][0] < events[0][0] + 10e-9 < fall + 0.11e-6
+    assert schedule.rise(channel.AZ_HOLD, 1) < events[1][0] < schedule.fall(channel.AZ_HOLD, 1) - channel.WINDOW
+    assert events[2][0] > schedule.rise(channel.AZ_HOLD, 2)
+    assert [wanted for *_, wanted in events] == [None, None, 1]
+
+
+def test_sequence_errors_count_only_the_wanted_cases_and_false_hits():
+    events = [(1e-6, 4000, 1), (2e-6, 25000, None), (3e-6, 2500, None), (4e-6, 2500, 1)]
+    edges = [1e-6 + 60e-9, 2e-6 + 50e-9, 5e-6]
+    errors, counts, notes = channel.sequence_errors(edges, events)
+    assert counts == [1, 1, 0, 0]
+    assert errors == 2, notes

@@ -9,7 +9,9 @@ xcg drain vcg col vss sg13_lv_nmos w=40u l=0.18u ng=8 $ 20 to 25 uA near weak in
 xload drain drain vddc vddc sg13_lv_pmos w=64u l=0.7u ng=8 $ diode near weak inversion, L of 0.7 um for low Vsg at slow_cold and little channel-length modulation in the copy
 xcopy compare drain vddc vddc sg13_lv_pmos w=64u l=0.7u ng=8 $ 1:1 copy of the common-gate current
 
-* Reference of I_sink + I_hit / 2
+* Reference, nominally I_sink + I_hit / 2
+* The decision falls at 0.5 to 2.1 uA of column current over the corners, not at half the hit
+* current, as a slow ramp of column current on the converter alone shows.
 xreference reference vbn_col vss vss sg13_lv_nmos w=4u l=2u m=9 $ 9 units against the sink's 8
 xcascode compare vcg reference vss sg13_lv_nmos w=20u l=0.18u ng=4 $ holds the reference drain near the column level, since long sg13_lv NMOS have poor output resistance
 

@@ -25,17 +25,25 @@ module trim_search (
     localparam logic [15:0] FORCE_CYCLES   = 16'd300;
     localparam logic [15:0] SETTLE_CYCLES  = 16'd30;
     localparam logic [15:0] WINDOW_CYCLES  = 16'd50;
+    localparam logic [15:0] PRIME_CYCLES   = 16'd30;
+
+    // A charge that comes just before arm would fall reaches the hit line up to 104 ns later
+    // (2200 e at slow_hot), and the synchroniser adds up to 20 ns, so arm stays high this long
+    // after the idle check to see it.
+    localparam logic [15:0] QUIET_CYCLES   = 16'd15;
 
     typedef enum logic [3:0] {
         DISARM,
         FORCE,
         ZERO,
         REARM,
+        PRIME,
         SETTLE,
         INJECT,
         RECOVER,
         LIVE,
-        DEFER
+        DEFER,
+        QUIET
     } state_t;
 
     state_t      state;
@@ -46,6 +54,7 @@ module trim_search (
     logic [7:0]  fired;
     logic [7:0]  shots;
     logic        seen;
+    logic        primed;
     logic [5:0]  lower;
     logic [5:0]  upper;
 
@@ -87,6 +96,7 @@ module trim_search (
             fired   <= 8'd0;
             shots   <= 8'd0;
             seen    <= 1'b0;
+            primed  <= 1'b0;
             lower   <= 6'd0;
             upper   <= 6'd32;
             arm     <= 1'b0;
@@ -138,8 +148,20 @@ module trim_search (
                     count <= 16'd0;
                     shots <= 8'd0;
                     fired <= 8'd0;
-                    if (searching) state <= SETTLE;
-                    else           state <= LIVE;
+                    if (!primed)        state <= PRIME;
+                    else if (searching) state <= SETTLE;
+                    else                state <= LIVE;
+                end
+
+                // Hold arm high once after the first auto-zero, whose level starts from power-up
+                // and keeps a residual, then auto-zero again before the first hold or injection
+                PRIME: begin
+                    count <= count + 16'd1;
+                    if (count + 16'd1 >= PRIME_CYCLES) begin
+                        primed <= 1'b1;
+                        arm    <= 1'b0;
+                        state  <= DISARM;
+                    end
                 end
 
                 SETTLE: begin
@@ -205,13 +227,26 @@ module trim_search (
 
                 // Wait for an idle hit line, within one further hold period
                 DEFER: begin
-                    timeout <= timeout + 16'd1;
+                    if (timeout + 16'd1 < hold) timeout <= timeout + 16'd1;
                     if (idle >= IDLE_CYCLES[6:0]) begin
-                        state <= DISARM;
-                        arm   <= 1'b0;
+                        count <= 16'd0;
+                        state <= QUIET;
                     end else if (timeout + 16'd1 >= hold) begin
                         count <= 16'd0;
                         state <= FORCE;
+                        arm   <= 1'b0;
+                    end
+                end
+
+                // Keep arm high until a charge that came before the idle check has had time to
+                // fire. A hit returns to the deferral, whose time-out keeps running.
+                QUIET: begin
+                    count <= count + 16'd1;
+                    if (timeout + 16'd1 < hold) timeout <= timeout + 16'd1;
+                    if (hit_sync) begin
+                        state <= DEFER;
+                    end else if (count + 16'd1 >= QUIET_CYCLES) begin
+                        state <= DISARM;
                         arm   <= 1'b0;
                     end
                 end

@@ -9,6 +9,7 @@ module trim_logic_tb;
     localparam int STEP_CYCLES = 200;
     localparam int SEARCH_HOLD = 1000;
     localparam int WATCH_CYCLES = 1000;
+    localparam int PRIMING_ZEROS = 2;
 
     logic        clk = 1'b0;
     logic        reset = 1'b0;
@@ -42,6 +43,7 @@ module trim_logic_tb;
     real         drift_rate = 0.0;
     realtime     stored_at = 0;
     int          sequence_errors = 0;
+    int          zeros = 0;
 
     integer      table_file;
     string       path;
@@ -51,6 +53,10 @@ module trim_logic_tb;
         if (!arm || az) begin
             sequence_errors++;
             $display("sequence: inj rose with arm %b and az %b at %0t", arm, az, $time);
+        end
+        if (shot == 0 && zeros < PRIMING_ZEROS) begin
+            sequence_errors++;
+            $display("sequence: first injection after %0d auto-zeros at %0t", zeros, $time);
         end
         if ($isunknown(trim)) begin
             sequence_errors++;
@@ -78,6 +84,8 @@ module trim_logic_tb;
 
     // Lower the threshold at the drift rate from the end of the last auto-zero
     always @(negedge az) stored_at = $realtime;
+
+    always @(posedge az) zeros++;
 
     always begin
         wait (drifting);
@@ -115,6 +123,7 @@ module trim_logic_tb;
         pulse = 1'b0;
         shot = 0;
         repeat (2) @(posedge clk);
+        zeros = 0;
         #2 reset = 1'b0;
     endtask
 
@@ -155,7 +164,13 @@ module trim_logic_tb;
         hold = cycles[15:0];
         drifting = 1'b1;
         restart();
-        @(posedge arm);
+
+        // Skip the pause after the priming auto-zero
+        repeat (PRIMING_ZEROS) @(posedge arm);
+        if (zeros != PRIMING_ZEROS) begin
+            sequence_errors++;
+            $display("sequence: first hold after %0d auto-zeros at %0t", zeros, $time);
+        end
         armed = $realtime;
         finished = 1'b0;
         fork

@@ -189,17 +189,82 @@ Every hold starts with an auto-zero, which the trim logic runs.
      - up to one hold
      - The pixel is live. A hit sinks 5 uA on the column until the comparator node recovers.
 
-The logic defers each auto-zero until the hit line has been idle for 1 us, because an auto-zero
-taken while the charge amplifier still recovers from a large hit (2.3 to 3.6 us after 25 ke at
-1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
-later, the logic drops arm for 3 us and auto-zeroes anyway, so a hit line stuck high clears.
+An auto-zero falls due when the pixel has been live for one hold. Before arm falls, the logic
+passes through these phases, in clock cycles of 10 ns.
 
-After reset the logic auto-zeroes at once, without the 1 us idle wait. This is intended. Reset
-holds arm low, so the driver is off and the hit line can show nothing from the pixel, and after
-power-up there is no stored level to protect. You must release reset only after the supplies and
-biases have settled, which takes up to 20 us (the start-up row). If reset falls within a few
-microseconds of a large hit, the first hold's threshold can be raised by the amplifier's residual,
-and the next auto-zero corrects it.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Phase
+     - Length
+     - Ends
+   * - Deferral
+     - until the hit line has been idle for 100 cycles (1 us)
+     - in the quiet window once the line has been idle, or in the forced auto-zero when one hold
+       has passed since the hold ended
+   * - Quiet window
+     - 15 cycles (150 ns), with arm high
+     - with arm falling (step 1 above) if the hit line stayed low, or back in the deferral on a hit
+   * - Forced auto-zero
+     - arm low for 300 cycles (3 us)
+     - with az rising (step 2 above), whatever the hit line shows
+
+The deferral protects the stored level from the charge amplifier's recovery. An auto-zero taken
+while the amplifier still recovers from a large hit (2.3 to 3.6 us after 25 ke at 1.2 nA) would
+raise the threshold for the whole next hold. If the hit line is still busy one hold after the hold
+ended, the logic drops arm for 3 us and auto-zeroes anyway, so a hit line stuck high clears. The
+time-out keeps running through the quiet windows, so hits that fall in every window also end in a
+forced auto-zero.
+
+The quiet window lets the logic see a hit whose charge came just before the idle check was met. The
+logic sees a hit only on its synchronised hit line, which rises up to 104 ns after the charge (2200 e
+at slow_hot on the extracted core, in the delay curve under Curves) plus up to 20 ns of
+synchronisation. Without the window, a
+charge in the last 125 ns or so before arm falls fires after the driver is off, the logic never sees
+it, and the auto-zero stores the amplifier's depressed level, so that hit and the next hold are
+lost. The window covers the slowest measured hit with 26 ns to spare for charges nearer the
+threshold. The pixel stays live through the window, so it costs no live time, and the period
+between auto-zeros grows by 150 ns. A charge that comes in the last 125 ns of the window, or while
+az is high, still cannot be seen by the logic.
+
+After reset the logic runs two auto-zeros before the first hold in load mode and before the first
+injection of a search. The first starts at once, without the 1 us idle wait, and a pause of 30
+cycles with arm high separates it from the second. The times below count rising clock edges from
+the fall of reset (edge 1 is the first one after it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Edge
+     - Event
+   * - 1
+     - az rises (arm has been low since reset)
+   * - 11
+     - az falls
+   * - 12
+     - arm rises for the pause
+   * - 42
+     - arm falls
+   * - 43
+     - az rises
+   * - 53
+     - az falls
+   * - 54
+     - arm rises, and the first hold starts (load mode) or the first injection follows 30 cycles
+       later (search)
+
+The first auto-zero starts from the node's level after power-up, about 50 mV from stage 1's trip
+point, and leaves a residual after 100 ns, which raised the first hold's threshold by about 70 e at
+slow_hot (design notes, First auto-zero from the operating point). The second starts
+from the level that every later auto-zero sees, so the search's first step and the first hold
+carry the same threshold as the holds that follow. Skipping the idle wait after reset is intended.
+Reset holds arm low, so the driver is off and the hit line can show nothing from the pixel, and
+after power-up there is no stored level to protect. You must release reset only after the supplies
+and biases have settled, which takes up to 20 us (the start-up row). If a large hit comes within a
+few microseconds before edge 43, the first hold's threshold can be raised by the amplifier's
+residual, and the next auto-zero corrects it.
 
 Trim procedure
 --------------
@@ -211,8 +276,8 @@ Run these steps for each chip, at its operating temperature and leakage.
    injection at a nominal vcal of 32 mV, as the amplifier's step on the test port amp or as
    threshold scans, and scale vcal so that one injection equals 2000 e. The benches do the same
    with a 2000 e detector pulse (``trim.vcal_mv``, 27.7 to 33.4 mV over the corners).
-2. Auto-zero. Hold reset, release it, and let the logic run one auto-zero. In search mode the logic
-   auto-zeroes again before every step.
+2. Auto-zero. Hold reset, release it, and let the logic run its two auto-zeros, which end 54 clock
+   cycles after reset. In search mode the logic auto-zeroes again before every step.
 3. Search the code. Set injections (32 is the standard setting; use 8 or more), set search high and
    wait for done. At each of its five steps the logic sets the middle code of the range,
    auto-zeroes, injects the calibrated charge the set number of times, and keeps the lower half of

@@ -105,8 +105,14 @@ Every hold starts with an auto-zero. arm falls first and disables the driver, az
 10 ns later, and arm rises 10 ns after az falls. The pixel is then live for one hold (10 us
 nominal). The trim logic defers an auto-zero until the hit line has been idle for 1 us, because an
 auto-zero taken while the charge amplifier still recovers from a large hit (2.3 to 3.6 us for 25 ke
-at 1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
-later, the logic drops arm for 3 us and auto-zeroes regardless, so a hit line stuck high clears.
+at 1.2 nA) would raise the threshold for the whole next hold. Once the line has been idle, arm stays
+high for a quiet window of 150 ns, long enough for a charge that came just before to reach the
+synchronised hit line, and a hit in the window restarts the deferral. If the hit line is still busy
+one hold later, the logic drops arm for 3 us and auto-zeroes regardless, so a hit line stuck high
+clears. After reset the logic runs a priming auto-zero, a pause of 300 ns with arm high and a second
+auto-zero, because the first auto-zero starts 50 mV from the trip point and leaves a residual. arm
+rises for the first hold, or 300 ns before the search's first injection, on the 54th clock edge
+after reset falls. The datasheet gives the sequence in full.
 
 The benches run with vth = 0.69 V, vtrim = 32 mV and a nominal vcal of 32 mV, set once in
 `benches/references.spice` and fed through 2 kOhm sources. Each bias line comes from a
@@ -127,8 +133,9 @@ injections of a step (the rule and its bound are in `benches/trim_logic.py`). A 
 corner are searched with one to four injections a step, where a single hit decides a step, and are
 held to the model's search alone. Two pixels of each hot corner are then left live through the
 longest hold while their thresholds drift down at the drift limit until the hit line sticks, and the
-forced auto-zero must come within the deferral time-out and clear the line. A reset test drives every
-input unknown before and during reset and counts unknown outputs at every clock edge.
+forced auto-zero must come within the deferral time-out and clear the line. An injection before the
+two auto-zeros that follow reset counts as a sequence error. A reset test drives every input unknown
+before and during reset and counts unknown outputs at every clock edge.
 
 The CI run behind the results table gave these figures (Icarus around the model, with the model's
 parameters of the five corners).

@@ -542,11 +542,18 @@ Trim logic
 ----------
 
 The trim logic runs on a 100 MHz clock (10 ns period). Through the kit's stock OpenROAD flow for
-ihp-sg13g2 (``make flow``, ``flow/``) it takes 1146 cells (fill cells aside), 14853 um2 of cells in
-a 39343 um2 core, and routes with no violation. Its bench around the model (bench trim_logic)
-searches 102 pixels from the five corners' populations at 128 injections a step, 40 more at 1 to 4
-injections, and four cases of a hit line stuck high by drift at 85 C in a hold of 655 us, which the
-deferral's time-out clears.
+ihp-sg13g2 (``make flow``, ``flow/``, run on commit 73aeb75, which adds the quiet window and the
+priming auto-zero) it takes 1155 cells (fill cells aside), 15040 um2 of cells in a 40677 um2 core,
+and routes with no violation. The same run gives a setup slack of 1.713 ns at the slow corner and
+1.885 ns at the fast corner, and a hold slack of 0.342 and 0.132 ns, with the 5 % derate. The
+Results table above still holds the CI run of commit f298466, before these two changes.
+
+The logic's bench around the model (bench trim_logic) searches 102 pixels from the five corners'
+populations at 128 injections a step, 40 more at 1 to 4 injections, and four cases of a hit line
+stuck high by drift at 85 C in a hold of 655 us, which the deferral's time-out clears. Its Icarus
+cases (bench trim_cases) check the sequence's timing, the quiet window with hit delays of 30 to
+104 ns, hits that restart the deferral, a line stuck in the window, and the priming auto-zero in
+both modes.
 
 Curves
 ------

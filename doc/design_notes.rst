@@ -760,3 +760,25 @@ hit line high in 501 samples after it, because the threshold drifted to zero aga
 auto-zero, inside the 10 us that the bench watches. The logic was right and the case was not. The
 case now starts at 150 e with a hold of 20 us, so the line sticks 15 us after each auto-zero, and
 the model's pixels stick about 190 to 200 us after theirs.
+
+Quiet window cases forced by the time-out
+-----------------------------------------
+
+The first Icarus cases of the quiet window (``make tb``) ran in holds of 100 cycles. Each charge
+just before the scheduled arm fall kept arm high as it should, but the auto-zero came 3.7 to 3.9 us
+after the hit instead of 1.19 us. The deferral's time-out of one hold (1 us) keeps running through
+the window, so it ran out before the hit line had been idle for 1 us, and the logic forced the
+auto-zero with arm low for 3 us. The logic was right and the cases were not. They now run in holds
+of 400 cycles, and one more case checks the forced auto-zero when a hit falls in every window. The
+existing deferral case moved from an auto-zero 1.04 us after the last hit to 1.19 us, the window
+and its 150 ns.
+
+Stuck cases timed from the priming pause
+----------------------------------------
+
+With the priming auto-zero, the four stuck cases of the logic bench (``python3 -m
+benches.trim_logic``) failed: arm fell 1311.12 us after it rose, where the time-out gives
+1310.70 us. The bench took the first rise of arm after reset as the start of the hold, and that
+is now the 300 ns pause after the priming auto-zero, 42 cycles ahead of the first hold. The bench
+now waits for the second rise of arm, and counts a first hold or first injection that follows
+fewer than two auto-zeros as a sequence error.

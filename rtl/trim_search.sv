@@ -225,7 +225,8 @@ module trim_search (
                     end
                 end
 
-                // Wait for an idle hit line, within one further hold period
+                // Wait for an idle hit line, within one further hold period. The time-out stops at
+                // its end, because quiet windows can run past it and would wrap a count near 65535.
                 DEFER: begin
                     if (timeout + 16'd1 < hold) timeout <= timeout + 16'd1;
                     if (idle >= IDLE_CYCLES[6:0]) begin

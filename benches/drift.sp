@@ -4,32 +4,32 @@ Comparator node drift over one hold
 .param search=0 code=16 hold=1150
 
 * Test charge after the drift window
-* The control block repeats its size (1000 e) and time (10.5 us), so change them together.
-xcharge in 0 charge q=1000 t0=10.5u
+* The control block repeats its size (1000 e) and time (10.9 us), so change them together.
+xcharge in 0 charge q=1000 t0=10.9u
 
 .control
 save v(node) v(az) v(arm) v(vddd) v(middle)
-tran 1n 11u 0 5n
+tran 1n 11.4u 0 5n
 
-* Find the auto-zero
+* Find the auto-zero that starts the first hold, after the priming one
 meas tran logic_v find v(vddd) at=0.1u
 let half = logic_v/2
-meas tran az_fall when v(az)=$&half fall=1
+meas tran az_fall when v(az)=$&half fall=2
 let start = az_fall + 0.2e-6
 let stop = az_fall + 10e-6
 
 * Check that the hold covers the window and the test charge
-meas tran az_late max v(az) from=$&start to=11e-6
-meas tran arm_low min v(arm) from=$&start to=11e-6
-let timing_ok = (stop lt 10.45e-6) & (az_late lt half) & (arm_low gt half)
+meas tran az_late max v(az) from=$&start to=11.4e-6
+meas tran arm_low min v(arm) from=$&start to=11.4e-6
+let timing_ok = (stop lt 10.85e-6) & (az_late lt half) & (arm_low gt half)
 
 * Measure the drift
 meas tran node_start find v(node) at=$&start
 meas tran node_stop find v(node) at=$&stop
 
 * Measure the node step for the test charge
-meas tran node_before avg v(node) from=10.4e-6 to=10.5e-6
-meas tran node_low min v(node) from=10.5e-6 to=11e-6
+meas tran node_before avg v(node) from=10.8e-6 to=10.9e-6
+meas tran node_low min v(node) from=10.9e-6 to=11.4e-6
 let gain_v_e = (node_before - node_low)/1000
 
 * Measure the node-side switch during the hold

@@ -7,15 +7,13 @@ from benches import rig, spice_io
 
 REFERENCE_CHARGE = 2000.0
 DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
-SEARCH_TIME = 16e-6
-HIT_AT = 1.5e-6
+SEARCH_TIME = 17e-6
+HIT_AT = 1.2e-6
 WINDOW = 0.6e-6
 
-# Hits are measured in the second hold. The first auto-zero starts from the operating point's node
-# level, 50 mV from the trip point, and leaves a residual that periodic operation doesn't have (70 e
-# at slow_hot). With a hold of 80 cycles the second auto-zero ends 0.33 us before HIT_AT, and arm
-# falls again 0.48 us after it.
-SETTLED_HOLD = 80
+# Hits are measured in the first hold, which starts at 0.58 us after the logic's priming auto-zero.
+# A hold of 200 cycles keeps arm high until about 2.7 us, past HIT_AT and its window.
+HOLD = 200
 
 
 def bisect(fires, low, high, resolution):
@@ -84,19 +82,19 @@ def search(channel, vcal):
 
 
 def hit_run(channel, name, code, electrons, window, measures):
-    """Simulate a charge at HIT_AT in the second hold of load mode at this code, with these measures
+    """Simulate a charge at HIT_AT in the first hold of load mode at this code, with these measures
     after it. Returns the figures, and fails if the hit line was high before the charge."""
     control = ["save v(hit)", f"tran 1n {HIT_AT + window} 0 5n",
                f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}", *measures]
     elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
-    found, _ = channel.run(name, {"code": code, "hold": SETTLED_HOLD}, elements, control)
+    found, _ = channel.run(name, {"code": code, "hold": HOLD}, elements, control)
     if spice_io.figure(found, "hit_idle") > channel.vddd / 2:
         raise rig.SimulationError(f"the hit line is high before {electrons:g} e arrives (code {code})")
     return found
 
 
 def fires(channel, code, electrons):
-    """Whether a charge fires the channel at this code, in the second hold of load mode."""
+    """Whether a charge fires the channel at this code, in the first hold of load mode."""
     found = hit_run(channel, f"code{code}_{electrons:.0f}e", code, electrons, WINDOW,
                     [f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}"])
     return spice_io.figure(found, "hit_peak") > channel.vddd / 2

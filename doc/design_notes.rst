@@ -391,18 +391,18 @@ signoff/hitpixel.toml noise --corner slow_hot --at ileak=1.2e-9`` and its per-de
      - 159.8
      - Kept. 24 um by 0.2 um gave 155.8 e but left the cascode 16 mV above Vdsat at fast_hot.
 
-The best figure is 159.8 e, within the specification's 200 e and short of 150 e. The floor is the
-feedback PMOS (about 124 e, see Noise of the feedback device) with the leakage's own shot noise
-(46 e), which together give about 132 e, so every other term together must stay under 80 e for
-150 e, and they stand near 95 e (input device 70 e, composite source 27 e, comparator 33 e, level
-shift 23 e).
+The best figure is 159.8 e on the schematic, within the specification's 200 e and short of 150 e.
+The extracted core, with the follower's clamp, gives 163.5 e (``signoff sim signoff/hitpixel.toml
+noise --corner slow_hot --at ileak=1.2e-9``). In that run the floor is the feedback PMOS at 129.9 e
+with the leakage's own shot noise at 47.4 e, which together give 138.3 e, so every other term
+together must stay under 58 e for 150 e, and they stand at 87 e (the input device's four fingers
+68 e, stage 1 and its load 34 e).
 
 The auto-zero weighting 2 (1 - cos 2 pi f t) swings many times within one segment of a log
 frequency grid above a few 100 kHz, and a plain trapezoid read the follower term about 4.5 % low.
-The integration now weights each segment by the exact integral of the weighting. Two approximations
-remain, and both make the estimate high: the node spectrum with the auto-zero loop closed is summed
-up to 10 GHz although the opening switch stores less of its top end, and front-end noise that passes
-the closed loop is counted in both terms (about 5 e at typical).
+The integration now weights each segment by the exact integral of the weighting. One approximation
+remains, and it makes the estimate high: the node spectrum with the auto-zero loop closed is summed
+up to 10 GHz although the opening switch stores less of its top end.
 
 Open last finger of multi-finger devices
 ----------------------------------------

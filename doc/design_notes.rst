@@ -396,7 +396,7 @@ The extracted core, with the follower's clamp, gives 163.5 e (``signoff sim sign
 noise --corner slow_hot --at ileak=1.2e-9``). In that run the floor is the feedback PMOS at 129.9 e
 with the leakage's own shot noise at 47.4 e, which together give 138.3 e, so every other term
 together must stay under 58 e for 150 e, and they stand at 87 e (the input device's four fingers
-68 e, stage 1 and its load 34 e).
+68 e, the comparator stages 34 e).
 
 The auto-zero weighting 2 (1 - cos 2 pi f t) swings many times within one segment of a log
 frequency grid above a few 100 kHz, and a plain trapezoid read the follower term about 4.5 % low.

@@ -546,7 +546,9 @@ ihp-sg13g2 (``make flow``, ``flow/``, run on commit 73aeb75, which adds the quie
 priming auto-zero) it takes 1155 cells (fill cells aside), 15040 um2 of cells in a 40677 um2 core,
 and routes with no violation. The same run gives a setup slack of 1.713 ns at the slow corner and
 1.885 ns at the fast corner, and a hold slack of 0.342 and 0.132 ns, with the 5 % derate. The
-Results table above still holds the CI run of commit f298466, before these two changes.
+hold slack assumes that the tester holds reset, search, code_in, injections and hold for 0.5 ns
+after each clock edge, and samples done, low and high with 0.5 ns of hold, so your tester must meet
+both.
 
 The logic's bench around the model (bench trim_logic) searches 102 pixels from the five corners'
 populations at 128 injections a step, 40 more at 1 to 4 injections, and four cases of a hit line

@@ -7,6 +7,11 @@ from scipy.optimize import least_squares
 from scipy.special import ndtr
 
 
+# A later point may fall back behind an earlier one by this many binomial sigmas of their pooled
+# fraction before the curve counts as turning back
+REVERSAL_SIGMAS = 4.0
+
+
 class FitError(ValueError):
     pass
 
@@ -22,7 +27,8 @@ def _checked(points, fractions, trials):
         raise FitError("a hit fraction lies between 0 and 1")
     if np.unique(points).size != points.size:
         raise FitError("an s-curve's points must differ")
-    if trials is None:
+    exact = trials is None
+    if exact:
         trials = np.ones_like(points)
     trials = np.broadcast_to(np.asarray(trials, float), points.shape)
     if np.any(trials <= 0):
@@ -31,7 +37,23 @@ def _checked(points, fractions, trials):
     points, fractions, trials = points[order], fractions[order], trials[order]
     if not (fractions.min() < 0.5 < fractions.max()):
         raise FitError("an s-curve must cross half")
+    if (turn := reversal(fractions, None if exact else trials)) > 0:
+        raise FitError(f"the s-curve turns back by {turn:.3g} beyond its noise, so it is not monotonic")
     return points, fractions, trials
+
+
+def reversal(fractions, trials):
+    """How far the sorted curve turns back against its overall direction beyond the noise of the two
+    points involved, or zero. Without trials the fractions are taken as exact."""
+    direction = 1 if fractions[-1] > fractions[0] else -1
+    back = direction * (fractions[:, None] - fractions[None, :])
+    if trials is None:
+        allowed = np.full(back.shape, 1e-9)
+    else:
+        pooled = (fractions[:, None] + fractions[None, :]) / 2
+        allowed = REVERSAL_SIGMAS * np.sqrt(pooled * (1 - pooled) * (1 / trials[:, None] + 1 / trials[None, :]))
+    later = np.triu(np.ones(back.shape, bool), k=1)
+    return float(max(0.0, np.max(np.where(later, back - allowed, 0.0))))
 
 
 def fit(points, fractions, trials=None):

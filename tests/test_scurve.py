@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from model.scurve import FitError, fit
+from model.scurve import FitError, fit, reversal
 
 
 def test_fits_a_known_error_function():
@@ -69,3 +69,42 @@ def test_text_fails():
 def test_trials_must_be_positive():
     with pytest.raises(FitError):
         fit([1, 2, 3], [0.1, 0.5, 0.9], trials=[1, 0, 1])
+
+
+@pytest.mark.parametrize("fractions", [
+    [0.95, 0.7, 0.3, 0.05, 0.3, 0.7, 0.9],
+    [0.05, 0.3, 0.7, 0.95, 0.7, 0.3, 0.1],
+    [0.02, 0.1, 0.9, 0.98, 0.4, 0.95, 0.99],
+])
+@pytest.mark.parametrize("trials", [None, 64])
+def test_a_curve_that_turns_back_fails(fractions, trials):
+    points = np.linspace(1600, 2400, len(fractions))
+    with pytest.raises(FitError, match="monotonic"):
+        fit(points, fractions, trials)
+    shuffle = np.random.default_rng(5).permutation(len(points))
+    with pytest.raises(FitError, match="monotonic"):
+        fit(points[shuffle], np.asarray(fractions)[shuffle], trials)
+
+
+def test_reversal_is_measured_against_the_direction():
+    assert reversal(np.array([0.1, 0.6, 0.4, 0.9]), None) == pytest.approx(0.2)
+    assert reversal(np.array([0.9, 0.4, 0.6, 0.1]), None) == pytest.approx(0.2)
+    assert reversal(np.array([0.1, 0.4, 0.6, 0.9]), None) == 0.0
+
+
+def test_a_dip_within_the_noise_of_its_trials_passes():
+    # 0.45 after 0.55 at 64 trials each is 1.1 sigmas back; taken as exact it is refused
+    points = np.array([1800.0, 1900.0, 1950.0, 2000.0, 2100.0, 2200.0])
+    fractions = np.array([0.05, 0.3, 0.55, 0.45, 0.8, 0.97])
+    assert reversal(fractions, np.full(6, 64.0)) == 0.0
+    assert 1900 < fit(points, fractions, 64)[0] < 2100
+    with pytest.raises(FitError, match="monotonic"):
+        fit(points, fractions)
+
+
+def test_noisy_scans_of_a_monotonic_curve_pass():
+    rng = np.random.default_rng(7)
+    charge = np.linspace(1500, 2500, 25)
+    for _ in range(50):
+        hits = rng.binomial(64, ndtr((charge - 2000) / 120)) / 64
+        assert fit(charge, hits, 64)[0] == pytest.approx(2000, abs=60)

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -9,8 +10,12 @@ import numpy as np
 from scipy.special import ndtr
 
 CODES = 32
-WEIGHTS = 2 ** np.arange(5)
+BITS = 5
 TARGET = 2000.0
+
+# Units of each trim weight, bit 0 first, as the array is drawn. The model bench replaces them with
+# the counts that it finds on each plate in the extracted listing.
+BINARY_UNITS = (1, 2, 4, 8, 16)
 
 # cap_cmim's mismatch in the kit's statistical models: 1 % of the capacitance over the root of one
 # instance's area in um2 (capacitors_mod_mismatch.lib, agauss of cap_carea_mm)
@@ -44,6 +49,7 @@ class Parameters:
     injection_scale: Parameter
     noise: Parameter
     capacitors: dict = field(default_factory=dict)
+    trim_units: list = field(default_factory=lambda: list(BINARY_UNITS))
     sensitivities: dict = field(default_factory=dict)
     transistors: dict = field(default_factory=dict)
 
@@ -60,6 +66,8 @@ class Parameters:
                 data[name] = Parameter(**value)
         for group in ("capacitors", "sensitivities"):
             data[group] = {name: Parameter(**value) for name, value in data.get(group, {}).items()}
+        if "trim_units" not in data:
+            data["trim_units"] = recorded_units(data["capacitors"])
         parameters = cls(**data)
         parameters.check()
         return parameters
@@ -75,25 +83,66 @@ class Parameters:
                 raise ValueError(f"{self.corner}: {name} is not a number")
         if not self.step_arm.value > 0:
             raise ValueError(f"{self.corner}: the threshold step must raise the threshold")
+        units = self.trim_units
+        if (not isinstance(units, (list, tuple)) or len(units) != BITS
+                or not all(isinstance(count, int) and count >= 0 for count in units) or sum(units) < 1):
+            raise ValueError(f"{self.corner}: trim_units must be {BITS} unit counts, not {units}")
+
+
+def recorded_units(capacitors):
+    """Unit counts of the trim weights from the sources of their mismatch figures, for parameter
+    files written before the counts had a field of their own."""
+    units = []
+    for bit in range(BITS):
+        source = capacitors[f"trim{bit}"].source if f"trim{bit}" in capacitors else ""
+        if match := re.search(r"\b(\d+) units? of ", source):
+            units.append(int(match[1]))
+        elif "no unit on this plate" in source:
+            units.append(0)
+        else:
+            raise ValueError(f"no unit count of trim{bit} in the parameters")
+    return units
 
 
 # Equations of the nominal pixel, in detector electrons. The threshold step, the auto-zero's charge
 # injection and the trip point are referred to the follower's output, where the signal is gain_sf
-# volts per electron. The trip point for a pulse grows with the distance that the pulse must cover,
-# because a larger pulse passes the trip point faster, so each code moves it by trip_step.
+# volts per electron. A code switches the trim units of its bits, each of which lowers the step by
+# unit_step. The trip point for a pulse grows with the distance that the pulse must cover, because a
+# larger pulse passes the trip point faster, so each unit switched also moves it by trip_step.
+
+def switched_units(units, code):
+    """Trim units that a code switches, for the unit counts of the weights (bit 0 first)."""
+    bits = (np.asarray(code)[..., None] >> np.arange(BITS)) & 1
+    return bits @ np.asarray(units)
+
 
 def threshold_before_trim(p):
     """Q(0): the threshold step and the comparator's trip point after auto-zero, over the gain."""
     return (p.step_arm.value + p.step_az.value + p.trip.value) / p.gain_sf.value
 
 
-def trim_step(p):
+def unit_trim_step(p):
     return (p.unit_step.value + p.trip_step.value) / p.gain_sf.value
 
 
+def trim_step(p):
+    """The mean step a code over the range."""
+    return unit_trim_step(p) * switched_units(p.trim_units, CODES - 1) / (CODES - 1)
+
+
 def threshold(p, code):
-    """Q(code) = Q(0) - code x step."""
-    return threshold_before_trim(p) - np.asarray(code) * trim_step(p)
+    """Q(code) = Q(0) - units switched x step of one unit."""
+    return threshold_before_trim(p) - switched_units(p.trim_units, code) * unit_trim_step(p)
+
+
+def step_error(units):
+    """The largest difference of a code-to-code step from the mean step over the range, in mean
+    steps, for these unit counts. A binary array gives zero."""
+    switched = switched_units(units, np.arange(CODES))
+    mean = (switched[-1] - switched[0]) / (CODES - 1)
+    if not mean > 0:
+        raise ValueError(f"the trim units {list(units)} switch nothing between codes 0 and {CODES - 1}")
+    return float(np.max(np.abs(np.diff(switched) - mean)) / mean)
 
 
 def pixel_injection(p):
@@ -151,15 +200,16 @@ def population(p, count, seed):
         return rng.normal(0.0, sigma, count)
 
     feedback, injection, coupling, step = draw("cf"), draw("cinj"), draw("cac"), draw("cth")
-    weights = np.stack([draw(f"trim{bit}") for bit in range(5)], axis=1)
+    weights = np.stack([draw(f"trim{bit}") for bit in range(BITS)], axis=1)
     device_shift = np.zeros(count)
     for name, sensitivity in p.sensitivities.items():
         device_shift += rng.normal(0.0, 1.0, count) * sensitivity.value
 
     gain = p.gain_sf.value
-    bits = (np.arange(CODES)[:, None] >> np.arange(5)[None, :]) & 1
-    trim = ((bits[None, :, :] * (WEIGHTS * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
-            + np.arange(CODES)[None, :] * p.trip_step.value)
+    units = np.asarray(p.trim_units)
+    bits = (np.arange(CODES)[:, None] >> np.arange(BITS)[None, :]) & 1
+    trim = ((bits[None, :, :] * (units * (1 + weights))[:, None, :]).sum(axis=2) * p.unit_step.value
+            + switched_units(units, np.arange(CODES))[None, :] * p.trip_step.value)
     fixed = p.step_arm.value * (1 + step) + p.step_az.value + p.trip.value
     scale = (1 + feedback)[:, None] / (1 + coupling)[:, None]
     thresholds = (fixed[:, None] - trim) / gain * scale + device_shift[:, None]

@@ -1,12 +1,15 @@
 """Tests of the threshold model"""
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import pixel
 from model.pixel import Parameter, Parameters
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def parameters(**changes):
@@ -167,3 +170,65 @@ def test_a_stronger_injection_trims_to_a_higher_detector_threshold():
     assert np.allclose(pop.injection, 2050.0)
     codes, trimmed, _ = pixel.trim(pop, 1e-3, 1, 1)
     assert np.all(trimmed <= 2050.0) and np.all(trimmed > 2050.0 - 60.0)
+
+
+SLIPPED = [1, 2, 4, 24, 0]
+
+
+def test_a_code_switches_the_units_of_its_bits():
+    assert list(pixel.switched_units(pixel.BINARY_UNITS, np.arange(32))) == list(range(32))
+    assert list(pixel.switched_units(SLIPPED, [7, 8, 15, 16, 31])) == [7, 24, 31, 0, 31]
+
+
+def test_the_threshold_follows_the_units_of_the_listing():
+    p = parameters(trim_units=SLIPPED)
+    assert pixel.threshold(p, 16) == pytest.approx(pixel.threshold_before_trim(p))
+    assert pixel.threshold(p, 8) == pytest.approx(pixel.threshold_before_trim(p) - 24 * 60.0)
+    assert pixel.threshold(p, 31) == pytest.approx(pixel.threshold(parameters(), 31))
+    pop = pixel.population(p, 5, 1)
+    assert np.allclose(pop.thresholds, pixel.threshold(p, np.arange(32)))
+
+
+def test_the_mean_step_follows_the_units_switched_at_code_31():
+    assert pixel.trim_step(parameters(trim_units=[1, 2, 4, 8, 15])) == pytest.approx(60.0 * 30 / 31)
+    p = parameters(trim_units=[1, 2, 4, 8, 16], trip_step=Parameter(0.07e-3, "V", "test"))
+    assert pixel.threshold(p, 31) == pytest.approx(pixel.threshold_before_trim(p) - 31 * 65.0)
+
+
+def test_step_error_of_the_drawn_and_a_slipped_array():
+    assert pixel.step_error(pixel.BINARY_UNITS) == 0.0
+    # Bit 3's plate with bit 4's 16 units: code 15 switches 31 units and code 16 none
+    assert pixel.step_error(SLIPPED) == pytest.approx(32.0)
+    # One unit short on bit 4: the mean step is 30/31 unit, and code 15 to 16 does not step
+    assert pixel.step_error([1, 2, 4, 8, 15]) == pytest.approx(1.0)
+    # Four units over on bit 4: code 15 to 16 steps by 5 units against a mean of 35/31
+    assert pixel.step_error([1, 2, 4, 8, 20]) == pytest.approx((5 - 35 / 31) / (35 / 31))
+    with pytest.raises(ValueError):
+        pixel.step_error([0, 0, 0, 0, 0])
+
+
+def test_old_parameter_files_give_the_units_that_their_capacitors_name(tmp_path):
+    p = parameters()
+    p.capacitors = {f"trim{bit}": Parameter(0.005, "relative sigma", f"kit cap_cmim mismatch, {count} units of 2 x 2 um in the listing")
+                    for bit, count in enumerate(SLIPPED)}
+    p.capacitors["trim4"] = Parameter(0.0, "relative sigma", "no unit on this plate in the listing")
+    p.save(tmp_path / "p.json", "test")
+    data = json.loads((tmp_path / "p.json").read_text())
+    del data["trim_units"]
+    (tmp_path / "p.json").write_text(json.dumps(data))
+    assert Parameters.load(tmp_path / "p.json").trim_units == SLIPPED
+    data["capacitors"]["trim2"]["source"] = "test"
+    (tmp_path / "p.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(tmp_path / "p.json")
+
+
+@pytest.mark.parametrize("units", [[1, 2, 4, 8], [1, 2, 4, 8, -16], [1, 2, 4, 8, 16.0], [0, 0, 0, 0, 0], "binary"])
+def test_garbled_unit_counts_fail(units):
+    with pytest.raises(ValueError):
+        parameters(trim_units=units).check()
+
+
+def test_committed_parameters_name_the_drawn_array():
+    for corner in ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"):
+        assert Parameters.load(ROOT / "model" / "parameters" / f"{corner}.json").trim_units == list(pixel.BINARY_UNITS)

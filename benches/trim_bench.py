@@ -10,6 +10,7 @@ DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
 SEARCH_TIME = 16e-6
 HIT_AT = 1.5e-6
 WINDOW = 0.6e-6
+FULL_RANGE = (300.0, 6000.0)
 
 # Hits are measured in the second hold. The first auto-zero starts from the operating point's node
 # level, 50 mV from the trip point, and leaves a residual that periodic operation doesn't have (70 e
@@ -18,23 +19,49 @@ WINDOW = 0.6e-6
 SETTLED_HOLD = 80
 
 
-def bisect(fires, low, high, resolution):
-    """The smallest charge that fires, to within resolution, given that low does not fire and high does.
-    Returns (threshold, runs)."""
+def narrow(fires, low, high, resolution, full=None, limit=40):
+    """Bisect until the charges that do not fire and that fire lie within resolution of each other,
+    given that low does not fire and high does. With full, (low, high) is a guess inside the full
+    range: where an end of the guess turns out wrong, that end becomes a bound of the other side and
+    the full range's end on its own side is simulated in its place. Returns (low, high, runs)."""
     if not low < high or resolution <= 0:
         raise ValueError("bisection needs low < high and a positive resolution")
+    if full is not None and not full[0] <= low < high <= full[1]:
+        raise ValueError(f"the guess {low:g} to {high:g} lies outside the full range {full[0]:g} to {full[1]:g}")
+    runs = 1
     if fires(low):
-        raise ValueError(f"{low:g} e already fires")
-    if not fires(high):
-        raise ValueError(f"{high:g} e does not fire")
-    runs = 2
-    while high - low > resolution:
+        if full is None or low == full[0]:
+            raise ValueError(f"{low:g} already fires")
+        low, high = full[0], low
+        runs += 1
+        if fires(low):
+            raise ValueError(f"{low:g} already fires")
+    else:
+        runs += 1
+        if not fires(high):
+            if full is None or high == full[1]:
+                raise ValueError(f"{high:g} does not fire")
+            low, high = high, full[1]
+            runs += 1
+            if not fires(high):
+                raise ValueError(f"{high:g} does not fire")
+    # Allow for rounding, so that a guess of a whole number of resolutions closes in whole halvings
+    while high - low > resolution * (1 + 1e-9):
+        if runs >= limit:
+            raise ValueError(f"the bisection did not close in {limit} runs")
         middle = (low + high) / 2
         runs += 1
         if fires(middle):
             high = middle
         else:
             low = middle
+    return low, high, runs
+
+
+def bisect(fires, low, high, resolution, full=None):
+    """The smallest charge that fires, to within resolution, given that low does not fire and high does
+    (or a guess inside full, as narrow takes it). Returns (threshold, runs)."""
+    low, high, runs = narrow(fires, low, high, resolution, full)
     return (low + high) / 2, runs
 
 
@@ -69,12 +96,27 @@ def calibrate(channel):
 def search(channel, vcal):
     """Run the trim logic's search. Returns the code and the time at which done rose."""
     measures = ["done", "low", "high", *(f"trim{bit}" for bit in range(5))]
-    control = ["save " + " ".join(f"v({name})" for name in measures), f"tran 1n {SEARCH_TIME} 0 5n",
-               f"meas tran done_at when v(done)={channel.vddd / 2} rise=1"]
-    control += [f"meas tran {name}_v find v({name}) at={SEARCH_TIME - 10e-9}" for name in measures]
+    half = channel.vddd / 2
+
+    # Stop once done has risen and the next auto-zero has started, on the clock edge that sets the
+    # code found, and resume for 50 ns so that trim settles. An element added to delay az instead
+    # made the co-simulation reverse time.
+    control = ["save " + " ".join(f"v({name})" for name in (*measures, "az")),
+               f"stop when v(done) > {half} when v(az) > {half}",
+               f"tran 1n {SEARCH_TIME} 0 5n",
+               "let first_stop = time[length(time) - 1]",
+               f"if first_stop < {SEARCH_TIME - 10e-9}",
+               "let settle_at = first_stop + 50n", "delete all", "stop when time > $&settle_at", "resume",
+               "end",
+               f"meas tran done_at when v(done)={half} rise=1",
+               "let last = length(time) - 1", "let stop_at = time[last]", "print first_stop stop_at"]
+    control += [f"let {name}_v = v({name})[last]" for name in measures]
+    control += ["print " + " ".join(f"{name}_v" for name in measures)]
     found, _ = channel.run("search", {"search": 1, "vcal": vcal}, [], control)
     if not rig.digital(spice_io.figure(found, "done_v"), channel.vddd):
         raise rig.SimulationError(f"the trim search did not finish in {SEARCH_TIME * 1e6:g} us")
+    if not spice_io.figure(found, "stop_at") < SEARCH_TIME - 10e-9:
+        raise rig.SimulationError(f"the trim logic did not set its code within {SEARCH_TIME * 1e6:g} us")
     code = rig.trim_code(found, channel.vddd)
     flags = [rig.digital(spice_io.figure(found, f"{flag}_v"), channel.vddd) for flag in ("low", "high")]
     print(f"code = {code}")
@@ -83,10 +125,10 @@ def search(channel, vcal):
     return code, spice_io.figure(found, "done_at")
 
 
-def hit_run(channel, name, code, electrons, window, measures):
+def hit_run(channel, name, code, electrons, window, measures, stop=()):
     """Simulate a charge at HIT_AT in the second hold of load mode at this code, with these measures
     after it. Returns the figures, and fails if the hit line was high before the charge."""
-    control = ["save v(hit)", f"tran 1n {HIT_AT + window} 0 5n",
+    control = ["save v(hit)", *stop, f"tran 1n {HIT_AT + window} 0 5n",
                f"meas tran hit_idle max v(hit) from={HIT_AT - 200e-9} to={HIT_AT}", *measures]
     elements = [f"xtest in 0 charge q={electrons:.1f} t0={HIT_AT}"]
     found, _ = channel.run(name, {"code": code, "hold": SETTLED_HOLD}, elements, control)
@@ -96,14 +138,23 @@ def hit_run(channel, name, code, electrons, window, measures):
 
 
 def fires(channel, code, electrons):
-    """Whether a charge fires the channel at this code, in the second hold of load mode."""
+    """Whether a charge fires the channel at this code, in the second hold of load mode. The run
+    stops once the hit line rises after the charge."""
+    half = channel.vddd / 2
     found = hit_run(channel, f"code{code}_{electrons:.0f}e", code, electrons, WINDOW,
-                    [f"meas tran hit_peak max v(hit) from={HIT_AT} to={HIT_AT + WINDOW}"])
-    return spice_io.figure(found, "hit_peak") > channel.vddd / 2
+                    [f"meas tran hit_peak max v(hit) from={HIT_AT}"],
+                    stop=[f"stop when v(hit) > {half} when time > {HIT_AT}"])
+    return spice_io.figure(found, "hit_peak") > half
 
 
-def threshold(channel, code, resolution):
-    value, runs = bisect(lambda electrons: fires(channel, code, electrons), 300.0, 6000.0, resolution)
+def threshold(channel, code, resolution, guess=None):
+    """The threshold at a code by bisection over FULL_RANGE, or inside a guess (low, high) that falls
+    back to FULL_RANGE at an end that turns out wrong."""
+    fired = lambda electrons: fires(channel, code, electrons)
+    if guess is None:
+        value, runs = bisect(fired, *FULL_RANGE, resolution)
+    else:
+        value, runs = bisect(fired, *guess, resolution, FULL_RANGE)
     print(f"trim: bisection at code {code} took {runs} runs", file=sys.stderr)
     return value
 

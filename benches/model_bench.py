@@ -1,6 +1,7 @@
 """Model bench: block simulations that give the model its parameters, the model's trim of a population,
 and the transistor trim of the same netlist beside it"""
 
+import math
 import os
 import re
 import sys
@@ -26,6 +27,19 @@ PULSE_AT = 1.5e-6
 COUPLING_STEP = 0.2
 COUPLING_CHARGE = 500.0
 PULSE_LENGTH = 1.2e-6
+COMMITTED = rig.ROOT / "model" / "parameters"
+
+# The pulse runs end 600 ns after the pulse starts, where the follower's pulse has fallen below 1 %
+# of its peak (0.03 % at typical), and a firing run stops at the hit once the pulse has fallen back
+# to half its peak, past the node's lowest level.
+PULSE_WINDOW = 0.6e-6
+PULSE_TAIL = 0.01
+
+# Each pulse bisection starts from a guess of this many resolutions either side of the amplitude
+# that the committed parameters predict, and the transistor bisection from the calibrated charge,
+# this far above it and a model step and this far below it.
+PULSE_GUESS = 2
+TRIM_MARGIN = 20.0
 
 
 class BenchError(RuntimeError):
@@ -151,27 +165,70 @@ def pulse_shape(time, level, start, base, points=120):
     return grid, np.interp(grid, elapsed, drop / peak)
 
 
-def bisect_pulse(fires, low, high, resolution, limit=20):
+def fallen(shape, fraction):
+    """The time after its peak at which the pulse shape first falls to fraction of its peak."""
+    times, values = shape
+    peak = int(np.argmax(values))
+    below = np.flatnonzero(values[peak:] <= fraction)
+    if below.size == 0:
+        raise BenchError(f"the follower's pulse does not fall to {fraction:g} of its peak")
+    index = peak + int(below[0])
+    return float(np.interp(fraction, [values[index], values[index - 1]], [times[index], times[index - 1]]))
+
+
+def bisect_pulse(fires, low, high, resolution, full=None, limit=24):
     """The smallest pulse amplitude that fires, to within resolution, given that low doesn't and high
-    does. Returns the amplitude and the result of the last firing run."""
+    does, or inside a guess (low, high) that falls back to full at an end that turns out wrong.
+    Returns the amplitude, the result of the firing run at the upper end, and the runs."""
     if not 0 <= low < high or resolution <= 0:
         raise BenchError("the pulse bisection needs 0 <= low < high and a positive resolution")
-    fired, _ = fires(low)
-    if fired:
-        raise BenchError(f"a pulse of {low:.4g} V already fires")
-    fired, last = fires(high)
-    if not fired:
-        raise BenchError(f"a pulse of {high:.4g} V does not fire")
-    for _ in range(limit):
-        if high - low <= resolution:
-            return (low + high) / 2, last
-        middle = (low + high) / 2
-        fired, result = fires(middle)
-        if fired:
-            high, last = middle, result
-        else:
-            low = middle
-    raise BenchError(f"the pulse bisection did not close in {limit} runs")
+    results = {}
+
+    def fired(amplitude):
+        did, result = fires(amplitude)
+        if did:
+            results[amplitude] = result
+        return did
+
+    try:
+        low, high, runs = trim_bench.narrow(fired, low, high, resolution, full, limit)
+    except ValueError as error:
+        raise BenchError(f"pulse bisection: {error}") from None
+    return (low + high) / 2, results[high], runs
+
+
+def predicted_amplitude(ramp, trip, scale):
+    """The pulse amplitude that just fires at a ramp's code for a trip point (follower volts), from
+    the ramp's drop to the auto-zero level. The node follows the test source by armed_above_az over
+    drop_az of its drop, so the trip beyond the auto-zero level takes that much more source."""
+    if not (ramp["drop_az"] > 0 and 0 <= ramp["armed_above_az"] < ramp["drop_az"] and scale > 0):
+        raise BenchError("the ramp gives no pulse prediction")
+    share = ramp["armed_above_az"] / ramp["drop_az"]
+    return ramp["drop_az"] + trip / (scale * (1 - share))
+
+
+def committed_trip(committed, code):
+    """The committed parameters' trip point at a code, in follower volts."""
+    return committed.trip.value - pixel.switched_units(committed.trim_units, code) * committed.trip_step.value
+
+
+def trim_guess(code, model_thresholds, reference=trim_bench.REFERENCE_CHARGE, margin=TRIM_MARGIN):
+    """Where the transistor threshold at the searched code should lie. The search saw the calibrated
+    charge fire at this code and not at the code below, whose threshold the model puts one of its
+    steps higher. Code 0 has no code below it."""
+    if not 0 <= code < pixel.CODES:
+        raise BenchError(f"the search gave code {code}")
+    if code == 0:
+        return trim_bench.FULL_RANGE[0], reference + margin
+    step = model_thresholds[code - 1] - model_thresholds[code]
+    return max(trim_bench.FULL_RANGE[0], reference - max(step, 0.0) - margin), reference + margin
+
+
+def agreement(parameters, code, measured):
+    """The model's threshold at the transistors' code less the transistors' threshold there (e)."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < pixel.CODES and math.isfinite(measured)):
+        raise BenchError(f"no transistor threshold to compare: code {code}, {measured} e")
+    return float(pixel.threshold(parameters, code)) - measured
 
 
 class ModelBench:
@@ -235,13 +292,15 @@ class ModelBench:
 
     def ramp(self, name, code, source_slope, duration, alter=(), fire=True):
         """Auto-zero, arm at a code, then lower the node through the test capacitor past its auto-zero
-        level, and on until the hit fires where fire is set."""
+        level, and on until the hit fires where fire is set. The run stops at the hit, which comes
+        after the node has passed its hold and auto-zero levels."""
         swing = source_slope * duration
         elements = [f"ctest node ramp {TEST_CAPACITANCE}",
                     f"vramp ramp 0 pwl(0 0 {RAMP_AT} 0 {RAMP_AT + duration} {-swing})"]
         half = self.channel.vddd / 2
         end = RAMP_AT + duration
-        control = ["save v(node) v(ramp) v(hit) v(az) v(arm)", *alter, f"tran 1n {end} 0 5n",
+        control = ["save v(node) v(ramp) v(hit) v(az) v(arm)", *alter,
+                   f"stop when v(hit) > {half} when time > {RAMP_AT}", f"tran 1n {end} 0 5n",
                    f"meas tran az_fall when v(az)={half} fall=2",
                    f"meas tran arm_rise when v(arm)={half} rise=2",
                    "let az_end = az_fall - 1n", "let arm_before = arm_rise - 2n",
@@ -278,19 +337,48 @@ class ModelBench:
         points = " ".join(f"{PULSE_AT + time:.4e} {-amplitude * value:.5g}" for time, value in zip(times, values))
         elements = [f"ctest node ramp {TEST_CAPACITANCE}", f"vramp ramp 0 pwl(0 0 {points})"]
         half = self.channel.vddd / 2
-        end = PULSE_AT + PULSE_LENGTH
-        control = ["save v(node) v(hit) v(az)", f"tran 1n {end} 0 5n",
+        end = PULSE_AT + PULSE_WINDOW
+        control = ["save v(node) v(hit) v(az)",
+                   f"stop when v(hit) > {half} when time > {PULSE_AT + fallen(shape, 0.5):.4e}",
+                   f"tran 1n {end} 0 5n",
                    f"meas tran az_fall when v(az)={half} fall=2",
                    "let az_end = az_fall - 1n",
                    "meas tran node_az find v(node) at=$&az_end",
                    f"meas tran hit_idle max v(hit) from=1.2u to={PULSE_AT}",
-                   f"meas tran hit_peak max v(hit) from={PULSE_AT} to={end}",
-                   f"meas tran node_low min v(node) from={PULSE_AT} to={end}"]
+                   f"meas tran hit_peak max v(hit) from={PULSE_AT}",
+                   f"meas tran node_low min v(node) from={PULSE_AT}"]
         found, _ = self.strobed.run(name, {"code": code}, elements, control)
         if spice_io.figure(found, "hit_idle") > half:
             raise BenchError(f"{name}: the hit line rose before the pulse")
         low = spice_io.figure(found, "node_low") - spice_io.figure(found, "node_az")
         return spice_io.figure(found, "hit_peak") > half, low
+
+    def arm_run(self, name, code, charge=False):
+        """Auto-zero and arm at a code. Returns the node's rise when arm rose (node volts) and, with
+        charge, the node's drop for GAIN_CHARGE at GAIN_AT and the expanded listing."""
+        half = self.channel.vddd / 2
+        end = GAIN_AT + 0.3e-6 if charge else RAMP_AT
+        control = ["save v(node) v(az) v(arm) v(hit)", f"tran 1n {end} 0 5n",
+                   f"meas tran arm_rise when v(arm)={half} rise=2",
+                   "let arm_before = arm_rise - 2n",
+                   "meas tran node_hold find v(node) at=$&arm_before",
+                   f"meas tran node_armed find v(node) at={RAMP_AT - 10e-9}",
+                   f"meas tran hit_peak max v(hit) from=$&arm_rise to={end}"]
+        if charge and code != 0:
+            raise BenchError("the charge of an arm run goes with the listing's run, at code 0")
+        if charge:
+            control += [f"meas tran node_base find v(node) at={GAIN_AT - 20e-9}",
+                        f"meas tran node_low min v(node) from={GAIN_AT} to={end}"]
+            elements = [f"xgain in 0 charge q={GAIN_CHARGE} t0={GAIN_AT}"]
+            text, found = self.strobed.listing(name, elements, control)
+        else:
+            text = ""
+            found, _ = self.strobed.run(name, {"code": code}, [], control)
+        if spice_io.figure(found, "hit_peak") > half:
+            raise BenchError(f"{name}: the hit line rose at code {code}")
+        rise = spice_io.figure(found, "node_armed") - spice_io.figure(found, "node_hold")
+        drop = spice_io.figure(found, "node_base") - spice_io.figure(found, "node_low") if charge else None
+        return rise, drop, text
 
     def noise(self):
         """The noise deck's runs in a folder of their own, and the estimate from them."""
@@ -319,14 +407,109 @@ def sensitivities(bench, devices, reference, source_slope, duration, gain_sf, sc
     return result
 
 
+# Parameters of one corner
+
+def assemble(corner, gains, steps, trips, injection_scale, width, groups, found):
+    """The model's parameters from the block runs: the gains (V/e), the step to the auto-zero level and
+    the arm step at codes 0 and 31 (follower volts), the trip points there, the injection's scale,
+    the noise (e), the listing's capacitor groups and the device sensitivities (e, delvto)."""
+    units = [groups[f"trim{bit}"][0] for bit in range(pixel.BITS)]
+    switched = int(pixel.switched_units(units, pixel.CODES - 1))
+    if switched < 1:
+        raise BenchError("code 31 switches no trim unit in the listing")
+    (step0, arm0), (_, arm31) = steps[0], steps[31]
+    return pixel.Parameters(
+        corner=corner,
+        gain_amp=pixel.Parameter(gains["amp"], "V/e", f"gain run: amplifier output step for {GAIN_CHARGE:g} e, code 0"),
+        gain_sf=pixel.Parameter(gains["sf"], "V/e", f"gain run: follower output step for {GAIN_CHARGE:g} e, code 0"),
+        gain_node=pixel.Parameter(gains["node"], "V/e", f"gain run: comparator node step for {GAIN_CHARGE:g} e, code 0"),
+        step_arm=pixel.Parameter(arm0, "V", "ramp run at code 0: test charge that returns the node to its hold level, over CAC"),
+        step_az=pixel.Parameter(step0 - arm0, "V", "ramp run at code 0: test charge between the hold and auto-zero levels, over CAC"),
+        unit_step=pixel.Parameter((arm0 - arm31) / switched, "V",
+                                  f"ramp runs at codes 0 and 31: arm steps over the {switched} units that code 31 switches in the listing, over CAC"),
+        trip=pixel.Parameter(trips[0], "V", "pulse runs at code 0: test pulse of the follower's shape for a detector charge that fires, over CAC, less the step to the auto-zero level"),
+        trip_step=pixel.Parameter((trips[0] - trips[31]) / switched, "V",
+                                  f"pulse runs at codes 0 and 31: the trip point's change over the {switched} units that code 31 switches"),
+        injection_scale=pixel.Parameter(injection_scale, "", "injection run at code 0: the follower's drop for the calibrated injection over that for 2000 e of detector charge"),
+        noise=pixel.Parameter(width, "e", "noise runs: the noise deck's estimate at this corner"),
+        capacitors={name: capacitor_sigma(*sizes) for name, sizes in groups.items()},
+        trim_units=units,
+        sensitivities={name: pixel.Parameter(value, "e per sigma",
+                                             f"ramp run at code 31 with delvto +{sigma * 1e3:.3g} mV (kit sg13_lv mismatch)")
+                       for name, (value, sigma) in found.items()},
+    )
+
+
+# Difference from the committed parameters
+
+PLAIN = ("gain_amp", "gain_sf", "gain_node", "injection_scale", "noise")
+THRESHOLD_TERMS = ("step_arm", "step_az", "trip")
+UNIT_TERMS = ("unit_step", "trip_step")
+
+
+def threshold_terms(p):
+    """Each threshold term in electrons, the unit terms over the units that code 31 switches."""
+    switched = pixel.switched_units(p.trim_units, pixel.CODES - 1)
+    terms = {name: getattr(p, name).value / p.gain_sf.value for name in THRESHOLD_TERMS}
+    terms.update({name: getattr(p, name).value * switched / p.gain_sf.value for name in UNIT_TERMS})
+    return terms
+
+
+def parameter_difference(run, committed):
+    """The largest difference of a run's parameters from the committed ones of its corner, relative
+    to each parameter's scale, and that parameter's name. Gains, the injection's scale and the noise
+    are held to their own size. The threshold terms, of which the auto-zero step and the trip step lie
+    near zero, are taken in electrons over the code range that they act on and held to the committed
+    threshold before trim, as is the transistor threshold. Sensitivities are held to the root sum of
+    their squares, capacitor sigmas to the largest of them, and unit counts to the units switched at
+    code 31."""
+    if run.corner != committed.corner:
+        raise BenchError(f"the committed parameters are of {committed.corner}, not {run.corner}")
+    differences = {name: abs(getattr(run, name).value / getattr(committed, name).value - 1) for name in PLAIN}
+
+    scale = pixel.threshold_before_trim(committed)
+    ours, theirs = threshold_terms(run), threshold_terms(committed)
+    differences.update({name: abs(ours[name] - theirs[name]) / scale for name in ours})
+    if "threshold_e" not in committed.transistors or "threshold_e" not in run.transistors:
+        raise BenchError("a transistor threshold is missing from the parameters")
+    differences["transistors.threshold_e"] = abs(run.transistors["threshold_e"] - committed.transistors["threshold_e"]) / scale
+
+    for group in ("sensitivities", "capacitors"):
+        mine, other = getattr(run, group), getattr(committed, group)
+        if set(mine) != set(other):
+            raise BenchError(f"the committed {group} name {sorted(other)}, the run {sorted(mine)}")
+        values = [value.value for value in other.values()]
+        spread = math.sqrt(sum(value**2 for value in values)) if group == "sensitivities" else max(map(abs, values))
+        if not spread > 0:
+            raise BenchError(f"the committed {group} are all zero")
+        differences.update({f"{group}.{name}": abs(mine[name].value - other[name].value) / spread for name in mine})
+
+    differences["trim_units"] = (sum(abs(a - b) for a, b in zip(run.trim_units, committed.trim_units))
+                                 / pixel.switched_units(committed.trim_units, pixel.CODES - 1))
+    name = max(differences, key=differences.get)
+    if not all(math.isfinite(value) for value in differences.values()):
+        raise BenchError("a parameter's difference is not a number")
+    return differences[name], name
+
+
+def load_committed(corner):
+    path = COMMITTED / f"{corner}.json"
+    if not path.is_file():
+        raise BenchError(f"no committed parameters for the corner {corner}: {path} is missing")
+    return pixel.Parameters.load(path)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    committed = load_committed(corner)
     bench = ModelBench(folder)
 
     # Charge gains, the follower's pulse and the capacitors of the core
     print("model: gain run", file=sys.stderr)
     text, gains, shape = bench.gain()
+    if fallen(shape, PULSE_TAIL) > PULSE_WINDOW:
+        raise BenchError(f"the follower's pulse lasts beyond the pulse runs' window of {PULSE_WINDOW * 1e9:g} ns")
     groups = capacitor_groups(listing.capacitors(text))
     drawn = capacitance(*groups["cac"], listing.mim_density(text))
     coupling = bench.coupling()
@@ -338,10 +521,10 @@ def main():
 
     # Threshold steps at both ends of the code, from ramps past the auto-zero level
     print("model: ramp runs", file=sys.stderr)
-    steps = {}
+    steps, ramps = {}, {}
     for code, travel in zip(RAMP_CODES, (60e-3, 30e-3)):
-        ramp = bench.ramp(f"ramp_code{code}", code, source_slope(STEP_SLOPE), travel / STEP_SLOPE, fire=False)
-        steps[code] = (*ramp_steps(ramp, scale), ramp)
+        ramps[code] = bench.ramp(f"ramp_code{code}", code, source_slope(STEP_SLOPE), travel / STEP_SLOPE, fire=False)
+        steps[code] = ramp_steps(ramps[code], scale)
 
     # Injection calibrated against the detector, as a tester does with a source line
     print("model: injection calibration", file=sys.stderr)
@@ -350,18 +533,24 @@ def main():
     injection_scale = injection_drop / (gains["sf"] * GAIN_CHARGE)
 
     # Comparator trip point after auto-zero, for a pulse of the follower's own shape at both ends of
-    # the code
+    # the code. Each bisection starts around the committed parameters' prediction, and falls back to
+    # the full range where they no longer hold.
     print("model: pulse runs", file=sys.stderr)
     resolution = 4.0 * gains["sf"] / scale
     trips = {}
     for code in RAMP_CODES:
-        estimate = steps[code][2]["drop_az"]
+        estimate = ramps[code]["drop_az"]
+        predicted = predicted_amplitude(ramps[code], committed_trip(committed, code), scale)
+        guess = (predicted - PULSE_GUESS * resolution, predicted + PULSE_GUESS * resolution)
+        full = (0.5 * estimate, 3.0 * estimate)
+        if not full[0] <= guess[0] < guess[1] <= full[1]:
+            guess = full
         runs = iter(range(1000))
-        amplitude, low = bisect_pulse(lambda value: bench.pulse(f"pulse_code{code}_{next(runs)}", code, value, shape),
-                                      0.5 * estimate, 3.0 * estimate, resolution)
+        amplitude, low, count = bisect_pulse(
+            lambda value: bench.pulse(f"pulse_code{code}_{next(runs)}", code, value, shape),
+            *guess, resolution, full)
+        print(f"model: pulse bisection at code {code} took {count} runs", file=sys.stderr)
         trips[code] = fire_threshold(amplitude, low, scale) - steps[code][0]
-    trip = trips[0]
-    trip_step = (trips[0] - trips[31]) / 31
 
     # Device sensitivities at code 31, on a slow ramp
     print("model: sensitivity runs", file=sys.stderr)
@@ -374,56 +563,36 @@ def main():
     print("model: noise runs", file=sys.stderr)
     width = bench.noise()
 
-    step0, arm0, ramp0 = steps[0]
-    step31, arm31, _ = steps[31]
-    run = "the model bench's runs at this corner"
-    parameters = pixel.Parameters(
-        corner=corner,
-        gain_amp=pixel.Parameter(gains["amp"], "V/e", f"gain run: amplifier output step for {GAIN_CHARGE:g} e, code 0"),
-        gain_sf=pixel.Parameter(gains["sf"], "V/e", f"gain run: follower output step for {GAIN_CHARGE:g} e, code 0"),
-        gain_node=pixel.Parameter(gains["node"], "V/e", f"gain run: comparator node step for {GAIN_CHARGE:g} e, code 0"),
-        step_arm=pixel.Parameter(arm0, "V", "ramp run at code 0: test charge that returns the node to its hold level, over CAC"),
-        step_az=pixel.Parameter(step0 - arm0, "V", "ramp run at code 0: test charge between the hold and auto-zero levels, over CAC"),
-        unit_step=pixel.Parameter((arm0 - arm31) / 31, "V", "ramp runs at codes 0 and 31: arm steps over 31 units, over CAC"),
-        trip=pixel.Parameter(trip, "V", "pulse runs at code 0: test pulse of the follower's shape for a detector charge that fires, over CAC, less the step to the auto-zero level"),
-        trip_step=pixel.Parameter(trip_step, "V", "pulse runs at codes 0 and 31: the trip point's change over 31 codes"),
-        injection_scale=pixel.Parameter(injection_scale, "", "injection run at code 0: the follower's drop for the calibrated injection over that for 2000 e of detector charge"),
-        noise=pixel.Parameter(width, "e", "noise runs: the noise deck's estimate at this corner"),
-        capacitors={name: capacitor_sigma(*sizes) for name, sizes in groups.items()},
-        sensitivities={name: pixel.Parameter(value, "e per sigma",
-                                             f"ramp run at code 31 with delvto +{sigma * 1e3:.3g} mV (kit sg13_lv mismatch)")
-                       for name, (value, sigma) in found.items()},
-    )
+    parameters = assemble(corner, gains, steps, trips, injection_scale, width, groups, found)
     parameters.check()
+    run = "the model bench's runs at this corner"
     parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
 
     # The model at this corner
     print("model: population", file=sys.stderr)
-    q0 = pixel.threshold_before_trim(parameters)
     print(f"gain_amp_uv = {gains['amp'] * 1e6:.4g}")
     print(f"gain_sf_uv = {gains['sf'] * 1e6:.4g}")
     print(f"gain_node_uv = {gains['node'] * 1e6:.4g}")
     print(f"node_ff = {node_capacitance * 1e15:.4g}")
     print(f"coupling_ff = {coupling * 1e15:.4g}")
     print(f"coupling_drawn_ff = {drawn * 1e15:.4g}")
-    for bit in range(5):
-        print(f"trim{bit}_units = {groups[f'trim{bit}'][0]}")
-    print(f"hold_below_az_mv = {ramp0['hold_below_az'] * 1e3:.4g}")
-    print(f"q0_e = {q0:.1f}")
+    for bit in range(pixel.BITS):
+        print(f"trim{bit}_units = {parameters.trim_units[bit]}")
+    print(f"hold_below_az_mv = {ramps[0]['hold_below_az'] * 1e3:.4g}")
+    print(f"q0_e = {pixel.threshold_before_trim(parameters):.1f}")
     print(f"step_e = {pixel.trim_step(parameters):.2f}")
     print(f"q31_e = {pixel.threshold(parameters, 31):.1f}")
-    print(f"trip_e = {trip / gains['sf']:.1f}")
-    print(f"trip_step_e = {trip_step / gains['sf']:.2f}")
+    print(f"trip_e = {parameters.trip.value / gains['sf']:.1f}")
+    print(f"trip_step_e = {parameters.trip_step.value / gains['sf']:.2f}")
     print(f"injection_scale = {injection_scale:.4f}")
     print(f"width_e = {width:.1f}")
 
     # The nominal pixel's code is the one that fires half the time, the limit of the search as its
-    # injections grow, because the transistors' search is free of noise
+    # injections grow
     nominal = pixel.threshold(parameters, np.arange(pixel.CODES))
     model_code = int(pixel.half_code(nominal, pixel.pixel_injection(parameters))[0])
-    model_threshold = float(nominal[model_code])
     print(f"model_code = {model_code}")
-    print(f"model_threshold_e = {model_threshold:.1f}")
+    print(f"model_threshold_e = {nominal[model_code]:.1f}")
 
     pop = pixel.population(parameters, POPULATION, SEED)
     _, trimmed, outside = pixel.trim(pop, width, INJECTIONS, SEED)
@@ -432,16 +601,57 @@ def main():
     print(f"trimmed_mean_e = {np.mean(trimmed):.1f}")
     print(f"untrimmable = {int(outside.sum())}")
 
-    # The transistor trim on the same netlist
+    # The transistor trim on the same netlist, and the model at the code that it found
     print("model: transistor trim", file=sys.stderr)
     code, _ = trim_bench.search(bench.channel, vcal)
-    measured = trim_bench.threshold(bench.channel, code, 10.0)
+    measured = trim_bench.threshold(bench.channel, code, 10.0, trim_guess(code, nominal))
     print(f"transistor_threshold_e = {measured:.1f}")
+    print(f"model_at_code_e = {nominal[code]:.1f}")
     parameters.transistors = {"code": code, "threshold_e": measured, "vcal_v": vcal,
                               "source": "the transistor trim of the model bench: calibration, search and bisection"}
     parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
-    print(f"agreement_e = {abs(model_threshold - measured):.1f}")
+    print(f"agreement_e = {abs(agreement(parameters, code, measured)):.1f}")
+
+    # The committed parameters of this corner against this run
+    difference, name = parameter_difference(parameters, committed)
+    print(f"model: largest difference from model/parameters/{corner}.json in {name}", file=sys.stderr)
+    print(f"parameters_off_pct = {difference * 100:.3f}")
+
+
+# The model's code-to-code steps, a short bench of its own
+
+def unit_electrons(rise0, rise31, units, drop):
+    """One trim unit's step in electrons: the node's rises when arm rose at codes 0 and 31 (node volts),
+    the unit counts of the weights, and the node's drop for GAIN_CHARGE."""
+    switched = int(pixel.switched_units(units, pixel.CODES - 1))
+    if switched < 1 or not rise0 > rise31 or not drop > 0:
+        raise BenchError(f"the arm runs give no trim step: {switched} units, rises {rise0:.4g} and {rise31:.4g} V, "
+                         f"drop {drop:.4g} V")
+    return (rise0 - rise31) / switched / (drop / GAIN_CHARGE)
+
+
+def steps_main():
+    """The model's largest code-to-code step error from the listing's trim units, and the mean step in
+    electrons from the node's rise when arm rises at codes 0 and 31."""
+    bench = ModelBench(os.environ.get("SIGNOFF_DIR", "."))
+    print("model_steps: arm runs", file=sys.stderr)
+    rise0, drop, text = bench.arm_run("steps_code0", 0, charge=True)
+    rise31, _, _ = bench.arm_run("steps_code31", pixel.CODES - 1)
+    groups = capacitor_groups(listing.capacitors(text))
+    units = [groups[f"trim{bit}"][0] for bit in range(pixel.BITS)]
+    mean = unit_electrons(rise0, rise31, units, drop) * pixel.switched_units(units, pixel.CODES - 1) / (pixel.CODES - 1)
+    error = pixel.step_error(units)
+    for bit in range(pixel.BITS):
+        print(f"trim{bit}_units = {units[bit]}")
+    print(f"mean_step_e = {mean:.2f}")
+    print(f"step_error_e = {error * mean:.2f}")
+    print(f"step_error_steps = {error:.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["steps"]:
+        steps_main()
+    elif sys.argv[1:]:
+        raise SystemExit(f"usage: python3 -m benches.model_bench [steps], not {' '.join(sys.argv[1:])}")
+    else:
+        main()

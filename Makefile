@@ -75,8 +75,11 @@ signoff: $(VENV)/ready rtl layout
 	signoff run signoff/hitpixel.toml
 
 # Model parameters from the model bench at every corner, committed as generated files
+# The bench's row model_parameters misses here whenever the committed files are stale, so a missed
+# row does not stop the copy; a corner whose bench failed leaves no parameters.json, and cp fails.
 model-parameters: $(VENV)/ready rtl layout
-	signoff sim signoff/hitpixel.toml model -j 5 --out $(BUILD)/model_parameters
+	signoff sim signoff/hitpixel.toml model -j 5 --out $(BUILD)/model_parameters || \
+		echo "model-parameters: a row of the model bench missed; CI judges the rows"
 	for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
 		cp $(BUILD)/model_parameters/spec/model/$$corner/parameters.json model/parameters/$$corner.json || exit 1; \
 	done

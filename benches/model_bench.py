@@ -565,8 +565,6 @@ def main():
 
     parameters = assemble(corner, gains, steps, trips, injection_scale, width, groups, found)
     parameters.check()
-    run = "the model bench's runs at this corner"
-    parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
 
     # The model at this corner
     print("model: population", file=sys.stderr)
@@ -609,8 +607,11 @@ def main():
     print(f"model_at_code_e = {nominal[code]:.1f}")
     parameters.transistors = {"code": code, "threshold_e": measured, "vcal_v": vcal,
                               "source": "the transistor trim of the model bench: calibration, search and bisection"}
-    parameters.save(Path(folder) / "parameters.json", f"benches/model_bench.py, {run}")
     print(f"agreement_e = {abs(agreement(parameters, code, measured)):.1f}")
+
+    # The parameters are written once complete, and make model-parameters copies them even where
+    # the committed ones differ, as they do after a circuit change
+    parameters.save(Path(folder) / "parameters.json", "benches/model_bench.py, the model bench's runs at this corner")
 
     # The committed parameters of this corner against this run
     difference, name = parameter_difference(parameters, committed)

@@ -234,13 +234,16 @@ Threshold model
 the auto-zero's charge injection and the comparator's trip point referred to the follower's output,
 where the signal is G volts per electron,
 
-    Q(code) = (S_arm + S_az + T - code x (U + dT)) / G
+    Q(code) = (S_arm + S_az + T - n(code) x (U + dT)) / G
 
 where S_arm is CTH's step at code 0, S_az the charge that the auto-zero switch leaves, T the
-comparator's trip point after auto-zero for a pulse of the follower's own shape at code 0, U one
-trim unit, and dT the trip point's change per code (a larger pulse passes the trip point faster).
-Q(0) is the threshold before trim and (U + dT) / G the trim step. A pixel fires a charge q with the
-chance Phi((q - Q) / sigma), where sigma, the s-curve's width, is the input noise.
+comparator's trip point after auto-zero for a pulse of the follower's own shape at code 0, n(code)
+the trim units that the code switches, U the step of one unit, and dT the trip point's change per
+unit (a larger pulse passes the trip point faster). n(code) adds up the units of the code's bits,
+which the model bench counts on each weight's plate in the extracted listing (1, 2, 4, 8 and 16 as
+drawn), so a weight wired to the wrong plate moves the model. Q(0) is the threshold before trim and
+Q(0) - Q(31) over 31 the mean trim step. A pixel fires a charge q with the chance
+Phi((q - Q) / sigma), where sigma, the s-curve's width, is the input noise.
 
 The model bench (``benches/model_bench.py``, bench model) takes every parameter from block
 simulations of the extracted core at the corner: a gain run (G), a coupling run (CAC with its
@@ -273,6 +276,47 @@ The population of 10,000 pixels (seed 1) draws each source of threshold spread:
 
 The model then trims each pixel with its own injection by the logic's binary search, with
 noisy injections (32 a step), and reports the untrimmed sigma at code 16 and the trimmed sigma.
+
+The bench then runs the trim logic's search on the transistors of the same netlist and bisects the
+threshold at the code that the search found, to 10 e. The model's threshold at that same code must
+lie within 60 e of it (row model_agreement). With the committed parameters, a model whose S_arm is
+1.2 times too large misses by 478 to 617 e over the corners, and one whose U is 1.2 times too large
+by 207 to 342 e. The bench also prints its largest difference from the committed parameters of its
+corner (row model_parameters, at most 1 %), so that parameters left stale by a circuit change
+fail. Gains, the injection's scale and the noise are compared with their own size, the threshold
+terms in electrons with the threshold before trim, and the sensitivities with their root sum of
+squares. ``make model-parameters`` writes the parameters even when this row misses.
+
+The bisections start from what the run already knows, and both ends of each start are simulated.
+The pulse bisections start two resolutions either side of the amplitude that the committed
+parameters predict, and the transistor bisection between the calibrated charge plus 20 e and one
+model step less 20 e below it. An end that turns out wrong is replaced by the full range's end on
+its side, as before (a pulse of 0.5 to 3 times the ramp's drop, a charge of 300 to 6000 e).
+
+A short bench (bench model_steps) gives the model's largest code-to-code step error from the
+listing's unit counts, against the mean step (row model_step_error, at most half a step). It takes
+the step's size in electrons from the node's rise when arm rises at codes 0 and 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Typical
+     - Run
+   * - Model against transistors at the transistors' code (agreement_e)
+     - 18.8 e (code 20, 1956.3 against 1975.1 e)
+     - model bench, model and extracted core
+   * - Largest difference from the committed parameters (parameters_off_pct)
+     - 0.094 %
+     - model bench, model
+   * - Model's largest code-to-code step error (step_error_steps)
+     - 0 steps (mean step 64.2 e without dT)
+     - model_steps bench, model and extracted core
+
+These figures come from ``signoff sim signoff/hitpixel.toml model --corner typical`` and
+``signoff sim signoff/hitpixel.toml model_steps --corner typical`` on this branch, not from the CI
+run of the results below.
 
 Results
 -------
@@ -394,7 +438,10 @@ Four planted faults stand in ``signoff/hitpixel.toml`` and ``signoff/pixel_core.
 patch to a copy of the project: the T-switch's middle held at vss (caught by the drift row), the
 largest trim weight wired to bit 3's plate (caught by the model's agreement), a search step that
 fires only on more than half of its injections (caught by the trim logic bench), and a unit of the
-capacitor array moved from CTH to CAC in the layout (caught by LVS).
+capacitor array moved from CTH to CAC in the layout (caught by LVS). The row model_agreement of the
+table above compared the two trimmed thresholds in that run. The trim weight fault is now aimed at
+the model's step error (row model_step_error), which gave 32 steps on a patched copy at typical
+(``signoff sim``, model and extracted core); it has not yet run in CI.
 
 Threshold and trim at each corner
 ---------------------------------

@@ -760,3 +760,79 @@ hit line high in 501 samples after it, because the threshold drifted to zero aga
 auto-zero, inside the 10 us that the bench watches. The logic was right and the case was not. The
 case now starts at 150 e with a hold of 20 us, so the line sticks 15 us after each auto-zero, and
 the model's pixels stick about 190 to 200 us after theirs.
+
+Model agreement blind to the model
+----------------------------------
+
+The model's agreement row compared the model's trimmed threshold with the transistors' trimmed
+threshold. Both lie within a trim step below the same calibrated injection, whatever the model
+holds. With the threshold step S_arm of the committed parameters scaled by 1.2, the model's Q(0)
+moved by 501 to 626 e over the corners and the agreement stayed between 6.2 and 26.8 e (model, from
+``model/parameters``). The model bench now compares at the transistors' code: the model's
+threshold at the code that the transistor search found, against the transistors' threshold
+measured there by bisection. The same scaled step then misses by 478 to 617 e, and U scaled by 1.2
+by 207 to 342 e. A test holds every corner's committed parameters to a miss of more than 60 e with
+either scaled.
+
+Trim weights typed into the model
+---------------------------------
+
+The model took its trim weights as the binary 1, 2, 4, 8 and 16 units written in ``model/pixel.py``,
+and only their mismatch from the listing. The planted fault of the largest weight on bit 3's plate
+therefore moved no model figure. Code 31 still switches 31 units, so even the unit step, which comes
+from the ramps at codes 0 and 31, stayed the same. The model bench now reads the unit count of each
+weight from the extracted listing, and the model's threshold at a code follows the units that the
+code switches. The short bench ``model_steps`` gives the model's largest code-to-code step error
+from those counts, with the step's size from the node's rise at arm at codes 0 and 31. It gives 0
+steps at typical on the drawn core and 32 steps with the fault applied to a copy
+(``signoff sim signoff/hitpixel.toml model_steps --corner typical``, extracted core). It took 14 to
+22 s at typical, where the whole model bench took 15 min 32 s before the changes below, so the fault
+now reruns the short bench at each corner.
+
+Committed model parameters never compared
+-----------------------------------------
+
+The logic bench, the plots and the datasheet read ``model/parameters``, which nothing compared with
+the model bench's own run, so a circuit change left them stale with CI green. The model bench now
+prints its largest difference from the committed parameters of its corner (row model_parameters,
+at most 1 %). Terms that lie near zero, such as the auto-zero step and the trip step, are not held
+to their own size but converted to electrons over the codes that they act on and held to the
+threshold before trim. At typical the largest difference is 0.094 %, in the transistor threshold,
+whose bisection now closes on other end points within its 10 e. ``make model-parameters`` copies
+the new parameters even though this row misses, as it must whenever the circuit has changed.
+
+S-curve fitter accepted a V
+---------------------------
+
+The fitter only asked that the hit fractions cross half, so a V-shaped scan fitted to one of its
+two edges. It now refuses a curve that turns back against its overall direction by more than four
+binomial sigmas of the two points' pooled fraction, or at all when no trial counts are given. Scans
+of 64 injections a point with binomial noise still fit.
+
+Co-simulation time reversal from a delayed az
+---------------------------------------------
+
+To stop the trim search once the logic had set its code, the first try stopped on a copy of az
+delayed by a 100 kOhm and 1 pF bench filter after done. The search then stopped with "time reversal
+(1.5e-07->1.482446241e-07) in Icarus Shim VPI" (``signoff sim signoff/hitpixel.toml model --corner
+typical``), because the filter's node changed the solver's step control. The search now stops when
+done and az are both high, which is the clock edge that sets the code, and resumes for 50 ns with
+no element added.
+
+Model bench run time
+--------------------
+
+The model bench took 15 min 32 s at typical (13 min 54 s of CPU) on this machine while three other
+workers shared it, with 54 runs: 26 pulse runs, 12 transistor bisection runs, 9 sensitivity runs and
+the rest. Each bisection now starts from a guess with both ends simulated, and falls back to the
+full range on the side where an end turns out wrong. The pulse bisections start two resolutions
+either side of the amplitude that the committed parameters predict from the ramp, and close in four
+runs a code instead of thirteen. The transistor bisection starts between the calibrated charge plus
+20 e and one model step less 20 e below it, because the search saw the charge fire at its code and
+not at the code below, and takes six runs instead of twelve. The pulse runs end 600 ns after the
+pulse, where it has fallen below 1 % of its peak, and every firing run stops at the hit, after the
+node's lowest level. The search stops once its code is set. Every resolution is kept. The same
+bench then took 5 min 51 s (5 min 47 s of CPU) at typical in 31 runs, with one other bench running
+beside it, and gave parameters within 0.094 % of the committed ones. The trim bench, which shares
+the search and the hit runs, gave the same code, thresholds and step at typical and 0 nA as in the
+CI run of the datasheet (1978.3 e at code 20, Q(0) 3294.7 e, step 67.52 e).

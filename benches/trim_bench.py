@@ -138,13 +138,11 @@ def hit_run(channel, name, code, electrons, window, measures, stop=()):
 
 
 def fires(channel, code, electrons):
-    """Whether a charge fires the channel at this code, in the second hold of load mode. The run
-    stops once the hit line rises after the charge."""
-    half = channel.vddd / 2
+    """Whether a charge fires the channel at this code, in the second hold of load mode."""
     found = hit_run(channel, f"code{code}_{electrons:.0f}e", code, electrons, WINDOW,
                     [f"meas tran hit_peak max v(hit) from={HIT_AT}"],
-                    stop=[f"stop when v(hit) > {half} when time > {HIT_AT}"])
-    return spice_io.figure(found, "hit_peak") > half
+                    stop=[f"stop when v(hit) > {channel.vddd / 2} when time > {HIT_AT}"])
+    return spice_io.figure(found, "hit_peak") > channel.vddd / 2
 
 
 def threshold(channel, code, resolution, guess=None):

@@ -12,6 +12,11 @@ HIT_AT = 1.2e-6
 WINDOW = 0.6e-6
 FULL_RANGE = (300.0, 6000.0)
 
+# Starting guesses of the bisections: the trim step lay between 57 and 76 e over the corners, and a
+# guess that misses falls back to the full range, so it costs runs and never accuracy
+STEP_RANGE = (50.0, 80.0)
+GUESS_MARGIN = 40.0
+
 # Hits are measured in the first hold, which starts at 0.58 us after the logic's priming auto-zero.
 # A hold of 200 cycles keeps arm high until about 2.7 us, past HIT_AT and its window.
 HOLD = 200
@@ -155,13 +160,40 @@ def threshold(channel, code, resolution, guess=None):
     return value
 
 
+def inside(low, high):
+    """A guess cut to FULL_RANGE. A guess wholly outside it is the full range."""
+    low, high = max(low, FULL_RANGE[0]), min(high, FULL_RANGE[1])
+    return (low, high) if low < high else FULL_RANGE
+
+
+def found_guess():
+    """Where the threshold at the code that the search found lies: at or below the reference charge,
+    and within a step of it."""
+    return inside(REFERENCE_CHARGE - STEP_RANGE[1] - GUESS_MARGIN / 2, REFERENCE_CHARGE + GUESS_MARGIN / 2)
+
+
+def extrapolated_guess(known, code, target):
+    """Where the threshold at target lies, from the threshold known at code. It falls as the code rises."""
+    ends = [known + (code - target) * step for step in STEP_RANGE]
+    return inside(min(ends) - GUESS_MARGIN, max(ends) + GUESS_MARGIN)
+
+
+def interpolated_guess(q0, q31, target):
+    """Where the threshold at target lies, between the thresholds at codes 0 and 31."""
+    middle = q0 + (q31 - q0) * target / 31
+    return inside(middle - GUESS_MARGIN, middle + GUESS_MARGIN)
+
+
 def main():
     channel = rig.Rig(os.environ.get("SIGNOFF_DIR", "."), "benches/rig.spice")
     vcal = calibrate(channel)
     code, _ = search(channel, vcal)
-    print(f"threshold_e = {threshold(channel, code, 10.0):.1f}")
-    print(f"untrimmed_e = {threshold(channel, 16, 10.0):.1f}")
-    q0, q31 = threshold(channel, 0, 25.0), threshold(channel, 31, 25.0)
+    trimmed = threshold(channel, code, 10.0, found_guess())
+    q0 = threshold(channel, 0, 25.0, extrapolated_guess(trimmed, code, 0))
+    q31 = threshold(channel, 31, 25.0, extrapolated_guess(trimmed, code, 31))
+    untrimmed = threshold(channel, 16, 10.0, interpolated_guess(q0, q31, 16))
+    print(f"threshold_e = {trimmed:.1f}")
+    print(f"untrimmed_e = {untrimmed:.1f}")
     print(f"q0_e = {q0:.1f}")
     print(f"q31_e = {q31:.1f}")
     print(f"step_e = {(q0 - q31) / 31:.2f}")

@@ -155,3 +155,29 @@ def test_the_search_reads_the_code_where_it_stopped(code):
 def test_a_search_that_did_not_finish_or_set_its_code_fails(figures):
     with pytest.raises((trim_bench.rig.SimulationError, trim_bench.spice_io.ReadError)):
         trim_bench.search(Channel(**figures), 0.03)
+
+
+def test_the_found_code_guess_holds_a_threshold_a_step_below_the_reference():
+    low, high = trim_bench.found_guess()
+    assert low < 2000.0 - trim_bench.STEP_RANGE[1] and 2000.0 < high < 2100.0
+
+
+def test_extrapolated_guesses_run_the_right_way_from_either_side():
+    # Thresholds fall as the code rises: code 0 lies above the known threshold, code 31 below it
+    low, high = trim_bench.extrapolated_guess(1980.0, 20, 0)
+    assert low < 1980.0 + 20 * 57 < 1980.0 + 20 * 76 < high
+    assert high - low == pytest.approx(20 * 30 + 2 * trim_bench.GUESS_MARGIN)
+    low, high = trim_bench.extrapolated_guess(1980.0, 20, 31)
+    assert low < 1980.0 - 11 * 76 < 1980.0 - 11 * 57 < high < 1980.0
+
+
+def test_interpolated_guess_sits_on_the_line_through_both_ends():
+    low, high = trim_bench.interpolated_guess(3100.0, 1000.0, 16)
+    assert (low + high) / 2 == pytest.approx(3100.0 - 2100.0 * 16 / 31)
+    assert high - low == pytest.approx(2 * trim_bench.GUESS_MARGIN)
+
+
+def test_a_guess_is_cut_to_the_full_range():
+    assert trim_bench.extrapolated_guess(5400.0, 10, 0) == pytest.approx((5860.0, 6000.0))
+    assert trim_bench.extrapolated_guess(5900.0, 10, 0) == trim_bench.FULL_RANGE
+    assert trim_bench.inside(7000.0, 8000.0) == trim_bench.FULL_RANGE

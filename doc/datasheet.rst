@@ -189,17 +189,82 @@ Every hold starts with an auto-zero, which the trim logic runs.
      - up to one hold
      - The pixel is live. A hit sinks 5 uA on the column until the comparator node recovers.
 
-The logic defers each auto-zero until the hit line has been idle for 1 us, because an auto-zero
-taken while the charge amplifier still recovers from a large hit (2.3 to 3.6 us after 25 ke at
-1.2 nA) would raise the threshold for the whole next hold. If the hit line is still busy one hold
-later, the logic drops arm for 3 us and auto-zeroes anyway, so a hit line stuck high clears.
+An auto-zero falls due when the pixel has been live for one hold. Before arm falls, the logic
+passes through these phases, in clock cycles of 10 ns.
 
-After reset the logic auto-zeroes at once, without the 1 us idle wait. This is intended. Reset
-holds arm low, so the driver is off and the hit line can show nothing from the pixel, and after
-power-up there is no stored level to protect. You must release reset only after the supplies and
-biases have settled, which takes up to 20 us (the start-up row). If reset falls within a few
-microseconds of a large hit, the first hold's threshold can be raised by the amplifier's residual,
-and the next auto-zero corrects it.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Phase
+     - Length
+     - Ends
+   * - Deferral
+     - until the hit line has been idle for 100 cycles (1 us)
+     - in the quiet window once the line has been idle, or in the forced auto-zero when one hold
+       has passed since the hold ended
+   * - Quiet window
+     - 15 cycles (150 ns), with arm high
+     - with arm falling (step 1 above) if the hit line stayed low, or back in the deferral on a hit
+   * - Forced auto-zero
+     - arm low for 300 cycles (3 us)
+     - with az rising (step 2 above), whatever the hit line shows
+
+The deferral protects the stored level from the charge amplifier's recovery. An auto-zero taken
+while the amplifier still recovers from a large hit (2.3 to 3.6 us after 25 ke at 1.2 nA) would
+raise the threshold for the whole next hold. If the hit line is still busy one hold after the hold
+ended, the logic drops arm for 3 us and auto-zeroes anyway, so a hit line stuck high clears. The
+time-out keeps running through the quiet windows, so hits that fall in every window also end in a
+forced auto-zero.
+
+The quiet window lets the logic see a hit whose charge came just before the idle check was met. The
+logic sees a hit only on its synchronised hit line, which rises up to 104 ns after the charge (2200 e
+at slow_hot on the extracted core, in the delay curve under Curves) plus up to 20 ns of
+synchronisation. Without the window, a
+charge in the last 125 ns or so before arm falls fires after the driver is off, the logic never sees
+it, and the auto-zero stores the amplifier's depressed level, so that hit and the next hold are
+lost. The window covers the slowest measured hit with 26 ns to spare for charges nearer the
+threshold. The pixel stays live through the window, so it costs no live time, and the period
+between auto-zeros grows by 150 ns. A charge that comes in the last 125 ns of the window, or while
+az is high, still cannot be seen by the logic.
+
+After reset the logic runs two auto-zeros before the first hold in load mode and before the first
+injection of a search. The first starts at once, without the 1 us idle wait, and a pause of 30
+cycles with arm high separates it from the second. The times below count rising clock edges from
+the fall of reset (edge 1 is the first one after it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Edge
+     - Event
+   * - 1
+     - az rises (arm has been low since reset)
+   * - 11
+     - az falls
+   * - 12
+     - arm rises for the pause
+   * - 42
+     - arm falls
+   * - 43
+     - az rises
+   * - 53
+     - az falls
+   * - 54
+     - arm rises, and the first hold starts (load mode) or the first injection follows 30 cycles
+       later (search)
+
+The first auto-zero starts from the node's level after power-up, about 50 mV from stage 1's trip
+point, and leaves a residual after 100 ns, which raised the first hold's threshold by about 70 e at
+slow_hot (design notes, First auto-zero from the operating point). The second starts
+from the level that every later auto-zero sees, so the search's first step and the first hold
+carry the same threshold as the holds that follow. Skipping the idle wait after reset is intended.
+Reset holds arm low, so the driver is off and the hit line can show nothing from the pixel, and
+after power-up there is no stored level to protect. You must release reset only after the supplies
+and biases have settled, which takes up to 20 us (the start-up row). If a large hit comes within a
+few microseconds before edge 43, the first hold's threshold can be raised by the amplifier's
+residual, and the next auto-zero corrects it.
 
 Trim procedure
 --------------
@@ -211,8 +276,8 @@ Run these steps for each chip, at its operating temperature and leakage.
    injection at a nominal vcal of 32 mV, as the amplifier's step on the test port amp or as
    threshold scans, and scale vcal so that one injection equals 2000 e. The benches do the same
    with a 2000 e detector pulse (``trim.vcal_mv``, 27.7 to 33.4 mV over the corners).
-2. Auto-zero. Hold reset, release it, and let the logic run one auto-zero. In search mode the logic
-   auto-zeroes again before every step.
+2. Auto-zero. Hold reset, release it, and let the logic run its two auto-zeros, which end 54 clock
+   cycles after reset. In search mode the logic auto-zeroes again before every step.
 3. Search the code. Set injections (32 is the standard setting; use 8 or more), set search high and
    wait for done. At each of its five steps the logic sets the middle code of the range,
    auto-zeroes, injects the calibrated charge the set number of times, and keeps the lower half of
@@ -234,13 +299,16 @@ Threshold model
 the auto-zero's charge injection and the comparator's trip point referred to the follower's output,
 where the signal is G volts per electron,
 
-    Q(code) = (S_arm + S_az + T - code x (U + dT)) / G
+    Q(code) = (S_arm + S_az + T - n(code) x (U + dT)) / G
 
 where S_arm is CTH's step at code 0, S_az the charge that the auto-zero switch leaves, T the
-comparator's trip point after auto-zero for a pulse of the follower's own shape at code 0, U one
-trim unit, and dT the trip point's change per code (a larger pulse passes the trip point faster).
-Q(0) is the threshold before trim and (U + dT) / G the trim step. A pixel fires a charge q with the
-chance Phi((q - Q) / sigma), where sigma, the s-curve's width, is the input noise.
+comparator's trip point after auto-zero for a pulse of the follower's own shape at code 0, n(code)
+the trim units that the code switches, U the step of one unit, and dT the trip point's change per
+unit (a larger pulse passes the trip point faster). n(code) adds up the units of the code's bits,
+which the model bench counts on each weight's plate in the extracted listing (1, 2, 4, 8 and 16 as
+drawn), so a weight wired to the wrong plate moves the model. Q(0) is the threshold before trim and
+Q(0) - Q(31) over 31 the mean trim step. A pixel fires a charge q with the chance
+Phi((q - Q) / sigma), where sigma, the s-curve's width, is the input noise.
 
 The model bench (``benches/model_bench.py``, bench model) takes every parameter from block
 simulations of the extracted core at the corner: a gain run (G), a coupling run (CAC with its
@@ -273,6 +341,47 @@ The population of 10,000 pixels (seed 1) draws each source of threshold spread:
 
 The model then trims each pixel with its own injection by the logic's binary search, with
 noisy injections (32 a step), and reports the untrimmed sigma at code 16 and the trimmed sigma.
+
+The bench then runs the trim logic's search on the transistors of the same netlist and bisects the
+threshold at the code that the search found, to 10 e. The model's threshold at that same code must
+lie within 60 e of it (row model_agreement). With the committed parameters, a model whose S_arm is
+1.2 times too large misses by 478 to 617 e over the corners, and one whose U is 1.2 times too large
+by 207 to 342 e. The bench also prints its largest difference from the committed parameters of its
+corner (row model_parameters, at most 1 %), so that parameters left stale by a circuit change
+fail. Gains, the injection's scale and the noise are compared with their own size, the threshold
+terms in electrons with the threshold before trim, and the sensitivities with their root sum of
+squares. ``make model-parameters`` writes the parameters even when this row misses.
+
+The bisections start from what the run already knows, and both ends of each start are simulated.
+The pulse bisections start two resolutions either side of the amplitude that the committed
+parameters predict, and the transistor bisection between the calibrated charge plus 20 e and one
+model step less 20 e below it. An end that turns out wrong is replaced by the full range's end on
+its side, as before (a pulse of 0.5 to 3 times the ramp's drop, a charge of 300 to 6000 e).
+
+A short bench (bench model_steps) gives the model's largest code-to-code step error from the
+listing's unit counts, against the mean step (row model_step_error, at most half a step). It takes
+the step's size in electrons from the node's rise when arm rises at codes 0 and 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Typical
+     - Run
+   * - Model against transistors at the transistors' code (agreement_e)
+     - 18.8 e (code 20, 1956.3 against 1975.1 e)
+     - model bench, model and extracted core
+   * - Largest difference from the committed parameters (parameters_off_pct)
+     - 0.094 %
+     - model bench, model
+   * - Model's largest code-to-code step error (step_error_steps)
+     - 0 steps (mean step 64.2 e without dT)
+     - model_steps bench, model and extracted core
+
+These figures come from ``signoff sim signoff/hitpixel.toml model --corner typical`` and
+``signoff sim signoff/hitpixel.toml model_steps --corner typical`` on this branch, not from the CI
+run of the results below.
 
 Results
 -------
@@ -394,7 +503,10 @@ Four planted faults stand in ``signoff/hitpixel.toml`` and ``signoff/pixel_core.
 patch to a copy of the project: the T-switch's middle held at vss (caught by the drift row), the
 largest trim weight wired to bit 3's plate (caught by the model's agreement), a search step that
 fires only on more than half of its injections (caught by the trim logic bench), and a unit of the
-capacitor array moved from CTH to CAC in the layout (caught by LVS).
+capacitor array moved from CTH to CAC in the layout (caught by LVS). The row model_agreement of the
+table above compared the two trimmed thresholds in that run. The trim weight fault is now aimed at
+the model's step error (row model_step_error), which gave 32 steps on a patched copy at typical
+(``signoff sim``, model and extracted core); it has not yet run in CI.
 
 Threshold and trim at each corner
 ---------------------------------
@@ -477,11 +589,20 @@ Trim logic
 ----------
 
 The trim logic runs on a 100 MHz clock (10 ns period). Through the kit's stock OpenROAD flow for
-ihp-sg13g2 (``make flow``, ``flow/``) it takes 1146 cells (fill cells aside), 14853 um2 of cells in
-a 39343 um2 core, and routes with no violation. Its bench around the model (bench trim_logic)
-searches 102 pixels from the five corners' populations at 128 injections a step, 40 more at 1 to 4
-injections, and four cases of a hit line stuck high by drift at 85 C in a hold of 655 us, which the
-deferral's time-out clears.
+ihp-sg13g2 (``make flow``, ``flow/``, run on commit 73aeb75, which adds the quiet window and the
+priming auto-zero) it takes 1155 cells (fill cells aside), 15040 um2 of cells in a 40677 um2 core,
+and routes with no violation. The same run gives a setup slack of 1.713 ns at the slow corner and
+1.885 ns at the fast corner, and a hold slack of 0.342 and 0.132 ns, with the 5 % derate. The
+hold slack assumes that the tester holds reset, search, code_in, injections and hold for 0.5 ns
+after each clock edge, and samples done, low and high with 0.5 ns of hold, so your tester must meet
+both.
+
+The logic's bench around the model (bench trim_logic) searches 102 pixels from the five corners'
+populations at 128 injections a step, 40 more at 1 to 4 injections, and four cases of a hit line
+stuck high by drift at 85 C in a hold of 655 us, which the deferral's time-out clears. Its Icarus
+cases (bench trim_cases) check the sequence's timing, the quiet window with hit delays of 30 to
+104 ns, hits that restart the deferral, a line stuck in the window, and the priming auto-zero in
+both modes.
 
 Curves
 ------

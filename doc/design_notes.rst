@@ -897,8 +897,8 @@ Comparator node coupled to the strobes
 The extracted core gave the comparator node 326 aF to the inverse of az, 107 aF to arm and 92 aF
 to az (``benches/coupling.py`` on the netlist of ``signoff extract signoff/pixel_core.toml
 pixel_core``), while a strobe's swing through about 178 aF moves the node as far as one trim step.
-Removing one piece of wiring at a time from a copy of the layout and extracting again showed where
-it came from. The node's stubs and trunk crossed the az and azb tracks above stage 1, the node
+Removing one piece of wiring at a time from a copy of the layout and extracting it again with the
+Magic commands that signoff uses showed where it came from. The node's stubs and trunk crossed the az and azb tracks above stage 1, the node
 came down from the array right over the azb track that feeds the T-switch, the az and azb trunks
 stood within Magic's 8 um fringe reach of the node's stubs with nothing between, and the trunk of
 arm in two trim bits ran under the gap between two columns of plates, which had no shield. The

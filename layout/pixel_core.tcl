@@ -241,7 +241,9 @@ proc place {name x y {nets {}}} {
 puts "Drawing the trim bit and the strobe inverters"
 
 # One trim bit: an inverter of the bit, a NOR with arm for the enable, an inverter of the enable
-# for the disable, and the two plate switches, NMOS left and PMOS right
+# for the disable, and the two plate switches, NMOS left and PMOS right. The arm trunk stands at
+# 11.58 um, where it lies under a plate of the array, not under a gap between two, in all three
+# places that a bit starts (0, 14.94 and 29.88 um, against the array's pitch of 3.41 um).
 subcell trim_bit 6.26 {
     xinvn    nmos 0.36 0.13 1   1.155  2.785   trimb   trim    vss
     xnorna   nmos 0.36 0.13 1   2.385  2.785   enable  trimb   vss
@@ -324,7 +326,8 @@ set terminals {}
 # Transistors in five rows, bottom first. Drain, gate and source are the core's nets, and internal
 # nets take their block's name: azb, armb, plate, stack1 and stack2 in the comparator, inj_plate,
 # inj_b, lower, copylow, mirror, lift and cascode in the charge amplifier, tail, gate, pullup and
-# driver_armb in the driver.
+# driver_armb in the driver. The second half of the source's upper device is entered with drain and
+# source swapped, so that its contact next to the copy is a source, like the first half's.
 set transistors {
     xamp.xsource.a       nmos 20   1    5  34.23   11.815  amp         vbn_csa     lower
     xamp.xcopy           nmos 4    1    1  39.09   11.815  mirror      vbn_csa     copylow
@@ -440,7 +443,9 @@ for {set i 0} {$i < 10} {incr i} {
 terminal lift [expr {$x - $head}] 36.66 up
 terminal amp [expr {$x - $head}] 27.84 down
 
-# Metal2 tracks in the channels below and above each row, bottom first
+# Metal2 tracks in the channels below and above each row, bottom first. Above row 2 the node's
+# track is the lowest, with vss over it, so that no stub or trunk of the node reaches the tracks
+# of az and its inverse.
 set tracks {
     6.91   {vss 3.725 38.18  trim2 39.315 40.115}
     7.33   {plate4 6.68 7.915  trim4 9.435 10.235  arm 11.435 41.605}
@@ -490,7 +495,9 @@ set tracks {
 }
 
 # Metal3 trunks. The node's keeps 1.5 um from every switching or signal trunk, and so does the
-# input's. The plate trunks rise from under the array's lowest rows to their plates' tracks.
+# input's. The plate trunks rise from under the array's lowest rows to their plates' tracks. The
+# vss trunks at 1.32 and 46.84 um shield the node from the trunks of az and its inverse, and the
+# level shift's mirror from the injection switches.
 set trunks {
     node         6.19   17.865 23.245
     in          40.65   40.415 46.2

@@ -23,7 +23,7 @@ charge and binary-searches the trim code.
 
 The feedback returns from a node 0.1 V above the amplifier output, fed by a copy of the source
 current through an rppd resistor, so that the input device and its cascode share the input's Vsg
-plus 0.1 V. The pixel core is drawn in Magic (49.07 um by 47.92 um), with CAC, CTH and the trim
+plus 0.1 V. The pixel core is drawn in Magic (48.95 um by 47.92 um), with CAC, CTH and the trim
 weights as one common-centroid array of unit capacitors under one node plate.
 
 ![pixel core](doc/pixel_core.png)

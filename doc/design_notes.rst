@@ -923,3 +923,29 @@ the lowest of its channel. The second half of the source's upper device is drawn
 on the left, so that the copy's source stands next to the source's own source rather than next to
 the output. The mirror gate then sees no injection net above 33 aF, arm at 74 aF as before, and the
 copy's source 30 aF of the output.
+
+Injection level on the column's gate bar
+----------------------------------------
+
+Moving the injection level's track up a level above row 2 shorted vcal to vbn_csa in LVS
+(``signoff run signoff/pixel_core.toml --only drc,lvs``). The lowest finger of the composite
+source's column stands just above that channel, and its gate contact runs 6 um along the finger at
+x 42.3 to 48.3 um, so the Via1 pad of the new track landed on it. The track went to the channel's
+lowest level instead, clear of the column.
+
+Metal3 area of a shield's via
+-----------------------------
+
+The via stack that ties the vss track under the T-switch's strobe tracks to the Metal4 shield
+above it failed M3.d, because its Metal3 was only the two 0.2 um by 0.3 um via pads. A 0.2 um by
+0.75 um piece of Metal3 now joins them.
+
+Circuit faults after the layout rewrite
+---------------------------------------
+
+The planted circuit faults of ``signoff/hitpixel.toml`` patch the schematic only and rebuild the
+core with ``make layout``. The layout script they were written for read the schematic, so the
+drawn core took the fault with it. The rewritten script holds the core as values, so under either
+patch the drawn core no longer matched its schematic, and LVS, not the row named in the fault,
+would have failed. Each patch now carries the same slip into the layout script, and applied to a
+copy each builds a core that LVS matches with its patched schematic.

@@ -263,7 +263,7 @@ core before the repair:
      - 67.6
    * - az
      - 91.9
-     - 20.1
+     - 20.2
    * - inj
      - 0
      - 0
@@ -346,11 +346,52 @@ and 1.2 nA. The bench also reads three inner nets of the extracted core (stage 1
 T-switch's middle node and the driver's tail) by their schematic names. The row checks that the
 drawn core counts hits. How close its threshold comes to 2000 e after trim is the trim bench's row.
 
-On this build, ``signoff sim signoff/pixel_core.toml core_hits --corner typical`` (extracted core)
-counted no error at 0 and 1.2 nA. The least large-hit current was 4.76 uA, stage 1 tripped at
-328 mV, the driver's tail rose by 2.7 mV in a hit, and the core drew up to 59 nA from the column
-around the auto-zero, far below the 2.5 uA that counts as a hit. The other corners were not rerun
-on this build.
+``signoff run signoff/pixel_core.toml`` on this build gave SIGNOFF PASS: zero DRC errors, an LVS
+match, the planted layout fault caught by LVS, and no error in the core bench at any corner. The
+bench's figures from that run (extracted core), the worst of 0 and 1.2 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Least large-hit current
+     - Stage 1 trip point
+     - Driver tail in a hit
+     - Column current around the auto-zero
+   * - typical
+     - 0
+     - 4.76 uA
+     - 328 mV
+     - 2.7 mV
+     - 59 nA
+   * - slow_cold
+     - 0
+     - 4.44 uA
+     - 405 mV
+     - 2.9 mV
+     - 33 nA
+   * - slow_hot
+     - 0
+     - 4.69 uA
+     - 345 mV
+     - 3.9 mV
+     - 32 nA
+   * - fast_cold
+     - 0
+     - 4.79 uA
+     - 315 mV
+     - 2.1 mV
+     - 97 nA
+   * - fast_hot
+     - 0
+     - 4.98 uA
+     - 254 mV
+     - 3.1 mV
+     - 88 nA
+
+The core draws up to 97 nA from the column for a few ns as arm rises, far below the 2.5 uA that
+counts as a hit.
 
 The channel on the extracted core
 ---------------------------------
@@ -371,10 +412,10 @@ bench finds the T-switch and the comparator's stage devices by their nets in the
 block benches front_step and comparator_step place single blocks rather than the pixel and include
 the blocks' schematics themselves.
 
-On this build only the rows above were run: DRC, LVS, the coupling bench, the core bench at typical
-and the headroom bench at typical, which gave a least margin of 64.9 mV at the input device
-(``signoff sim signoff/hitpixel.toml headroom --corner typical``, extracted core). The README's
-figures come from the CI run of the core before the rewrite.
+Of ``signoff/hitpixel.toml``, only the coupling bench and the headroom bench at typical were run
+on this build. The headroom bench gave a least margin of 64.9 mV at the input device (``signoff sim
+signoff/hitpixel.toml headroom --corner typical``, extracted core). The README's figures come from
+the CI run of the core before the rewrite.
 
 Changing the design
 -------------------

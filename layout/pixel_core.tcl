@@ -411,10 +411,10 @@ foreach {name kind w l nf x y drain gate source} $lying {
 # The lower devices of the composite source and of its copy are single 0.5 um fingers, too long
 # for any row. They stand in one column at x 45.3 um from y 25.73 um, 1.26 um apart, the copy in
 # the middle, and the straps below join their contacts and gates.
-set column {xamp.xsourcelow 5 xamp.xcopylow 1 xamp.xsourcelow 5}
+set stack {xamp.xsourcelow 5 xamp.xcopylow 1 xamp.xsourcelow 5}
 set finger [lindex [generate nmos 0.5 6 1] 0]
 set index 0
-foreach {name count} $column {
+foreach {name count} $stack {
     for {set i 0} {$i < $count} {incr i} {
         getcell $finger child 0 0 parent 45.300 [um [expr {25.73 + 1.26 * $index}]]
         identify [string map {. _} $name]_$index

@@ -30,7 +30,7 @@ def role(block, name, kind, gate, drain, source, states=("quiet", "hit")):
 
 
 # The lower devices of the composite source and of its copy, and the feedback device, are left
-# out: the first two run at the edge of saturation by design, the last in weak inversion with a few
+# out: the first two run in triode by 18 to 29 mV by design, the last in weak inversion with a few
 # mV across it. The driver sink carries current only with a hit. The converter's copy and its
 # reference pair meet at the decision node, so each is saturated only on its own side of a
 # decision: the copy without a hit, the reference and its cascode with one.

@@ -227,7 +227,8 @@ single source device gives only 0.15 to 0.75 MOhm at 12 uA for any L from 3 to 2
 point sweeps at slow_cold and fast_hot). The source is now a composite of a 5 um by 6 um lower
 device and a 40 um by 1 um upper device on one gate, which gives 4.6 to 10.6 MOhm over the five
 corners in the same kind of sweep, with a knee near 0.3 V, inside the output level at every corner.
-The lower device runs at the edge of saturation by design and the headroom bench leaves it out. The
+The lower device runs just into triode by design (18 to 29 mV with the fingers of the shift
+current's copy, see Shift current's copy unlike its source) and the headroom bench leaves it out. The
 stability bench now prints the forward amplifier's gain at 10 kHz as ``open_loop_gain_db``: 47 to 53
 dB over the five corners, with a phase margin of 71 to 86 deg. The charge gain of the front-end step
 bench rose from 0.71 to 0.79 of 1/CF to 0.80 to 0.85, taking CF at each corner's capacitor model

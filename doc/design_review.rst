@@ -9,7 +9,9 @@ bench runs (findings D1 to D7). The level shift that D3 brought into the charge 
 the plan, so the changed plan was reviewed once more against the specification alone, with hand
 estimates and small decks of the reviewer's own (findings A1 to A4). Building the threshold model
 and comparing it with the transistor trim at every corner gave findings M1 to M3, which came from
-simulation runs and were not reviewed apart. The table keeps each failing case, its severity, the fix that the design carries, and the bench and
+simulation runs and were not reviewed apart. The signed-off channel was then reviewed by reading its
+cells, benches, model, logic and layout and by single runs with inner nodes saved (findings E1 to
+E12 and the smaller findings after the table). The table keeps each failing case, its severity, the fix that the design carries, and the bench and
 printed figure that cover it. Every bench named here is a deck in ``benches/`` that ``signoff run``
 runs at the corners of ``signoff/hitpixel.limits.toml``.
 
@@ -178,8 +180,8 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
      - With the real loads, which share vbp_cmp, the margin is 23 to 28 mV at the five corners and
        19.3 mV at the least of 10 samples at fast_cold with the analog supply at 1.08 V. The guard's
        rows now hold at fast_cold as well as fast_hot.
-     - comparator_step over 10 samples at fast_hot and fast_cold, 1.08 V, rows arm_guard and
-       arm_guard_margin
+     - guard bench on the drawn core over 10 samples at fast_hot and fast_cold, 1.08 V, rows
+       arm_guard and arm_guard_margin (E5)
    * - A4
      - The changed plan's figures were loose: the shift current is 0.91 to 1.19 uA, the shift 77 to
        125 mV, and the input device's margin at fast_cold is 55 mV with a mismatch sigma of 2 mV.
@@ -193,8 +195,9 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
        search chose code 23 from a 2000 e injection that fired, but the bisection then put the
        threshold at 2067 e.
      - Biases the threshold rows' figures by up to 70 e
-     - The trim bench and the delay sweep measure their hits in the second hold, and the model's
-       strobed rig runs one auto-zero before the one it measures.
+     - The trim logic runs a priming auto-zero after reset (E3), so the trim bench and the delay
+       sweep measure their hits in the first hold of the logic, and the model's strobed rig runs
+       one auto-zero before the one it measures.
      - trim bench (``trim.threshold_e``) and model bench (``model.agreement_e``) at every corner
    * - M2
      - The comparator's trip point for a pulse grows with the distance that the pulse covers, so
@@ -212,3 +215,135 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
        logic takes 1 to 255.
      - ``make model-records`` (trimmed spread against injections, ``doc/model_records.rst``), and
        the model bench's ``model.trimmed_sigma_e`` at 32 injections
+   * - E1
+     - A hit just before or during an auto-zero blinds the next hold. The deferral saw only the
+       synchronised hit line, so it missed charges in the last 65 to 115 ns before arm fell, and
+       the auto-zero stored the amplifier's depressed level. At slow_hot 4000 e 30 ns before arm
+       fell lost both 2500 e hits of the next hold.
+     - Degrades function, grows with hit rate
+     - After the idle check the logic keeps arm high for a quiet window of 15 cycles (150 ns), the
+       slowest measured hit (104 ns) plus synchronisation, and returns to the deferral on a hit.
+       A charge in the window's last 100 ns or so, or while az is high, still cannot be seen. It
+       costs the next hold, which the channel bench prints and the datasheet states with the
+       fraction of hits lost at 10 kHz and 100 kHz a pixel (Operating sequence).
+     - channel bench at every corner and leakage: 4000 e 100 ns and 30 ns before a scheduled arm
+       fall, each followed by 2500 e in the next hold (in ``channel.errors``, apart as
+       ``channel.before_fall_errors``); 25 ke while az is high, printed apart as
+       ``channel.az_hits``, ``channel.az_hits_lost`` and ``channel.az_dead_us``, with the 2500 e
+       hit of the hold after it in ``channel.errors``. Icarus cases (trim_cases).
+   * - E2
+     - A 100 ke hit at fast_hot took the comparator node to -83 mV, the T-switch's node-side device
+       conducted, and the threshold rose by about 1.2 ke for the rest of the hold.
+     - Degrades function
+     - A stack of two short NMOS from vdda to the follower output, gated by vfb, takes over the
+       follower's sink when the output falls about 0.4 V below vfb, which tracks the amplifier's
+       baseline. The node stays above vss. The clamp takes 1.5 to 2.1 % off the node step of a
+       25 ke hit at fast_hot and 0.2 % or less at the other corners (design notes, Comparator node
+       below vss after very large hits), so the letter of "without lowering the signal up to 25 ke"
+       is not met at fast_hot.
+     - channel bench at every corner and leakage: 100 ke followed by 2500 e in the same hold (in
+       ``channel.errors``, apart as ``channel.large_errors``), and the node's lowest level
+       ``channel.large_node_min_mv``
+   * - E3
+     - The search's first step ran in the first hold after reset, which carries the first
+       auto-zero's residual (the node starts 44 mV from its trip point at slow_hot).
+     - Degrades margin
+     - One priming auto-zero after reset, a pause of 30 cycles with arm high, then the normal
+       auto-zero, before the first injection or hold.
+     - trim bench in the first hold (``trim.threshold_e``); Icarus cases (trim_cases); the logic
+       bench counts a first injection after fewer than two auto-zeros as a sequence error
+       (logic_bench)
+   * - E4
+     - The comparator node coupled to strobes by more than a trim step: azb 326 aF, arm 107 aF, az
+       92 aF in the extracted core.
+     - Degrades margin
+     - vss Metal4 under the array's column gaps where no plate track crosses them, the trim bits'
+       arm trunk under a plate, the node's track lowest in its channel with vss above it, and the
+       az and azb trunks behind a vss Metal3 trunk.
+     - coupling bench on the extracted core, row node_strobe_coupling (``coupling.largest_af``, at
+       most 90 aF)
+   * - E5
+     - arm_guard and arm_guard_margin ran on the comparator, trim array and driver schematics with
+       old estimated loads.
+     - Degrades margin
+     - A new bench places the drawn core. Its column current is read through the column's own
+       10 ns time constant, because the extracted core couples strobe edges into the column as
+       spikes of a few hundred nA and under 0.2 fC; the unfiltered peak is printed beside it.
+     - guard bench, 10 samples at fast_hot and fast_cold, 1.08 V, rows arm_guard
+       (``guard.guard_col_na``) and arm_guard_margin (``guard.guard_margin_mv``)
+   * - E6
+     - The shift current's replica was not drawn like its master: one 4 um finger against 5 um
+       fingers, lying against standing, 16 um apart.
+     - Degrades margin
+     - The source is ten 4 um fingers over ten 0.5 um fingers, and the copy one finger of each,
+       drawn between the source's halves in the same orientation. The copy carries 1.20 to 1.21 uA.
+     - LVS of the drawn core; headroom bench (row headroom)
+   * - E7
+     - The core had no fill exclusion, so chip fill would land beside in and node unextracted.
+     - Degrades margin
+     - NoMetFiller over the unit array and the amplifier input, which every metal filler of the kit
+       respects. Activ and GatPoly fill are not excluded: their nofill datatypes make Magic's
+       extraction read obstructions.
+     - DRC of the drawn core (pixel_core configuration)
+   * - E8
+     - The layout script had grown into a general placer and router (1524 lines of Tcl).
+     - Maintenance
+     - One script of tables (759 lines): devices, taps, wells, subcells, tracks, trunks, a literal
+       unit map and labels. An XOR against the old GDS showed no difference before the repairs.
+     - XOR recorded in ``doc/layout.rst``; DRC and LVS (pixel_core configuration)
+   * - E9
+     - model.agreement_e compared two trimmed thresholds just below the same calibrated injection,
+       so a model with its threshold step 1.2 times larger still agreed within 6 to 27 e.
+     - Blocks the model row's meaning
+     - The model's threshold at the code that the transistor search found is compared with the
+       transistors' threshold at that code.
+     - model bench, row model_agreement; a test in which a scaled step misses by 207 to 617 e
+   * - E10
+     - The model's trim weights were typed in, so the planted fault trim4_on_plate3 moved no model
+       figure.
+     - Blocks the fault's purpose
+     - Each weight's unit count comes from the extracted listing. A short bench gives the model's
+       largest code-to-code step error from the listing and two runs.
+     - model_steps bench, row model_step_error; the fault trim4_on_plate3 fails it
+   * - E11
+     - The committed model parameters were never compared with the run, and their assembly had
+       no test.
+     - Degrades margin
+     - The model bench prints its largest difference from the committed parameters of its corner,
+       each relative to its scale. The assembly is one function with tests of both signs of the
+       trip step and of the division of the unit step.
+     - model bench, row model_parameters (at most 1 %); tests/test_model_bench.py
+   * - E12
+     - CI took 46 minutes against its 30-minute aim, mostly the model bench and its planted fault
+       rerun at five corners.
+     - Degrades margin
+     - The model bench's pulse and transistor bisections and the trim bench's bisections start from
+       guesses with a fallback to the full range, runs stop once their event has passed, and the
+       model's planted fault runs the short model_steps bench. CI prints its wall time.
+     - ``.ci/run`` wall time on a clean clone, in the README
+
+Smaller findings of that review, and where each now stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Finding
+     - Where it stands
+   * - Sizing comments of xcopy, xsourcelow and the converter's decision point disagreed with the
+       devices
+     - ``cells/charge_amp.spice`` gives the copy's 1.20 to 1.21 uA and the lower device's 18 to
+       29 mV in triode after E6, and ``cells/column_converter.spice`` gives a decision at 0.5 to
+       2.1 uA of column current over the corners from a slow ramp on the converter alone.
+   * - The design notes counted a 5 e overlap that the estimate no longer has, and quoted the
+       noise floor from the schematic
+     - Dropped, and the floor is quoted from the noise bench on the extracted core (Noise at the
+       worst corner).
+   * - The s-curve fitter accepted a V-shaped curve
+     - It refuses a curve that turns back by more than 4 binomial sigmas (tests/test_scurve.py).
+   * - The datasheet did not state the 0.5 ns tester hold that the flow's hold slack assumes
+     - Stated under Trim logic in the datasheet.
+   * - The kit's NW.b1 check runs in deep mode and missed two wells of different nets in a test
+       layout
+     - Open. The layout guide places subcells whose facing wells are on different nets 1.8 um
+       apart, and no flat run of the rule was made.

@@ -950,3 +950,59 @@ drawn core took the fault with it. The rewritten script holds the core as values
 patch the drawn core no longer matched its schematic, and LVS, not the row named in the fault,
 would have failed. Each patch now carries the same slip into the layout script, and applied to a
 copy each builds a core that LVS matches with its patched schematic.
+
+Comparator node below vss after very large hits
+-----------------------------------------------
+
+A 100 ke hit at fast_hot took the comparator node to -90 mV on the extracted core (a deck of the
+strobed rig with the charge in the hold, code 16, 0 nA). The follower output fell from 0.69 V to
+0.03 V, and CAC carried 0.54 of that to the node, which rests only 0.26 V above vss at fast_hot. The
+T-switch's node-side device then conducted from its held middle, and the node ended the hold 7 mV
+higher, about 1.1 ke of threshold. 25 ke left the node at 0.10 V and 45 ke at -0.03 V.
+
+Two fixes were tried on the schematic with the same deck at typical, fast_cold and fast_hot:
+
+- Stage 1's input at 1 um by 2 um (and stage 2's stack at 1.5 um by 2 um) instead of 2 um by 1 um
+  raised the trip point by 70 to 110 mV, so a 100 ke hit left the node at 7 mV at fast_hot. The
+  noise bench at slow_hot rose from 159.8 e to 193.2 e, and the guard at arm rise failed at
+  slow_cold (a column current of 5.9 uA in one sample). It was dropped.
+- A clamp on the follower output from vfb, which tracks the amplifier's baseline, was kept. One
+  short device switched on too early: 0.15 um by 0.13 um took 7.8 % off the node step of a 25 ke
+  hit at fast_hot. A stack of two 0.3 um by 0.13 um devices took 2.8 % off it and kept the node at
+  10 mV after 100 ke. The clamp's knee is a follower's exponential, about 40 mV at 85 C, and the
+  room between a 25 ke hit and vss at fast_hot is about 0.15 V of follower output, so a stronger
+  or weaker clamp moves along this trade and does not leave it.
+
+On the drawn core with the stack (the same deck, before the node's shields were drawn), 100 ke
+leaves the node at 16 mV (0 nA) and 24 mV (1.2 nA) at fast_hot, and the threshold after it rises by
+1.0 and 1.2 mV at the node, about 160 and 190 e, where it rose by 1.1 ke before. The clamp takes 1.5 %
+(0 nA) and 2.1 % (1.2 nA) off the node step of a 25 ke hit at fast_hot, and 0.2 % or less at
+typical and fast_cold. The clamp stays off at the slow corners and at typical, where the node never
+comes near vss. The channel bench's case of 100 ke followed by 2500 e in the same hold prints the
+node's lowest level (``channel.large_node_min_mv``, 24.4 mV at fast_hot and 1.2 nA in ``signoff sim
+signoff/hitpixel.toml channel --corner fast_hot --at ileak=1.2e-9``).
+
+Guard current from strobe edges on the drawn core
+-------------------------------------------------
+
+The first guard bench on the drawn core read 293 to 312 nA at fast_hot and 459 to 507 nA at
+fast_cold over 10 samples, against 250 nA (``guard``, 1.08 V, core before the shields). Every peak
+sat within a nanosecond of arm falling, with an opposite peak beside it. The extracted core couples
+the strobe edges into the column through its wiring, and each spike carries under 0.2 fC, which
+moves a 4 pF column by less than 0.1 mV. The schematic bench had no such coupling. The bench now
+reads the column current through the column's own time constant, 2.5 kOhm into 4 pF, which a false
+hit of several uA for tens of ns passes, and prints the unfiltered peak beside it. The same run gave
+2.4 to 3.0 nA filtered at fast_hot and 2.5 to 2.6 nA at fast_cold, and guard margins of 21.7 and
+19.1 mV at the least.
+
+Hit sequences at the auto-zero in one run
+-----------------------------------------
+
+The channel bench's cases before a scheduled arm fall, during an auto-zero and of 100 ke each need
+the logic's schedule to within a few ns, and a hit that the logic sees defers the next auto-zero by
+an amount that depends on the analog recovery. A case placed after another in one run therefore
+landed at an unknown point of the schedule. Each case now starts from a reset of the logic, which
+the sequencer fixture can pulse again during a run, and the schedule comes from a short reference
+run at a hold of 100 cycles. A hold's fall grows by one clock per cycle of hold, and the bench checks
+that the charge meant for the auto-zero arrived while az was high and that the long hold of the
+100 ke case started where the reference's did.

@@ -301,6 +301,12 @@ class ModelBench:
         end = RAMP_AT + duration
         control = ["save v(node) v(ramp) v(hit) v(az) v(arm)", *alter,
                    f"stop when v(hit) > {half} when time > {RAMP_AT}", f"tran 1n {end} 0 5n",
+                   # Run 5 ns on past a stop, because a time printed into a measure can round past
+                   # the last point
+                   "let stopped = time[length(time) - 1]",
+                   f"if stopped < {end - 1e-9:.6e}",
+                   "let resume_to = stopped + 5n", "delete all", "stop when time > $&resume_to", "resume",
+                   "end",
                    f"meas tran az_fall when v(az)={half} fall=2",
                    f"meas tran arm_rise when v(arm)={half} rise=2",
                    "let az_end = az_fall - 1n", "let arm_before = arm_rise - 2n",

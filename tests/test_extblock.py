@@ -1,7 +1,5 @@
 """Tests of the resistor implant block step on small layouts"""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,16 +33,6 @@ for polygon in block.each():
 """
 
 
-def klayout(tmp_path, name, text, **values):
-    program = shutil.which("klayout")
-    assert program, "KLayout is not installed"
-    script = tmp_path / name
-    script.write_text(text)
-    command = [program, "-b", "-r", str(script)]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True)
-
 
 def strip(x, layers=True):
     """A vertical rppd strip 0.5 um wide with its body from y = 0 to 10 and a head at each end"""
@@ -56,35 +44,35 @@ def strip(x, layers=True):
     return shapes
 
 
-def blocks(tmp_path, shapes):
+def blocks(run_klayout, tmp_path, shapes):
     gds = tmp_path / "test.gds"
     text = f"SHAPES = {shapes!r}\n" + WRITER
-    written = klayout(tmp_path, "writer.py", text, path=gds)
+    written = run_klayout("writer.py", text, path=gds)
     assert written.returncode == 0, written.stderr
-    added = klayout(tmp_path, "extblock.py", SCRIPT.read_text(), gds=gds)
+    added = run_klayout("extblock.py", SCRIPT.read_text(), gds=gds)
     assert added.returncode == 0, added.stdout + added.stderr
-    read = klayout(tmp_path, "reader.py", READER, path=gds)
+    read = run_klayout("reader.py", READER, path=gds)
     assert read.returncode == 0, read.stderr
     return [tuple(float(v) for v in line.split()[1:]) for line in read.stdout.splitlines()
             if line.startswith("box ")]
 
 
-def test_neighbouring_strips_share_one_block_with_the_enclosure(tmp_path):
-    found = blocks(tmp_path, strip(0.0) + strip(0.98))
+def test_neighbouring_strips_share_one_block_with_the_enclosure(run_klayout, tmp_path):
+    found = blocks(run_klayout, tmp_path, strip(0.0) + strip(0.98))
     assert found == [pytest.approx((-0.18, -0.61, 1.66, 10.61), abs=1e-3)]
 
 
-def test_strips_apart_keep_their_own_blocks(tmp_path):
-    found = sorted(blocks(tmp_path, strip(0.0) + strip(3.0)))
+def test_strips_apart_keep_their_own_blocks(run_klayout, tmp_path):
+    found = sorted(blocks(run_klayout, tmp_path, strip(0.0) + strip(3.0)))
     assert found == [pytest.approx((-0.18, -0.61, 0.68, 10.61), abs=1e-3),
                      pytest.approx((2.82, -0.61, 3.68, 10.61), abs=1e-3)]
 
 
-def test_poly_without_salblock_gets_no_block(tmp_path):
+def test_poly_without_salblock_gets_no_block(run_klayout, tmp_path):
     gate = [(*GATPOLY, 0.0, 0.0, 0.13, 2.0)]
-    assert blocks(tmp_path, gate + strip(5.0, layers=False)) == []
+    assert blocks(run_klayout, tmp_path, gate + strip(5.0, layers=False)) == []
 
 
-def test_a_missing_layout_fails(tmp_path):
-    result = klayout(tmp_path, "extblock.py", SCRIPT.read_text(), gds=tmp_path / "none.gds")
+def test_a_missing_layout_fails(run_klayout, tmp_path):
+    result = run_klayout("extblock.py", SCRIPT.read_text(), gds=tmp_path / "none.gds")
     assert result.returncode != 0

@@ -1,7 +1,5 @@
 """Tests of the fill exclusion step on a small layout"""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -32,30 +30,20 @@ for index in layout.layer_indexes():
 """
 
 
-def klayout(tmp_path, name, text, **values):
-    program = shutil.which("klayout")
-    assert program, "KLayout is not installed"
-    script = tmp_path / name
-    script.write_text(text)
-    command = [program, "-b", "-r", str(script)]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True)
 
-
-def boxes(tmp_path, names=("pixel_core",)):
+def boxes(run_klayout, tmp_path, names=("pixel_core",)):
     gds = tmp_path / "test.gds"
-    written = klayout(tmp_path, "writer.py", f"NAMES = {list(names)!r}\n" + WRITER, path=gds)
+    written = run_klayout("writer.py", f"NAMES = {list(names)!r}\n" + WRITER, path=gds)
     assert written.returncode == 0, written.stderr
-    added = klayout(tmp_path, "nofill.py", SCRIPT.read_text(), gds=gds)
-    read = klayout(tmp_path, "reader.py", READER, path=gds)
+    added = run_klayout("nofill.py", SCRIPT.read_text(), gds=gds)
+    read = run_klayout("reader.py", READER, path=gds)
     assert read.returncode == 0, read.stderr
     found = [line.split()[1:] for line in read.stdout.splitlines() if line.startswith("box ")]
     return added, [(int(a), int(b), *map(float, rest)) for a, b, *rest in found]
 
 
-def test_both_areas_on_nometfiller_only(tmp_path):
-    added, found = boxes(tmp_path)
+def test_both_areas_on_nometfiller_only(run_klayout, tmp_path):
+    added, found = boxes(run_klayout, tmp_path)
     assert added.returncode == 0, added.stdout + added.stderr
     drawn = sorted(box for box in found if box[:2] != (8, 0))
     assert [box[:2] for box in drawn] == [(160, 0), (160, 0)]
@@ -63,16 +51,16 @@ def test_both_areas_on_nometfiller_only(tmp_path):
                                           pytest.approx((34.3, 40.0, 46.5, 47.92))]
 
 
-def test_drawn_shapes_stay(tmp_path):
-    _, found = boxes(tmp_path)
+def test_drawn_shapes_stay(run_klayout, tmp_path):
+    _, found = boxes(run_klayout, tmp_path)
     assert (8, 0, 0.0, 0.0, 50.0, 48.0) in found
 
 
-def test_two_top_cells_fail(tmp_path):
-    added, _ = boxes(tmp_path, names=("one", "two"))
+def test_two_top_cells_fail(run_klayout, tmp_path):
+    added, _ = boxes(run_klayout, tmp_path, names=("one", "two"))
     assert added.returncode != 0
 
 
-def test_a_missing_layout_fails(tmp_path):
-    result = klayout(tmp_path, "nofill.py", SCRIPT.read_text(), gds=tmp_path / "none.gds")
+def test_a_missing_layout_fails(run_klayout, tmp_path):
+    result = run_klayout("nofill.py", SCRIPT.read_text(), gds=tmp_path / "none.gds")
     assert result.returncode != 0

@@ -14,8 +14,24 @@ TROUBLE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) 
                      r"unable to open|undefined parameter|could not find", re.I)
 
 
+REVERSAL = re.compile(r"time reversal .* in Icarus Shim VPI", re.I)
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.I)
+
+# Largest step of a run that is repeated after a time reversal. The co-simulation takes a step back
+# of up to one tick of the logic's 1 ns precision.
+REPEAT_STEP = "1n"
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def finer(control):
+    """Control lines with the largest step of every transient cut to REPEAT_STEP."""
+    lines = [TRAN.sub(lambda match: f"{match[1]}{REPEAT_STEP}{match[3]}", line) for line in control]
+    if not any(TRAN.match(line) for line in lines):
+        raise SimulationError("the run has no transient with a largest step to cut")
+    return lines
 
 
 def expand(path, seen=()):
@@ -76,13 +92,21 @@ class Rig:
         printed, and the wrdata tables named in saved as (file name, columns)."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        body = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"', self.circuit, *corner_parameters()]
-        body += [f".param {key}={value}" for key, value in parameters.items()] + list(elements)
-        body += [".control", *control, ".endc", ".end"]
-        deck.write_text("\n".join(body) + "\n")
+        head = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"', self.circuit, *corner_parameters()]
+        head += [f".param {key}={value}" for key, value in parameters.items()] + list(elements)
+        deck.write_text("\n".join([*head, ".control", *control, ".endc", ".end"]) + "\n")
         print(f"rig: run {name}", file=sys.stderr, flush=True)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
+
+        # Repeat once with steps of at most 1 ns where the analog solver stepped back further than
+        # the logic can follow
+        if REVERSAL.search(done.stdout + done.stderr):
+            print(f"rig: run {name} again with steps of at most {REPEAT_STEP}s after a time reversal",
+                  file=sys.stderr, flush=True)
+            deck.write_text("\n".join([*head, ".control", *finer(control), ".endc", ".end"]) + "\n")
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+            log.write_text(done.stdout + done.stderr)
         if done.returncode != 0 or (trouble := problems(done.stdout + done.stderr)):
             reason = trouble[0] if done.returncode == 0 else f"exit code {done.returncode}"
             raise SimulationError(f"{name}: {reason}; see {log}")

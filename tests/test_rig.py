@@ -69,3 +69,18 @@ def test_rig_needs_the_signoff_files(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(rig.SimulationError):
         rig.Rig(tmp_path, tmp_path / "deck.spice")
+
+
+def test_finer_cuts_the_largest_step_of_every_transient():
+    control = ["save v(hit)", "tran 1n 2.1e-06 0 5n", "meas tran x max v(hit)", "  TRAN 1n 4u 0 10n  "]
+    assert rig.finer(control) == ["save v(hit)", "tran 1n 2.1e-06 0 1n", "meas tran x max v(hit)", "  TRAN 1n 4u 0 1n  "]
+
+
+def test_finer_refuses_a_run_without_a_largest_step():
+    with pytest.raises(rig.SimulationError):
+        rig.finer(["save v(hit)", "tran 1n 2u"])
+
+
+def test_a_time_reversal_is_recognised():
+    assert rig.REVERSAL.search("Error: time reversal (1.5e-07->1.479816123e-07) in Icarus Shim VPI!")
+    assert not rig.REVERSAL.search("Doing analysis at TEMP = 27")

@@ -12,6 +12,14 @@ Channel input noise
 * where the decision is taken. Above a few kHz the inductor is open.
 lbreak first node 1g
 
+* Tie the node to stage 1's output for the first 0.5 us of the transient
+* The node floats in the transient, and the first steps from the operating point moved it by up to
+* 0.5 mV, enough to put stage 1 off its trip point and compress the test charges. The tie's source
+* is 0 V at DC, so the switch is open for the operating points, .ac and .noise.
+vtie tie 0 dc 0 pwl(0 1 0.5u 1 0.501u 0)
+stie first node tie 0 tie
+.model tie sw vt=0.5 vh=0 ron=1k roff=1e15
+
 * Probes for .noise and .ac, open at DC: one at the input, one at stage 1's output
 iprobe 0 in dc 0 ac 1
 ifirst 0 first dc 0 ac 0

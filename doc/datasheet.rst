@@ -228,6 +228,40 @@ threshold. The pixel stays live through the window, so it costs no live time, an
 between auto-zeros grows by 150 ns. A charge that comes in the last 125 ns of the window, or while
 az is high, still cannot be seen by the logic.
 
+Such a charge is stored by the auto-zero with the amplifier's depressed level, which raises the
+threshold by most of the charge for the rest of the next hold, until the auto-zero after it. The
+channel bench sends 25 ke in the middle of an auto-zero at every corner: the hit itself was
+reported when arm rose, a 2500 e hit late in the next hold was lost, and a 2500 e hit in the hold
+after that was seen (figures az_hits, az_hits_lost and az_dead_us). The cost is therefore one hold
+of live time for charges below the raised threshold. The interval in which a charge does this is
+the window's last 125 ns or so and the 110 ns of the auto-zero, about 0.24 us a period. With
+holds of 10 us and hits at a rate r a pixel, a fraction r x 0.24 us of the holds is lost this way,
+and with it the same fraction of the hits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Hit rate a pixel
+     - Holds lost to a disturbed auto-zero
+     - Hits lost with them
+   * - 10 kHz
+     - 0.24 %
+     - 0.24 %
+   * - 100 kHz
+     - 2.4 %
+     - 2.4 %
+
+Hits that arrive while arm is low are lost at any rate, which is the auto-zero's own dead time of
+about 0.13 us a period (1.3 %). The quiet window adds no dead time, so the change costs no live
+time at either rate.
+
+A charge far above range is kept from pulling the comparator node below vss by a clamp on the
+follower output. The channel bench sends 100 ke early in a hold of 15 us and 2500 e late in the same
+hold at every corner, and the node's lowest level is printed as large_node_min_mv. At fast_hot the
+threshold after 100 ke still rises by about 190 e until the next auto-zero (design notes, Comparator
+node below vss after very large hits).
+
 After reset the logic runs two auto-zeros before the first hold in load mode and before the first
 injection of a search. The first starts at once, without the 1 us idle wait, and a pause of 30
 cycles with arm high separates it from the second. The times below count rising clock edges from

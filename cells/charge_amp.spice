@@ -15,8 +15,8 @@ xload out vss cap_cmim w=6u l=6u $ 55 fF, with the follower gate it sets the noi
 * signal branch, so that no step of the follower or comparator reaches the output through it.
 xcopy mirror vbn_csa copylow vss sg13_lv_nmos w=4u l=1u $ one finger of the composite source's ten, 1.20 to 1.21 uA over the corners
 xcopylow copylow vbn_csa vss vss sg13_lv_nmos w=0.5u l=6u $ one finger of xsourcelow's ten
-xdiode mirror mirror vdda vdda sg13_lv_pmos w=2u l=4u $ long L for low gm
-xlift lift mirror vdda vdda sg13_lv_pmos w=2u l=4u $ saturated by the input's Vsg
+xdiode mirror mirror vdda vdda sg13_lv_pmos w=3u l=4u $ long L for low gm, 3 um wide to keep the copy 90 mV above Vdsat at slow_hot
+xlift lift mirror vdda vdda sg13_lv_pmos w=3u l=4u $ saturated by the input's Vsg
 xshift lift out vss rppd w=0.5u l=160u $ 83 kOhm, rppd for its small spread and drift
 xcf out in cap_cmim w=2.53u l=2.53u $ CF, 10 fF with its perimeter
 xfeedback lift vfb in vdda sg13_lv_pmos w=2u l=5u $ weak inversion, I_s near 3 nA from vfb

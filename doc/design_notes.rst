@@ -1006,3 +1006,29 @@ the sequencer fixture can pulse again during a run, and the schedule comes from 
 run at a hold of 100 cycles. A hold's fall grows by one clock per cycle of hold, and the bench checks
 that the charge meant for the auto-zero arrived while az was high and that the long hold of the
 100 ke case started where the reference's did.
+
+Shift current's copy short of headroom at slow_hot
+--------------------------------------------------
+
+With the copy drawn as one finger of its composite source, the headroom row missed at slow_hot:
+45.0 mV at 0 and 1.2 nA against 50 mV, least at the copy's upper device (the CI run of commit
+d18c2bb). The copy now carries its full tenth of the source, 1.20 uA where the old copy carried 0.91
+to 1.19 uA, so the mirror's diode drops more and leaves the copy less of its drain. The diode and the
+lift device of the mirror are now 3 um wide instead of 2 um, which lowers the diode's Vsg. The
+headroom bench on the schematic at slow_hot and 0 nA gives the copy 91.9 mV (121.3 mV at 4 um), and
+on the redrawn core 72.3 mV least, at the input device (``signoff sim signoff/hitpixel.toml headroom
+--corner slow_hot --at ileak=0``). The noise bench on the schematic at slow_hot and 1.2 nA moved
+from 159.8 e to 160.1 e.
+
+Node off its trip point in the noise bench's transient
+------------------------------------------------------
+
+The noise bench failed at typical and 1.2 nA in the same CI run: "stage 1 is not linear: 101.8 and
+94.42 uV/e for 20 and 40 e". The node floats in the transient, held only by the 1 GH inductor that
+closes stage 1 at DC, and the first steps from the operating point moved it by about 0.5 mV, which
+stage 1 raised to 11 mV at its output, off the trip point where its gain is highest. A rerun of the
+same netlist with other saved vectors moved it by 0.7 mV, so the offset depended on the solver's
+first steps. A switch now ties the node to stage 1's output for the transient's first 0.5 us, and
+its control source is 0 V at DC, so the operating points, .ac and .noise see it open. The bench at
+typical and 1.2 nA then gives a stage 1 output 0.01 mV from its trip point, gains of 129.8 and
+129.6 uV/e, and 145.4 e.

@@ -359,8 +359,8 @@ set transistors {
     xdriver.xnorna       nmos 0.36 0.13 1  13.685  41.365  gate        out         vss
     xdriver.xnornb       nmos 0.36 0.13 1  14.915  41.365  gate        driver_armb vss
     xdriver.xswitch      nmos 1    0.13 1  16.145  41.685  tail        gate        vss
-    xamp.xdiode          pmos 2    4    1  19.89   42.185  mirror      mirror      vdda
-    xamp.xlift           pmos 2    4    1  24.99   42.185  lift        mirror      vdda
+    xamp.xdiode          pmos 3    4    1  19.89   42.685  mirror      mirror      vdda
+    xamp.xlift           pmos 3    4    1  24.99   42.685  lift        mirror      vdda
     xamp.xcascode        pmos 32   0.3  8  31.34   43.185  amp         vcasp       cascode
     xamp.xinput          pmos 16   0.3  4  36.14   43.185  cascode     in          vdda
     xamp.xfeedback       pmos 2    5    1  40.91   42.185  lift        vfb         in

@@ -8,7 +8,7 @@ from benches import rig, spice_io
 REFERENCE_CHARGE = 2000.0
 DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
 SEARCH_TIME = 17e-6
-HIT_AT = 1.2e-6
+HIT_AT = 0.85e-6
 WINDOW = 0.6e-6
 FULL_RANGE = (300.0, 6000.0)
 
@@ -178,25 +178,26 @@ def extrapolated_guess(known, code, target):
     return inside(min(ends) - GUESS_MARGIN, max(ends) + GUESS_MARGIN)
 
 
-def interpolated_guess(q0, q31, target):
-    """Where the threshold at target lies, between the thresholds at codes 0 and 31."""
-    middle = q0 + (q31 - q0) * target / 31
-    return inside(middle - GUESS_MARGIN, middle + GUESS_MARGIN)
-
-
 def main():
     channel = rig.Rig(os.environ.get("SIGNOFF_DIR", "."), "benches/rig.spice")
     vcal = calibrate(channel)
     code, _ = search(channel, vcal)
     trimmed = threshold(channel, code, 10.0, found_guess())
+    print(f"threshold_e = {trimmed:.1f}")
+
+    # Measure the untrimmed threshold on mismatch samples, whose rows take its spread, and the ends
+    # of the trim range on the nominal pixel, where the range is judged
+    if os.environ.get("SIGNOFF_SEED"):
+        untrimmed = threshold(channel, 16, 10.0, extrapolated_guess(trimmed, code, 16))
+        print(f"untrimmed_e = {untrimmed:.1f}")
+        print("trim: a mismatch sample, so codes 0 and 31 are not measured", file=sys.stderr)
+        return
     q0 = threshold(channel, 0, 25.0, extrapolated_guess(trimmed, code, 0))
     q31 = threshold(channel, 31, 25.0, extrapolated_guess(trimmed, code, 31))
-    untrimmed = threshold(channel, 16, 10.0, interpolated_guess(q0, q31, 16))
-    print(f"threshold_e = {trimmed:.1f}")
-    print(f"untrimmed_e = {untrimmed:.1f}")
     print(f"q0_e = {q0:.1f}")
     print(f"q31_e = {q31:.1f}")
     print(f"step_e = {(q0 - q31) / 31:.2f}")
+    print("trim: the nominal pixel, so code 16 is not measured; the mismatch samples give it", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -171,11 +171,6 @@ def test_extrapolated_guesses_run_the_right_way_from_either_side():
     assert low < 1980.0 - 11 * 76 < 1980.0 - 11 * 57 < high < 1980.0
 
 
-def test_interpolated_guess_sits_on_the_line_through_both_ends():
-    low, high = trim_bench.interpolated_guess(3100.0, 1000.0, 16)
-    assert (low + high) / 2 == pytest.approx(3100.0 - 2100.0 * 16 / 31)
-    assert high - low == pytest.approx(2 * trim_bench.GUESS_MARGIN)
-
 
 def test_a_guess_is_cut_to_the_full_range():
     assert trim_bench.extrapolated_guess(5400.0, 10, 0) == pytest.approx((5860.0, 6000.0))

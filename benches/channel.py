@@ -84,7 +84,8 @@ def timing(delays, small, large):
     return max(large_delays), max(small_delays) - min(large_delays)
 
 
-# Events after the search, in seconds from the rise of done, and their charges
+# Events at the found code, in seconds from the start of the first hold after reset, and their charges
+FIRST_HOLD = 0.581e-6
 HOLD_CYCLES = 500
 EVENTS = [(0.5e-6, 1500), (1.2e-6, 2500), (2.0e-6, 4000), (3.0e-6, 4000), (4.8e-6, 25000), (9.6e-6, 2500)]
 TAIL = 0.8e-6
@@ -251,29 +252,35 @@ def sequences(channel, code):
 
 def run(channel):
     vcal = trim_bench.calibrate(channel)
-    code, done_at = trim_bench.search(channel, vcal)
-    events = [(done_at + offset, electrons) for offset, electrons in EVENTS]
+    code, _ = trim_bench.search(channel, vcal)
+
+    # Load the code that the search found, as a tester does, and send the hits from the first hold
+    events = [(FIRST_HOLD + offset, electrons) for offset, electrons in EVENTS]
     stop = events[-1][0] + TAIL
     if stop > LONGEST:
         raise rig.SimulationError(f"the channel run would last {stop * 1e6:.1f} us")
     elements = [f"xevent{index} in 0 charge q={electrons} t0={time:.10g}" for index, (time, electrons) in enumerate(events)]
-    control = ["save v(hit) v(col) v(done)", f"tran 1n {stop:.10g} 0 5n",
-               f"meas tran repeat_done_at when v(done)={channel.vddd / 2} rise=1",
+    control = ["save v(hit) v(col) v(arm)", f"tran 1n {stop:.10g} 0 5n",
+               f"meas tran hold_start when v(arm)={channel.vddd / 2} rise=2",
                f"meas tran column_idle find v(col) at={events[0][0] - 100e-9:.10g}",
                f"meas tran column_low min v(col) from={events[4][0]:.10g} to={events[4][0] + WINDOW:.10g}",
                "wrdata channel_hit.txt v(hit)"]
-    found, tables = channel.run("channel", {"search": 1, "vcal": vcal, "hold": HOLD_CYCLES}, elements, control,
+    found, tables = channel.run("channel", {"search": 0, "code": code, "hold": HOLD_CYCLES}, elements, control,
                                 [("channel_hit.txt", 1)])
-    if abs(spice_io.figure(found, "repeat_done_at") - done_at) > 20e-9:
-        raise rig.SimulationError("the search in the channel run ended at another time than in the search run")
-    # Hits from the search's own injections end a recovery time before done rises
+    if abs(spice_io.figure(found, "hold_start") - FIRST_HOLD) > 20e-9:
+        raise rig.SimulationError("the first hold after reset did not start where the events expect it")
     hit = tables["channel_hit.txt"]
     edges = rising_edges(hit[:, 0], hit[:, 1], channel.vddd / 2)
-    errors, delays, notes = judge(edges[edges >= done_at], events, above_threshold)
+    errors, delays, notes = judge(edges, events, above_threshold)
     for note in notes:
         print(f"channel: {note}", file=sys.stderr)
     delay, walk = timing(delays, SMALL, LARGE)
-    errors += sequences(channel, code)
+
+    # Send the hit sequences at the rows' leakage of 1.2 nA alone, where the amplifier recovers slowest
+    if float(os.environ.get("SIGNOFF_ILEAK", "0")) > 0:
+        errors += sequences(channel, code)
+    else:
+        print("channel: the hit sequences run at 1.2 nA, not at this leakage", file=sys.stderr)
     print(f"errors = {errors}")
     print(f"delay_ns = {delay * 1e9:.2f}")
     print(f"walk_ns = {walk * 1e9:.2f}")

@@ -101,7 +101,8 @@ def above_threshold(electrons):
 
 
 # Hit sequences at the auto-zero, in load mode at the found code, each case from a reset of the
-# logic. A scheduled arm fall is the end of a hold, where the logic starts its quiet window. The
+# logic: charges before a scheduled arm fall at 0 nA, and during an auto-zero and of 100 ke at
+# 1.2 nA, where the amplifier recovers slowest. A scheduled arm fall is the end of a hold, where the logic starts its quiet window. The
 # schedule comes from a short reference run and grows with the hold by one clock a cycle.
 REFERENCE_HOLD = 100
 REFERENCE_STOP = 4.5e-6
@@ -213,17 +214,22 @@ def load_run(channel, name, parameters, events, control=(), stop=None):
     return found, edges, high_intervals(data[:, 0], data[:, 3], half), high_intervals(data[:, 0], data[:, 5], half)
 
 
-def sequences(channel, code):
-    """Hits before a scheduled arm fall, during an auto-zero and far above range, each followed by
-    hits of 2500 e. Returns the errors and prints the figures of the cases."""
-    window = quiet_window(LOGIC.read_text())
+def sequences(channel, code, recovery):
+    """Hit sequences of the run's leakage, each followed by hits of 2500 e. Where recovery is set,
+    a charge during an auto-zero and one far above range, whose harm lasts while the amplifier
+    recovers, so at the largest leakage; otherwise charges before a scheduled arm fall, which the
+    logic must see. Returns the errors and prints the figures of the cases."""
     _, _, arm, az = load_run(channel, "reference", {"code": code, "hold": REFERENCE_HOLD}, [],
                              stop=REFERENCE_STOP)
     schedule = Schedule(arm, az, REFERENCE_HOLD)
-
-    before, again = before_fall_events(schedule, window)
-    _, edges, _, _ = load_run(channel, "before", {"code": code, "hold": BEFORE_HOLD, "again": again}, before)
-    errors, _, notes = sequence_errors(edges, before)
+    if not recovery:
+        before, again = before_fall_events(schedule, quiet_window(LOGIC.read_text()))
+        _, edges, _, _ = load_run(channel, "before", {"code": code, "hold": BEFORE_HOLD, "again": again}, before)
+        errors, _, notes = sequence_errors(edges, before)
+        for note in notes:
+            print(f"channel: {note}", file=sys.stderr)
+        print(f"before_fall_errors = {errors}")
+        return errors
 
     zero = az_events(schedule)
     _, edges, _, az_seen = load_run(channel, "zero", {"code": code, "hold": AZ_HOLD}, zero)
@@ -238,16 +244,15 @@ def sequences(channel, code):
         raise rig.SimulationError("the large run's hold did not start as the reference's, or ended early")
     large_errors, _, large_notes = sequence_errors(edges, large)
 
-    for note in notes + zero_notes + large_notes:
+    for note in zero_notes + large_notes:
         print(f"channel: {note}", file=sys.stderr)
-    print(f"before_fall_errors = {errors}")
     print(f"az_errors = {zero_errors}")
     print(f"large_errors = {large_errors}")
     print(f"az_hits = {zero_counts[0]}")
     print(f"az_hits_lost = {1 - zero_counts[1]}")
     print(f"az_dead_us = {(schedule.rise(AZ_HOLD, 2) - zero[0][0]) * 1e6:.2f}")
     print(f"large_node_min_mv = {spice_io.figure(found, 'large_node_min') * 1e3:.1f}")
-    return errors + zero_errors + large_errors
+    return zero_errors + large_errors
 
 
 def run(channel):
@@ -276,11 +281,10 @@ def run(channel):
         print(f"channel: {note}", file=sys.stderr)
     delay, walk = timing(delays, SMALL, LARGE)
 
-    # Send the hit sequences at the rows' leakage of 1.2 nA alone, where the amplifier recovers slowest
-    if float(os.environ.get("SIGNOFF_ILEAK", "0")) > 0:
-        errors += sequences(channel, code)
-    else:
-        print("channel: the hit sequences run at 1.2 nA, not at this leakage", file=sys.stderr)
+    # Send the cases that rest on the amplifier's recovery where there is leakage, and the others
+    # where there is none, so that each leakage of the rows carries half of the sequences
+    recovery = float(os.environ.get("SIGNOFF_ILEAK", "0")) > 0
+    errors += sequences(channel, code, recovery)
     print(f"errors = {errors}")
     print(f"delay_ns = {delay * 1e9:.2f}")
     print(f"walk_ns = {walk * 1e9:.2f}")

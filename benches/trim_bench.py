@@ -8,7 +8,7 @@ from benches import rig, spice_io
 REFERENCE_CHARGE = 2000.0
 DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
 SEARCH_TIME = 17e-6
-HIT_AT = 0.85e-6
+HIT_AT = 0.7e-6
 WINDOW = 0.6e-6
 FULL_RANGE = (300.0, 6000.0)
 
@@ -186,18 +186,21 @@ def main():
     print(f"threshold_e = {trimmed:.1f}")
 
     # Measure the untrimmed threshold on mismatch samples, whose rows take its spread, and the ends
-    # of the trim range on the nominal pixel, where the range is judged
+    # of the trim range on the nominal pixel at 1.2 nA, where Q(0) lies lowest
     if os.environ.get("SIGNOFF_SEED"):
         untrimmed = threshold(channel, 16, 10.0, extrapolated_guess(trimmed, code, 16))
         print(f"untrimmed_e = {untrimmed:.1f}")
         print("trim: a mismatch sample, so codes 0 and 31 are not measured", file=sys.stderr)
+        return
+    print("trim: the nominal pixel, so code 16 is not measured; the mismatch samples give it", file=sys.stderr)
+    if not float(os.environ.get("SIGNOFF_ILEAK", "0")) > 0:
+        print("trim: no leakage, so codes 0 and 31 are not measured; the rows' 1.2 nA gives them", file=sys.stderr)
         return
     q0 = threshold(channel, 0, 25.0, extrapolated_guess(trimmed, code, 0))
     q31 = threshold(channel, 31, 25.0, extrapolated_guess(trimmed, code, 31))
     print(f"q0_e = {q0:.1f}")
     print(f"q31_e = {q31:.1f}")
     print(f"step_e = {(q0 - q31) / 31:.2f}")
-    print("trim: the nominal pixel, so code 16 is not measured; the mismatch samples give it", file=sys.stderr)
 
 
 if __name__ == "__main__":

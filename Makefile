@@ -10,7 +10,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl tb logic test channel layout picture flow signoff crossings model-parameters model-records plots clean
+.PHONY: all rtl tb logic test channel layout picture flow signoff crossings model-parameters model-records trim-range plots clean
 
 all: rtl layout
 
@@ -82,6 +82,11 @@ model-parameters: $(VENV)/ready rtl layout
 	for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
 		cp $(BUILD)/model_parameters/spec/model/$$corner/parameters.json model/parameters/$$corner.json || exit 1; \
 	done
+
+# Ends of the trim range on transistors at every corner and leakage, outside CI
+trim-range: $(VENV)/ready rtl layout
+	signoff sim signoff/hitpixel.toml trim_range -j 8 --samples 0 --out $(BUILD)/trim_range \
+		--corner typical,slow_cold,slow_hot,fast_cold,fast_hot --at ileak=0,1.2e-9
 
 # Records of the model too long for CI
 model-records: $(VENV)/ready

@@ -116,10 +116,10 @@ AZ_HOLD = 450
 AZ_CHARGE = 25000
 LOST_AT = 3.6e-6
 SEEN_AT = 0.4e-6
-LARGE_HOLD = 1500
+LARGE_HOLD = 1000
 LARGE_CHARGE = 100000
 LARGE_AT = 0.3e-6
-AFTER_LARGE_AT = 13e-6
+AFTER_LARGE_AT = 8.5e-6
 CLOCK = 10e-9
 LOGIC = Path(__file__).resolve().parents[1] / "rtl" / "trim_search.sv"
 

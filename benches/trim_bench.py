@@ -1,12 +1,13 @@
 """Trim bench: injection calibration, the trim search on transistors, and thresholds by bisection"""
 
+import argparse
 import os
 import sys
 
 from benches import rig, spice_io
 
 REFERENCE_CHARGE = 2000.0
-DETECTOR_AT, INJECT_AT = 1.5e-6, 2.5e-6
+DETECTOR_AT, INJECT_AT = 0.9e-6, 1.6e-6
 SEARCH_TIME = 17e-6
 HIT_AT = 0.7e-6
 WINDOW = 0.6e-6
@@ -77,7 +78,7 @@ def scaled_vcal(detector_step, inject_step, nominal):
 
 def calibrate(channel):
     """Scale vcal so that an injection equals the detector's reference charge, as a tester does with a source."""
-    control = ["save v(amp) v(vcal)", "tran 1n 3.3u 0 5n",
+    control = ["save v(amp) v(vcal)", f"tran 1n {INJECT_AT + 350e-9:.4g} 0 5n",
                f"meas tran nominal_vcal find v(vcal) at={DETECTOR_AT - 50e-9}",
                f"meas tran before_detector find v(amp) at={DETECTOR_AT - 50e-9}",
                f"meas tran peak_detector min v(amp) from={DETECTOR_AT} to={DETECTOR_AT + 300e-9}",
@@ -179,22 +180,21 @@ def extrapolated_guess(known, code, target):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", action="store_true", help="measure the ends of the trim range, codes 0 and 31")
+    ends = parser.parse_args().range
     channel = rig.Rig(os.environ.get("SIGNOFF_DIR", "."), "benches/rig.spice")
     vcal = calibrate(channel)
     code, _ = search(channel, vcal)
     trimmed = threshold(channel, code, 10.0, found_guess())
     print(f"threshold_e = {trimmed:.1f}")
 
-    # Measure the untrimmed threshold on mismatch samples, whose rows take its spread, and the ends
-    # of the trim range on the nominal pixel at 1.2 nA, where Q(0) lies lowest
+    # Measure the untrimmed threshold on mismatch samples, whose rows take its spread
     if os.environ.get("SIGNOFF_SEED"):
         untrimmed = threshold(channel, 16, 10.0, extrapolated_guess(trimmed, code, 16))
         print(f"untrimmed_e = {untrimmed:.1f}")
-        print("trim: a mismatch sample, so codes 0 and 31 are not measured", file=sys.stderr)
         return
-    print("trim: the nominal pixel, so code 16 is not measured; the mismatch samples give it", file=sys.stderr)
-    if not float(os.environ.get("SIGNOFF_ILEAK", "0")) > 0:
-        print("trim: no leakage, so codes 0 and 31 are not measured; the rows' 1.2 nA gives them", file=sys.stderr)
+    if not ends:
         return
     q0 = threshold(channel, 0, 25.0, extrapolated_guess(trimmed, code, 0))
     q31 = threshold(channel, 31, 25.0, extrapolated_guess(trimmed, code, 31))

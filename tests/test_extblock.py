@@ -45,15 +45,11 @@ def strip(x, layers=True):
 
 
 def blocks(run_klayout, tmp_path, shapes):
-    gds = tmp_path / "test.gds"
-    text = f"SHAPES = {shapes!r}\n" + WRITER
-    written = run_klayout("writer.py", text, path=gds)
-    assert written.returncode == 0, written.stderr
-    added = run_klayout("extblock.py", SCRIPT.read_text(), gds=gds)
-    assert added.returncode == 0, added.stdout + added.stderr
-    read = run_klayout("reader.py", READER, path=gds)
-    assert read.returncode == 0, read.stderr
-    return [tuple(float(v) for v in line.split()[1:]) for line in read.stdout.splitlines()
+    """Write the shapes, add the EXTBlock layer and read its boxes back, in one KLayout run."""
+    text = f"SHAPES = {shapes!r}\n{WRITER}\ngds = path\n{SCRIPT.read_text()}\n{READER}"
+    result = run_klayout("extblock_test.py", text, path=tmp_path / "test.gds")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [tuple(float(v) for v in line.split()[1:]) for line in result.stdout.splitlines()
             if line.startswith("box ")]
 
 

@@ -30,16 +30,12 @@ for index in layout.layer_indexes():
 """
 
 
-
 def boxes(run_klayout, tmp_path, names=("pixel_core",)):
-    gds = tmp_path / "test.gds"
-    written = run_klayout("writer.py", f"NAMES = {list(names)!r}\n" + WRITER, path=gds)
-    assert written.returncode == 0, written.stderr
-    added = run_klayout("nofill.py", SCRIPT.read_text(), gds=gds)
-    read = run_klayout("reader.py", READER, path=gds)
-    assert read.returncode == 0, read.stderr
-    found = [line.split()[1:] for line in read.stdout.splitlines() if line.startswith("box ")]
-    return added, [(int(a), int(b), *map(float, rest)) for a, b, *rest in found]
+    """Write a small layout, add the fill exclusion and read the boxes back, in one KLayout run."""
+    text = f"NAMES = {list(names)!r}\n{WRITER}\ngds = path\n{SCRIPT.read_text()}\n{READER}"
+    result = run_klayout("nofill_test.py", text, path=tmp_path / "test.gds")
+    found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("box ")]
+    return result, [(int(a), int(b), *map(float, rest)) for a, b, *rest in found]
 
 
 def test_both_areas_on_nometfiller_only(run_klayout, tmp_path):

@@ -220,17 +220,18 @@ forced auto-zero.
 The quiet window lets the logic see a hit whose charge came just before the idle check was met. The
 logic sees a hit only on its synchronised hit line, which rises up to 104 ns after the charge (2200 e
 at slow_hot on the extracted core, in the delay curve under Curves) plus up to 20 ns of
-synchronisation. Without the window, a
-charge in the last 125 ns or so before arm falls fires after the driver is off, the logic never sees
-it, and the auto-zero stores the amplifier's depressed level, so that hit and the next hold are
-lost. The window covers the slowest measured hit with 26 ns to spare for charges nearer the
-threshold. The pixel stays live through the window, so it costs no live time, and the period
-between auto-zeros grows by 150 ns. A charge that comes in the last 125 ns of the window, or while
-az is high, still cannot be seen by the logic.
+synchronisation. Without the window, a charge in the last 125 ns or so before arm falls fires after
+the driver is off, the logic never sees it, and the auto-zero stores the amplifier's depressed
+level, so that hit and the next hold are lost. The window covers the slowest measured hit with 26 ns
+to spare for charges nearer the threshold. The pixel stays live through the window, so it costs no
+live time, and the period between auto-zeros grows by 150 ns. The channel bench sends 4000 e 100 ns
+and 30 ns before a scheduled arm fall (the end of a hold, where the window starts) at every corner at
+0 nA, each followed by 2500 e in the next hold, and counts both in channel.errors. A charge that
+comes in the last 125 ns of the window, or while az is high, still cannot be seen by the logic.
 
 Such a charge is stored by the auto-zero with the amplifier's depressed level, which raises the
 threshold by most of the charge for the rest of the next hold, until the auto-zero after it. The
-channel bench sends 25 ke in the middle of an auto-zero at every corner: the hit itself was
+channel bench sends 25 ke in the middle of an auto-zero at every corner at 1.2 nA: the hit itself was
 reported when arm rose, a 2500 e hit late in the next hold was lost, and a 2500 e hit in the hold
 after that was seen (figures az_hits, az_hits_lost and az_dead_us). The cost is therefore one hold
 of live time for charges below the raised threshold. The interval in which a charge does this is
@@ -257,8 +258,8 @@ about 0.13 us a period (1.3 %). The quiet window adds no dead time, so the chang
 time at either rate.
 
 A charge far above range is kept from pulling the comparator node below vss by a clamp on the
-follower output. The channel bench sends 100 ke early in a hold of 15 us and 2500 e late in the same
-hold at every corner, and the node's lowest level is printed as large_node_min_mv. At fast_hot the
+follower output. The channel bench sends 100 ke early in a hold of 10 us and 2500 e late in the same
+hold at every corner at 1.2 nA, and the node's lowest level is printed as large_node_min_mv. At fast_hot the
 threshold after 100 ke still rises by about 190 e until the next auto-zero (design notes, Comparator
 node below vss after very large hits).
 

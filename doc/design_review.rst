@@ -226,9 +226,9 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
        A charge in the window's last 100 ns or so, or while az is high, still cannot be seen. It
        costs the next hold, which the channel bench prints and the datasheet states with the
        fraction of hits lost at 10 kHz and 100 kHz a pixel (Operating sequence).
-     - channel bench at every corner and leakage: 4000 e 100 ns and 30 ns before a scheduled arm
+     - channel bench at every corner: at 0 nA, 4000 e 100 ns and 30 ns before a scheduled arm
        fall, each followed by 2500 e in the next hold (in ``channel.errors``, apart as
-       ``channel.before_fall_errors``); 25 ke while az is high, printed apart as
+       ``channel.before_fall_errors``); at 1.2 nA, 25 ke while az is high, printed apart as
        ``channel.az_hits``, ``channel.az_hits_lost`` and ``channel.az_dead_us``, with the 2500 e
        hit of the hold after it in ``channel.errors``. Icarus cases (trim_cases).
    * - E2
@@ -241,7 +241,7 @@ runs at the corners of ``signoff/hitpixel.limits.toml``.
        25 ke hit at fast_hot and 0.2 % or less at the other corners (design notes, Comparator node
        below vss after very large hits), so the letter of "without lowering the signal up to 25 ke"
        is not met at fast_hot.
-     - channel bench at every corner and leakage: 100 ke followed by 2500 e in the same hold (in
+     - channel bench at every corner at 1.2 nA: 100 ke followed by 2500 e in the same hold (in
        ``channel.errors``, apart as ``channel.large_errors``), and the node's lowest level
        ``channel.large_node_min_mv``
    * - E3

@@ -546,9 +546,11 @@ the model's step error (row model_step_error), which gave 32 steps on a patched 
 Threshold and trim at each corner
 ---------------------------------
 
-In the same CI run (commit f298466), the trim bench gave, on the extracted core, the threshold
-before trim Q(0), the threshold at code 31 and the step between them, each to 25 e, and the code
-that the search found. The model bench gave the model's figures at 0 nA.
+``make trim-range`` (run on commit 57e4c71) gave, on the extracted core, the threshold before trim
+Q(0), the threshold at code 31 and the step between them, each to 25 e, and the code that the search
+found. CI measures only the trimmed threshold at each corner, so these ends are recorded here. The
+model bench gave the model's figures at 0 nA (``make model-parameters``, the parameters committed
+with this datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -562,43 +564,43 @@ that the search found. The model bench gave the model's figures at 0 nA.
      - Q(0), model
      - Step, model
    * - typical
-     - 3295 e
-     - 3139 e
-     - 67.5 e
-     - 20, 18
-     - 3365 e
-     - 70.5 e
+     - 3170 e
+     - 3045 e
+     - 68.1 e
+     - 18, 17
+     - 3248 e
+     - 70.8 e
    * - slow_cold
-     - 3584 e
-     - 3406 e
-     - 74.0 e
-     - 22, 21
-     - 3648 e
-     - 77.0 e
+     - 3450 e
+     - 3290 e
+     - 74.6 e
+     - 21, 19
+     - 3528 e
+     - 77.3 e
    * - slow_hot
-     - 3718 e
-     - 3540 e
-     - 76.1 e
-     - 23, 22
-     - 3791 e
-     - 78.8 e
+     - 3598 e
+     - 3447 e
+     - 76.0 e
+     - 22, 20
+     - 3694 e
+     - 79.2 e
    * - fast_cold
-     - 2939 e
-     - 2783 e
-     - 60.3 e
-     - 16, 14
-     - 2977 e
-     - 62.8 e
+     - 2795 e
+     - 2669 e
+     - 61.3 e
+     - 14, 13
+     - 2848 e
+     - 63.2 e
    * - fast_hot
-     - 3050 e
-     - 2894 e
-     - 61.8 e
-     - 18, 16
-     - 3114 e
-     - 64.9 e
+     - 2920 e
+     - 2788 e
+     - 62.8 e
+     - 16, 13
+     - 2987 e
+     - 65.1 e
 
 Every corner trims with margin: Q(0) less four untrimmed sigmas stays above 2000 e and Q(31) plus
-four sigmas below it. The calibrated vcal is 27.7 to 33.4 mV.
+four sigmas below it (Q(31) lies between 870 and 1243 e). The calibrated vcal is 27.7 to 34.0 mV.
 
 Untrimmed spread
 ----------------

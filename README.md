@@ -86,10 +86,11 @@ are caught by the drift row (the T-switch's middle held at vss) and by the model
 largest trim weight on bit 3's plate), and the planted logic fault (a step that fires only on more
 than half of its injections) by the trim logic bench.
 
-The trim bench also prints the untrimmed threshold at code 0, Q(0), and the trim step. On the
-extracted core Q(0) lies between 2783 e (fast_cold, 1.2 nA) and 3718 e (slow_hot, 0 nA), and the
-step between 57 and 76 e (65 e at typical, 1.2 nA). With the untrimmed sigma above, every corner
-still trims: Q(0) less 4 sigma stays above 2000 e, and Q(31) plus 4 sigma below it. The column moves
+`make trim-range` records the untrimmed threshold at code 0, Q(0), and the trim step outside CI
+(run on commit 57e4c71). On the extracted core Q(0) lies between 2669 e (fast_cold, 1.2 nA) and
+3598 e (slow_hot, 0 nA), and the step between 58 and 76 e (65 e at typical, 1.2 nA). With the
+untrimmed sigma above, every corner still trims: Q(0) less 4 sigma stays above 2000 e, and Q(31)
+plus 4 sigma below it. The column moves
 by 6.1 to 8.4 mV on a hit.
 
 The noise row is met with 37 e to spare. A design target of 150 e at its worst corner was not

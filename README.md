@@ -208,7 +208,8 @@ about 7 minutes a corner, and runs again for the planted fault that it catches. 
 `make test` and `signoff run` on every configuration in `signoff/`.
 
 `make model-parameters` runs the model bench at the five corners and writes the model's parameters
-to `model/parameters/`. `make model-records` writes the model's long records to
+to `model/parameters/`. `make trim-range` runs the trim bench with the ends of the trim range, codes
+0 and 31, at every corner and leakage. `make model-records` writes the model's long records to
 `doc/model_records.rst`, and `make plots` redraws the datasheet's plots.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges

@@ -305,7 +305,12 @@ Trim procedure
 --------------
 
 The threshold falls as the code rises, and the search finds the lowest code that fires at 2000 e.
-Run these steps for each chip, at its operating temperature and leakage.
+Run these steps for each chip, at its operating temperature and leakage. A held code does not
+follow the leakage or the temperature: the code found moves by up to three between 0 and 1.2 nA and
+by up to two between -40 and 85 C (table under Threshold and trim at each corner), so a code
+trimmed at 0 nA at slow_cold sits two steps, about 150 e, below the trimmed threshold once the
+leakage has risen to 1.2 nA, at about 1850 e or under. Run the steps again when the leakage or the
+temperature has moved.
 
 1. Calibrate the injection. Measure the signal of a source line of known charge and that of an
    injection at a nominal vcal of 32 mV, as the amplifier's step on the test port amp or as
@@ -316,8 +321,9 @@ Run these steps for each chip, at its operating temperature and leakage.
 3. Search the code. Set injections (32 is the standard setting; use 8 or more), set search high and
    wait for done. At each of its five steps the logic sets the middle code of the range,
    auto-zeroes, injects the calibrated charge the set number of times, and keeps the lower half of
-   the range if at least half of the injections hit. trim[4:0] then holds the code. low means that
-   code 0 already fired (threshold below 2000 e at every code), and high that no code fired.
+   the range if at least half of the injections hit. trim[4:0] takes the code at the first
+   auto-zero after done rises, so read it once az has risen again. low means that code 0 already
+   fired (threshold below 2000 e at every code), and high that no code fired.
 4. Confirm with an s-curve. At the found code, inject 64 or more times at each of about 25 charges
    across 2000 e plus and minus three noise widths, and fit an error function to the hit fraction
    against charge (``model/scurve.py``). The fit gives the threshold and its width. A trimmed

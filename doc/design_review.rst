@@ -343,6 +343,10 @@ Smaller findings of that review, and where each now stands:
      - It refuses a curve that turns back by more than 4 binomial sigmas (tests/test_scurve.py).
    * - The datasheet did not state the 0.5 ns tester hold that the flow's hold slack assumes
      - Stated under Trim logic in the datasheet.
+   * - The trim procedure let a held code stand when the leakage or the temperature moves, and
+       said trim[4:0] holds the code at done
+     - The datasheet's Trim procedure says to trim again after such a change and to read trim[4:0]
+       once az has risen after done.
    * - The kit's NW.b1 check runs in deep mode and missed two wells of different nets in a test
        layout
      - Open. The layout guide places subcells whose facing wells are on different nets 1.8 um

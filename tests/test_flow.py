@@ -114,9 +114,34 @@ def test_garbled_clock_period_fails(text):
         run.clock_period(text)
 
 
+# One net in the SPEF form that the flow writes
+PARASITICS = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "trim_search"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET net31 0.00836
+*CONN
+*I input31:X O
+*I _1313_:A I
+*CAP
+1 input31:X 0.00418
+2 _1313_:A 0.00418
+*RES
+1 input31:X _1313_:A 12.5
+*END
+"""
+
+
 # Parasitics at a corner
 def test_capacitance_scale_goes_into_the_unit():
-    text = run.scaled_spef(case("parasitics.spef"), 1.12)
+    text = run.scaled_spef(PARASITICS, 1.12)
     assert "*C_UNIT 1.12 PF" in text
     assert "*C_UNIT 1 PF" not in text
     assert "1 input31:X 0.00418" in text
@@ -124,9 +149,9 @@ def test_capacitance_scale_goes_into_the_unit():
 
 def test_parasitics_without_unit_or_nets_fail():
     with pytest.raises(FlowError):
-        run.scaled_spef(case("parasitics.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"), 0.88)
+        run.scaled_spef(PARASITICS.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"), 0.88)
     with pytest.raises(FlowError):
-        run.scaled_spef(case("parasitics.spef").split("*D_NET")[0], 0.88)
+        run.scaled_spef(PARASITICS.split("*D_NET")[0], 0.88)
 
 
 # The flow's own tools

@@ -305,12 +305,12 @@ Trim procedure
 --------------
 
 The threshold falls as the code rises, and the search finds the lowest code that fires at 2000 e.
-Run these steps for each chip, at its operating temperature and leakage. A held code does not
-follow the leakage or the temperature: the code found moves by up to three between 0 and 1.2 nA and
-by up to two between -40 and 85 C (table under Threshold and trim at each corner), so a code
-trimmed at 0 nA at slow_cold sits two steps, about 150 e, below the trimmed threshold once the
-leakage has risen to 1.2 nA, at about 1850 e or under. Run the steps again when the leakage or the
-temperature has moved.
+Run these steps for each chip, at its operating temperature and leakage. A held code does not follow
+the leakage or the temperature: the code found moves by up to three between 0 and 1.2 nA and by up
+to two between -40 and 85 C (``make trim-range`` on the extracted core, table under Threshold and
+trim at each corner), so a code trimmed at 0 nA at slow_cold sits two steps, about 150 e, below the
+trimmed threshold once the leakage has risen to 1.2 nA, at about 1850 e or under. Run the steps
+again when the leakage or the temperature has moved.
 
 1. Calibrate the injection. Measure the signal of a source line of known charge and that of an
    injection at a nominal vcal of 32 mV, as the amplifier's step on the test port amp or as

@@ -202,9 +202,9 @@ parameters of the five corners from `model/parameters/`:
     make logic
     signoff sim signoff/hitpixel.toml trim_logic
 
-`make signoff` runs the whole sign-off of both configurations. The whole of `.ci/run` took 46
-minutes on 8 cores (commit f298466), over the 30 minutes that CI aims at: the model bench takes
-about 7 minutes a corner, and runs again for the planted fault that it catches. CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
+`make signoff` runs the whole sign-off of both configurations. The whole of `.ci/run` took 29
+minutes 18 s on 8 cores on a clean clone of commit dc02857, within the 30 minutes that CI aims at.
+CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
 `make test` and `signoff run` on every configuration in `signoff/`.
 
 `make model-parameters` runs the model bench at the five corners and writes the model's parameters

@@ -20,7 +20,7 @@ trim logic sequences the auto-zero, injects test charge and searches the trim co
     detector ---+--- in --[charge_amp]-- amp --[follower]-- sf -- CAC --+-- node --[stage 1]-- first --[stage 2]--[NOR, arm]--[driver]== col ==> [column_converter] --> hit
     100 fF, ileak    |    CF 10 fF     |                                |  T-switch on az: node - middle - first, middle held at vaz                4 pF
                      +--[feedback]-- lift --[83 kOhm]-- amp
-    pixel_core (drawn, 48.95 um x 47.92 um)                                         column end (schematic)
+    pixel_core (drawn, 48.95 um x 47.95 um)                                         column end (schematic)
 
 .. image:: pixel_core.png
    :alt: The drawn pixel core

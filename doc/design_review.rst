@@ -351,3 +351,11 @@ Smaller findings of that review, and where each now stands:
        layout
      - Open. The layout guide places subcells whose facing wells are on different nets 1.8 um
        apart, and no flat run of the rule was made.
+   * - Metal5 plates 0.21 um apart along runs of more than 1.0 um break M5.e (0.24 um beside a
+       line wider than 0.39 um), in the unit array and between the load and CF and Cinj. The
+       kit's deck, as the sign-off runs it, reports none of them.
+     - The array's pitch is 3.44 um, so its plates stand 0.24 um apart, and the load keeps
+       0.24 um from CF, Cinj and the ring. The Metal4 shields under the gaps are 0.28 um wide
+       (Pixel core layout, Capacitor array and Shielding). A KLayout space check of Metal5 at
+       0.24 um over projections of more than 1.0 um, run once on this layout's GDS outside CI,
+       finds none; CI does not run it.

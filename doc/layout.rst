@@ -3,7 +3,7 @@ Pixel core layout
 
 The pixel core (``cells/pixel_core.spice``: charge amplifier, follower, comparator, trim array and
 driver) is drawn in Magic by ``layout/pixel_core.tcl`` from the kit's device generators. It is
-48.95 um wide and 47.92 um high (2345.7 um2). The capacitors sit on the MIM layer over the
+48.95 um wide and 47.95 um high (2347.2 um2). The capacitors sit on the MIM layer over the
 transistors, so the unit array and the front end's capacitors cover most of the core.
 
 .. image:: pixel_core.png
@@ -46,15 +46,15 @@ Coordinates are in um from the core's lower left corner.
      - y
      - Contents
    * - Unit array, 11 by 11
-     - 0 to 37.30
-     - 0 to 37.30
+     - 0 to 37.60
+     - 0 to 37.60
      - CAC, CTH and the five trim weights (78 units) inside a ring of 40 dummies
    * - CF and Cinj
      - 37.51 to 45.17
-     - 44.19 to 47.92
+     - 44.22 to 47.95
      - side by side, bottom plates joined as the input
    * - Load
-     - 37.51 to 44.71
+     - 37.84 to 45.04
      - 36.78 to 43.98
      - amplifier output to vss, 6 um by 6 um
    * - Row 0
@@ -95,7 +95,8 @@ Capacitor array
 ---------------
 
 Every unit is one 2 um by 2 um ``cap_cmim`` (6.3 fF), the same unit as the schematic's, at a pitch
-of 3.41 um. The bottom plates (Metal5) stay 0.21 um apart, so each unit keeps its own net. The top
+of 3.44 um. The bottom plates (Metal5) stay 0.24 um apart, the space that M5.e asks beside lines
+wider than 0.39 um, so each unit keeps its own net. The top
 plates share one TopMetal1 sheet, which is the comparator node. The table ``unit_map`` of the
 script draws the array as it appears, top row first:
 
@@ -169,8 +170,10 @@ net in the order of the table ``plates``, and each net's track meets its Metal3 
 
 CF and Cinj are drawn as two squares side by side, 1.4 um apart so that their top plates keep
 1.64 um of TopMetal1 space. Their Metal5 plates are joined, since both are the amplifier input.
-The load hangs under them, and its top plate joins CF's. The amplifier output leaves below the
-load, and the input's trunk comes down under the load's vss plate, 1.5 um from the output's trunk.
+The load hangs under them, its Metal5 plate 0.24 um from theirs and from the array's ring (M5.e),
+and its top plate joins CF's. The amplifier output leaves below the load, 1.64 um from the ring's
+top plates (TM1.b), and the input's trunk comes down under the load's vss plate, 1.5 um from the
+output's trunk.
 
 Transistors and the resistor
 ----------------------------
@@ -228,10 +231,10 @@ looks wide, unless other metal stands between them.
 
 Around the node, these measures keep the strobes away.
 
-- Metal4 lines tied to vss run under the gaps between rows of plates, and under the gaps between
-  columns wherever no plate track crosses them, so that the node sheet sees vss there rather than
-  the wiring below. A column gap's line runs from each row gap's line up and down to the nearest
-  plate track, 0.21 um clear of it.
+- Metal4 lines tied to vss, 0.28 um wide, run under the 0.24 um gaps between rows of plates, and
+  under the gaps between columns wherever no plate track crosses them, so that the node sheet sees
+  vss there rather than the wiring below. A column gap's line runs from each row gap's line up and
+  down to the nearest plate track, 0.21 um clear of it.
 - The node comes down at the right edge of its cell, over stage 1's input, and Metal4 on vss
   covers the rest of the cell above the T-switch's strobe tracks.
 - Above row 2 the node's track is the lowest of its channel, with vss on the level above it, so
@@ -257,25 +260,25 @@ core before the repair:
      - This build (aF)
    * - inverse of az
      - 326.4
-     - 68.6
+     - 68.9
    * - arm
      - 106.6
-     - 67.6
+     - 64.0
    * - az
      - 91.9
-     - 20.2
+     - 19.8
    * - inj
      - 0
      - 0
    * - enable, disable of bits 0 and 1
      - 18.3, 6.6, 20.3, 8.9
-     - 13.3, 6.5, 14.4, 6.0
+     - 12.7, 6.4, 12.8, 5.7
    * - enable, disable of bits 2, 3 and 4
      - at most 4.5
-     - at most 4.6
+     - at most 4.8
    * - largest
      - 326.4
-     - 68.6
+     - 68.9
 
 Other couplings of this build, from the same extracted netlist:
 
@@ -287,48 +290,48 @@ Other couplings of this build, from the same extracted netlist:
      - Wiring capacitance
    * - node
      - trim and threshold plates
-     - 0.31 to 0.34 fF for each unit, from the sheet over each plate's edge
+     - 0.31 to 0.35 fF for each unit, from the sheet over each plate's edge
    * - node
      - vss
-     - 15.0 fF
+     - 15.2 fF
    * - node
      - stage 1 output, T-switch middle
-     - 571 aF, 597 aF
+     - 570 aF, 597 aF
    * - node
      - vddd, amplifier output, column
-     - 59 aF, 5 aF, none
+     - 57 aF, 5 aF, none
    * - stage 1 output
      - inverse of az, az, arm
      - 4 aF, 11 aF, 62 aF
    * - in
      - amplifier output
-     - 640 aF, of which about 200 aF is CF's own fringe
+     - 642 aF, of which about 200 aF is CF's own fringe
    * - in
      - Cinj's plate
      - 551 aF
    * - in
      - vfb, input device's drain, mirror gate, level shift
-     - 390 aF, 261 aF, 141 aF, 66 aF
+     - 389 aF, 262 aF, 141 aF, 66 aF
    * - in
      - inj, column, arm, az, vddd, driver tail
      - none
    * - mirror gate
      - arm, vddd, injection plate, inverse of inj
-     - 74 aF, 1455 aF, 27 aF, 2 aF
+     - 81 aF, 1469 aF, 27 aF, 2 aF
    * - sf
      - all plates
-     - 122 fF, from the plate tracks under the CAC units
+     - 114 fF, from the plate tracks under the CAC units
    * - sf
      - arm, threshold plate
-     - 1.5 fF, 6.4 fF
+     - 1.4 fF, 5.9 fF
 
 The coupling to the plates grows with each weight's units, so the trim steps keep their ratio.
 
 Fill exclusion
 --------------
 
-``layout/nofill.py`` draws the kit's NoMetFiller layer (160/0) over the unit array (0 to 37.3 um
-in x and y) and over the amplifier input (x 34.3 to 46.5 um, y 40.0 to 47.92 um, with CF, Cinj, the
+``layout/nofill.py`` draws the kit's NoMetFiller layer (160/0) over the unit array (0 to 37.6 um
+in x and y) and over the amplifier input (x 34.3 to 46.5 um, y 40.0 to 47.95 um, with CF, Cinj, the
 input and feedback devices and the input's wiring). The kit's fillers place no metal or top metal
 fill there, so no unextracted fill lands beside ``in`` or the comparator node. The per-layer nofill
 datatypes (23) are not drawn, because Magic reads them as obstructions, and the extraction then

@@ -17,8 +17,8 @@ NOMETFILLER = (160, 0)
 # Areas in um from the core's lower left corner: the unit array with its ring, and CF, Cinj, the
 # input and feedback devices and the input's wiring
 AREAS = {
-    "unit array": (0.0, 0.0, 37.3, 37.3),
-    "amplifier input": (34.3, 40.0, 46.5, 47.92),
+    "unit array": (0.0, 0.0, 37.6, 37.6),
+    "amplifier input": (34.3, 40.0, 46.5, 47.95),
 }
 
 

@@ -243,7 +243,7 @@ puts "Drawing the trim bit and the strobe inverters"
 # One trim bit: an inverter of the bit, a NOR with arm for the enable, an inverter of the enable
 # for the disable, and the two plate switches, NMOS left and PMOS right. The arm trunk stands at
 # 11.58 um, where it lies under a plate of the array, not under a gap between two, in all three
-# places that a bit starts (0, 14.94 and 29.88 um, against the array's pitch of 3.41 um).
+# places that a bit starts (0, 14.94 and 29.88 um, against the array's pitch of 3.44 um).
 subcell trim_bit 6.26 {
     xinvn    nmos 0.36 0.13 1   1.155  2.785   trimb   trim    vss
     xnorna   nmos 0.36 0.13 1   2.385  2.785   enable  trimb   vss
@@ -502,14 +502,14 @@ set trunks {
     node         6.19   17.865 23.245
     in          40.65   40.415 46.2
     amp         39.135  16.005 46.505
-    sf          30.94    3.605 38.005
+    sf          30.94    3.635 38.005
     sf          48.8    37.715 46.505
-    plate4       7.77    4.025 31.595
-    plate3      22.715   4.445 32.015
-    plate2      33.29    4.865 32.435
-    plate        32.815  8.695 29.445
-    plate1       8.245   9.115 29.865
-    plate0      23.19   16.845 20.055
+    plate4       7.77    4.055 31.865
+    plate3      22.715   4.475 32.285
+    plate2      33.29    4.895 32.705
+    plate        32.815  8.755 29.685
+    plate1       8.245   9.175 30.105
+    plate0      23.19   16.845 20.205
     inj_plate   45.79   24.635 46.2
     vss         16.4     3.16  46.23
     vss          1.32   17.865 25.765
@@ -551,11 +551,11 @@ wire $tracks $trunks $straps
 
 # Unit array
 
-# Each cell of the 11 by 11 grid holds one 2 um by 2 um cap_cmim at a pitch of 3.41 um, its 3.2 um
-# Metal5 bottom plate 0.21 um from its neighbours' and its top plate under one TopMetal1 sheet, the
-# node. The grid is written top row first: a is CAC (sf), t is CTH (plate), 4 to 0 are the trim
-# weights, d a dummy tied to vss on both plates, and n the node's way down, which holds no unit.
-# Every group but CAC is mirrored through the centre, where weight 0 sits.
+# Each cell of the 11 by 11 grid holds one 2 um by 2 um cap_cmim at a pitch of 3.44 um, its 3.2 um
+# Metal5 bottom plate 0.24 um from its neighbours' (M5.e) and its top plate under one TopMetal1
+# sheet, the node. The grid is written top row first: a is CAC (sf), t is CTH (plate), 4 to 0 are
+# the trim weights, d a dummy tied to vss on both plates, and n the node's way down, which holds no
+# unit. Every group but CAC is mirrored through the centre, where weight 0 sits.
 set unit_map {
     d d d d d d d d d d d
     d a 3 a a 4 a 2 a 4 d
@@ -573,9 +573,15 @@ set unit_map {
 # Bottom plate nets, in the order of their Metal4 tracks under each row of the array
 set plates {a sf 4 plate4 3 plate3 2 plate2 t plate 1 plate1 0 plate0}
 
+# Pitch, half pitch and the array's outer edge
+set pitch 3.44
+set half [expr {$pitch / 2}]
+
 proc centre {index} {
-    return [expr {1.6 + $index * 3.41}]
+    return [expr {1.6 + $index * $::pitch}]
 }
+
+set extent [expr {[centre 10] + 1.6}]
 
 proc trunk_x {net} {
     foreach {other x y1 y2} $::trunks {
@@ -610,7 +616,7 @@ lassign $drop x y
 set low [centre 0]
 set high [centre 10]
 paint_box m6 [expr {[centre 1] - 0.82}] [expr {[centre 1] - 0.82}] [expr {[centre 9] + 0.82}] [expr {[centre 9] + 0.82}]
-box values [um [expr {$x - 0.82}]] [um [expr {$y - 3.41 - 2.46}]] [um [expr {$x + 2.46}]] [um [expr {$y + 3.41 + 2.46}]]
+box values [um [expr {$x - 0.82}]] [um [expr {$y - $pitch - 2.46}]] [um [expr {$x + 2.46}]] [um [expr {$y + $pitch + 2.46}]]
 erase m6
 paint_box m6 [expr {$x + 0.36}] [expr {$y - 0.82}] [expr {$x + 2.66}] [expr {$y + 0.82}]
 
@@ -620,23 +626,24 @@ foreach {x1 y1 x2 y2} [list $low $low $high $low  $low $high $high $high  $low $
     paint_box m6 [expr {$x1 - 0.82}] [expr {$y1 - 0.82}] [expr {$x2 + 0.82}] [expr {$y2 + 0.82}]
     paint_box m5 [expr {$x1 - 1.6}] [expr {$y1 - 1.6}] [expr {$x2 + 1.6}] [expr {$y2 + 1.6}]
 }
-foreach dummy [list [expr {$y - 3.41}] [expr {$y + 3.41}]] {
+foreach dummy [list [expr {$y - $pitch}] [expr {$y + $pitch}]] {
     paint_box m6 $low [expr {$dummy - 0.82}] $x [expr {$dummy + 0.82}]
     paint_box m5 $low [expr {$dummy - 1.6}] $x [expr {$dummy + 1.6}]
 }
-set middle [expr {[centre 5] + 1.705}]
+set middle [expr {[centre 5] + $half}]
 foreach {x1 y1} [list $middle $low  $middle $high  $low $middle  $high $middle] {
     paint_centre via5 $x1 $y1 0.62 0.62
 }
 
 # Bring the node down on a Metal5 island in its own cell of the grid, at the cell's right edge, so
 # that its trunk stands over stage 1's input and clear of the T-switch's strobes
-top_down [expr {$x + 1.18}] $y
+set node_x [trunk_x node]
+top_down $node_x $y
 
 # Cover the wiring below the rest of the node's cell with Metal4 on vss, tied to the shield in the
 # column gap at its left, and tie to it the vss track that keeps the T-switch's strobe tracks from
 # stage 1's node contacts above them
-paint_box m4 [expr {$x - 1.705}] [expr {$y - 0.75}] [expr {$x + 0.74}] [expr {$y + 0.75}]
+paint_box m4 [expr {$x - $half}] [expr {$y - 0.75}] [expr {$node_x - 0.44}] [expr {$y + 0.75}]
 paint_box m3 [expr {$x - 0.91}] 18.5 [expr {$x - 0.71}] 19.25
 via m2 [expr {$x - 0.81}] 18.85 0
 via m3 [expr {$x - 0.81}] 18.85
@@ -657,11 +664,11 @@ dict for {key xs} $units {
     lappend plate_tracks $y $x1 $x2
 }
 
-# Shield the gaps between rows of plates with Metal4 on vss, so that the node sheet sees vss there
-# rather than the wiring below, and tie the ring to vss
+# Shield the gaps between rows of plates with Metal4 on vss, 0.02 um wider than the gap on each
+# side, so that the node sheet sees vss there rather than the wiring below, and tie the ring to vss
 for {set row 0} {$row < 10} {incr row} {
-    set y [expr {[centre $row] + 1.705}]
-    paint_box m4 0 [expr {$y - 0.1}] 37.3 [expr {$y + 0.1}]
+    set y [expr {[centre $row] + $half}]
+    paint_box m4 0 [expr {$y - 0.14}] $extent [expr {$y + 0.14}]
     via m3 16.4 $y
 }
 plate_down 16.4 $high
@@ -669,20 +676,20 @@ plate_down 16.4 $high
 # Shield the gaps between columns of plates in the same way, from each row gap's line up and down
 # to the nearest plate track that crosses the column gap, 0.21 um clear of it (M4.b)
 for {set column 0} {$column < 10} {incr column} {
-    set x [expr {[centre $column] + 1.705}]
+    set x [expr {[centre $column] + $half}]
     set blocked {}
     foreach {y x1 x2} $plate_tracks {
-        if {$x1 < $x + 0.31 && $x2 > $x - 0.31} {lappend blocked [expr {$y - 0.31}]}
+        if {$x1 < $x + 0.35 && $x2 > $x - 0.35} {lappend blocked [expr {$y - 0.31}]}
     }
     for {set row 0} {$row < 10} {incr row} {
-        set gap [expr {[centre $row] + 1.705}]
+        set gap [expr {[centre $row] + $half}]
         set from 0
-        set to 37.3
+        set to $extent
         foreach edge $blocked {
             if {$edge + 0.62 < $gap && $edge + 0.62 > $from} {set from [expr {$edge + 0.62}]}
             if {$edge > $gap && $edge < $to} {set to $edge}
         }
-        paint_box m4 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
+        paint_box m4 [expr {$x - 0.14}] $from [expr {$x + 0.14}] $to
     }
 }
 
@@ -692,21 +699,22 @@ puts "Drawing the front end's capacitors"
 
 # CF and Cinj stand side by side along the top, 1.4 um apart so that their top plates keep TM1.b,
 # with their bottom plates joined as the input. The load hangs under them, its top plate joined
-# to CF's as the amplifier output, which leaves below the load. The input's trunk comes down under
-# the load's vss plate.
-getcell [capacitor 6] child 0 0 parent 41.110 40.380
+# to CF's as the amplifier output, which leaves below the load, 1.64 um clear of the ring's top
+# plates (TM1.b). The load's bottom plate keeps 0.24 um from theirs and from the ring's (M5.e).
+# The input's trunk comes down under the load's vss plate.
+getcell [capacitor 6] child 0 0 parent 41.440 40.380
 identify xload
-getcell [capacitor 2.53] child 0 0 parent 39.375 46.055
+getcell [capacitor 2.53] child 0 0 parent 39.375 46.085
 identify xcf
-getcell [capacitor 2.53] child 0 0 parent 43.305 46.055
+getcell [capacitor 2.53] child 0 0 parent 43.305 46.085
 identify xcinj
-paint_box m5 39.375 44.19 43.305 47.92
-paint_box m6 38.555 40.38 40.195 46.055
-paint_box m6 38.315 35.53 39.955 40.38
+paint_box m5 39.375 44.22 43.305 47.95
+paint_box m6 38.555 40.38 40.195 46.085
+paint_box m6 38.46 35.53 40.1 40.38
 top_down 39.135 36.16
-paint_box m6 43.305 45.235 46.42 46.875
-top_down 45.79 46.055
-plate_down 40.65 46.055
+paint_box m6 43.305 45.265 46.42 46.905
+top_down 45.79 46.085
+plate_down 40.65 46.085
 plate_down 38.035 40.38
 
 # Ports, in the schematic's order, each on metal that the core paints itself

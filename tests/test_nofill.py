@@ -43,8 +43,8 @@ def test_both_areas_on_nometfiller_only(run_klayout, tmp_path):
     assert added.returncode == 0, added.stdout + added.stderr
     drawn = sorted(box for box in found if box[:2] != (8, 0))
     assert [box[:2] for box in drawn] == [(160, 0), (160, 0)]
-    assert [box[2:] for box in drawn] == [pytest.approx((0.0, 0.0, 37.3, 37.3)),
-                                          pytest.approx((34.3, 40.0, 46.5, 47.92))]
+    assert [box[2:] for box in drawn] == [pytest.approx((0.0, 0.0, 37.6, 37.6)),
+                                          pytest.approx((34.3, 40.0, 46.5, 47.95))]
 
 
 def test_drawn_shapes_stay(run_klayout, tmp_path):

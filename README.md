@@ -24,7 +24,7 @@ charge and binary-searches the trim code.
 The feedback returns from a node 0.1 V above the amplifier output, fed by a copy of the source
 current through an rppd resistor, so that the input device and its cascode share the input's Vsg
 plus 0.1 V. A clamp on the follower output, gated by vfb, keeps a hit far above range from pulling
-the comparator node below vss. The pixel core is drawn in Magic (48.95 um by 47.92 um), with CAC, CTH and the trim
+the comparator node below vss. The pixel core is drawn in Magic (48.95 um by 47.95 um), with CAC, CTH and the trim
 weights as one common-centroid array of unit capacitors under one node plate.
 
 ![pixel core](doc/pixel_core.png)

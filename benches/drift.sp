@@ -9,7 +9,9 @@ xcharge in 0 charge q=1000 t0=10.9u
 
 .control
 save v(node) v(az) v(arm) v(vddd) v(middle)
-tran 1n 11.4u 0 5n
+* Largest step 1 ns, the logic's time precision, so that a rejected step never takes the analog
+* time back by more than the co-simulation accepts
+tran 1n 11.4u 0 1n
 
 * Find the auto-zero that starts the first hold, after the priming one
 meas tran logic_v find v(vddd) at=0.1u

@@ -349,9 +349,10 @@ and 1.2 nA. The bench also reads three inner nets of the extracted core (stage 1
 T-switch's middle node and the driver's tail) by their schematic names. The row checks that the
 drawn core counts hits. How close its threshold comes to 2000 e after trim is the trim bench's row.
 
-``signoff run signoff/pixel_core.toml`` on this build gave SIGNOFF PASS: zero DRC errors, an LVS
-match, the planted layout fault caught by LVS, and no error in the core bench at any corner. The
-bench's figures from that run (extracted core), the worst of 0 and 1.2 nA:
+``signoff run signoff/pixel_core.toml``, as ``.ci/run`` called it on a clean clone of commit
+eb05f6d, gave SIGNOFF PASS on this layout: zero DRC errors, an LVS match, the planted layout fault
+caught by LVS, and no error in the core bench at any corner. The bench's figures from that run
+(extracted core), the worst of 0 and 1.2 nA:
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +374,7 @@ bench's figures from that run (extracted core), the worst of 0 and 1.2 nA:
      - 4.44 uA
      - 405 mV
      - 2.9 mV
-     - 33 nA
+     - 32 nA
    * - slow_hot
      - 0
      - 4.69 uA
@@ -382,18 +383,18 @@ bench's figures from that run (extracted core), the worst of 0 and 1.2 nA:
      - 32 nA
    * - fast_cold
      - 0
-     - 4.79 uA
+     - 4.78 uA
      - 315 mV
      - 2.1 mV
-     - 97 nA
+     - 96 nA
    * - fast_hot
      - 0
      - 4.98 uA
      - 254 mV
      - 3.1 mV
-     - 88 nA
+     - 87 nA
 
-The core draws up to 97 nA from the column for a few ns as arm rises, far below the 2.5 uA that
+The core draws up to 96 nA from the column for a few ns as arm rises, far below the 2.5 uA that
 counts as a hit.
 
 The channel on the extracted core
@@ -415,10 +416,10 @@ bench finds the T-switch and the comparator's stage devices by their nets in the
 block benches front_step and comparator_step place single blocks rather than the pixel and include
 the blocks' schematics themselves.
 
-Of ``signoff/hitpixel.toml``, only the coupling bench and the headroom bench at typical were run
-on this build. The headroom bench gave a least margin of 64.9 mV at the input device (``signoff sim
-signoff/hitpixel.toml headroom --corner typical``, extracted core). The README's figures come from
-the CI run of the core before the rewrite.
+The same CI run gave SIGNOFF PASS for ``signoff/hitpixel.toml`` on this layout, and its headroom
+bench a least margin of 64.9 mV at typical, at the input device (extracted core). The README's
+figures come from an earlier CI run, of commit f298466, whose layout kept its Metal5 plates
+0.21 um apart.
 
 Changing the design
 -------------------

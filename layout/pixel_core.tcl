@@ -573,9 +573,11 @@ set unit_map {
 # Bottom plate nets, in the order of their Metal4 tracks under each row of the array
 set plates {a sf 4 plate4 3 plate3 2 plate2 t plate 1 plate1 0 plate0}
 
-# Pitch, half pitch and the array's outer edge
+# Pitch, half pitch and the array's outer edge, and the Metal4 shields' width under the 0.24 um
+# gaps, 0.02 um wider on each side
 set pitch 3.44
 set half [expr {$pitch / 2}]
+set shield 0.28
 
 proc centre {index} {
     return [expr {1.6 + $index * $::pitch}]
@@ -664,11 +666,11 @@ dict for {key xs} $units {
     lappend plate_tracks $y $x1 $x2
 }
 
-# Shield the gaps between rows of plates with Metal4 on vss, 0.02 um wider than the gap on each
-# side, so that the node sheet sees vss there rather than the wiring below, and tie the ring to vss
+# Shield the gaps between rows of plates with Metal4 on vss, so that the node sheet sees vss there
+# rather than the wiring below, and tie the ring to vss
 for {set row 0} {$row < 10} {incr row} {
     set y [expr {[centre $row] + $half}]
-    paint_box m4 0 [expr {$y - 0.14}] $extent [expr {$y + 0.14}]
+    paint_centre m4 [expr {$extent / 2}] $y $extent $shield
     via m3 16.4 $y
 }
 plate_down 16.4 $high
@@ -677,9 +679,10 @@ plate_down 16.4 $high
 # to the nearest plate track that crosses the column gap, 0.21 um clear of it (M4.b)
 for {set column 0} {$column < 10} {incr column} {
     set x [expr {[centre $column] + $half}]
+    set reach [expr {$shield / 2 + 0.21}]
     set blocked {}
     foreach {y x1 x2} $plate_tracks {
-        if {$x1 < $x + 0.35 && $x2 > $x - 0.35} {lappend blocked [expr {$y - 0.31}]}
+        if {$x1 < $x + $reach && $x2 > $x - $reach} {lappend blocked [expr {$y - 0.31}]}
     }
     for {set row 0} {$row < 10} {incr row} {
         set gap [expr {[centre $row] + $half}]
@@ -689,7 +692,7 @@ for {set column 0} {$column < 10} {incr column} {
             if {$edge + 0.62 < $gap && $edge + 0.62 > $from} {set from [expr {$edge + 0.62}]}
             if {$edge > $gap && $edge < $to} {set to $edge}
         }
-        paint_box m4 [expr {$x - 0.14}] $from [expr {$x + 0.14}] $to
+        paint_box m4 [expr {$x - $shield / 2}] $from [expr {$x + $shield / 2}] $to
     }
 }
 

@@ -1032,3 +1032,24 @@ first steps. A switch now ties the node to stage 1's output for the transient's 
 its control source is 0 V at DC, so the operating points, .ac and .noise see it open. The bench at
 typical and 1.2 nA then gives a stage 1 output 0.01 mV from its trip point, gains of 129.8 and
 129.6 uV/e, and 145.4 e.
+
+Co-simulation time reversal in the drift bench
+----------------------------------------------
+
+On the core whose Metal5 plates stand 0.24 um apart, the drift bench at slow_hot and 1.2 nA stopped
+with "time reversal (1.6e-07->1.587090587e-07) in Icarus Shim VPI" (CI run of commit 8fd692f,
+extracted core). The deck allowed steps of up to 5 ns, and the solver rejected one 1.3 ns behind
+the co-simulated logic, beyond the shim's one tick of 1 ns. The deck's largest step is now 1 ns, as
+in the command benches' repeat after a reversal, and the bench at that corner gives 12.6 e in 34 s
+(``signoff sim signoff/hitpixel.toml drift --corner slow_hot --at ileak=1.2e-9``).
+
+Metal5 plates under M5.e
+------------------------
+
+The unit array's plates stood 0.21 um apart at a pitch of 3.41 um, and the load's plate 0.21 um
+below CF's and Cinj's, where M5.e asks 0.24 um beside lines wider than 0.39 um over more than
+1.0 um: 175 places, none of which the kit's deck reported as the sign-off runs it. The pitch is now
+3.44 um and the load and the front end's capacitors moved apart. The 0.2 um Metal4 shields under the
+wider gaps then left 0.02 um of each gap open, and the node's coupling to arm rose from 67.6 to
+80.2 aF (coupling bench, extracted core). At 0.28 um the shields cover the gaps again, and arm
+couples 64.0 aF.

@@ -358,4 +358,6 @@ Smaller findings of that review, and where each now stands:
        0.24 um from CF, Cinj and the ring. The Metal4 shields under the gaps are 0.28 um wide
        (Pixel core layout, Capacitor array and Shielding). A KLayout space check of Metal5 at
        0.24 um over projections of more than 1.0 um, run once on this layout's GDS outside CI,
-       finds none; CI does not run it.
+       finds none; CI does not run it. DRC and LVS pass (pixel_core configuration), and the
+       coupling bench gives 68.9 aF at most (row node_strobe_coupling), both in the CI run of
+       commit eb05f6d.

@@ -96,9 +96,9 @@ Capacitor array
 
 Every unit is one 2 um by 2 um ``cap_cmim`` (6.3 fF), the same unit as the schematic's, at a pitch
 of 3.44 um. The bottom plates (Metal5) stay 0.24 um apart, the space that M5.e asks beside lines
-wider than 0.39 um, so each unit keeps its own net. The top
-plates share one TopMetal1 sheet, which is the comparator node. The table ``unit_map`` of the
-script draws the array as it appears, top row first:
+wider than 0.39 um, so each unit keeps its own net. The top plates share one TopMetal1 sheet, which
+is the comparator node. The table ``unit_map`` of the script draws the array as it appears, top
+row first:
 
 ::
 

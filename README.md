@@ -202,8 +202,8 @@ parameters of the five corners from `model/parameters/`:
     make logic
     signoff sim signoff/hitpixel.toml trim_logic
 
-`make signoff` runs the whole sign-off of both configurations. The whole of `.ci/run` took 15
-minutes 26 s on 8 cores on a clean clone of commit eb05f6d, within the 30 minutes that CI aims at.
+`make signoff` runs the whole sign-off of both configurations. The whole of `.ci/run` took 16
+minutes 50 s on 8 cores on a clean clone of commit d3e273b, within the 30 minutes that CI aims at.
 CI runs `.ci/run`, which installs its packages, builds (the trim logic and the drawn core), runs
 `make test` and `signoff run` on every configuration in `signoff/`.
 
